@@ -1,0 +1,35 @@
+* power  Supply power in power-down with the clock running, then streaming
+.include ../build/bench/tone_codes.spice
+.include fixture.spice
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+vclk   clk_src   0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+
+* Power-down for 10 us with the clock running, then the tone
+vpd    pd_src    0 pwl(0 {vdd} 10.1u {vdd} 10.102u 0)
+
+* Trim code 12 on the pins
+vbyp   byp_src   0 {vdd}
+vtrim4 trim_src4 0 0
+vtrim3 trim_src3 0 {vdd}
+vtrim2 trim_src2 0 {vdd}
+vtrim1 trim_src1 0 0
+vtrim0 trim_src0 0 0
+
+* ==============================================================================
+* Run
+* ==============================================================================
+.control
+save vdd#branch v(vdd)
+tran 10n 100u
+let supply_power = -v(vdd) * i(vdd)
+meas tran pd_current avg i(vdd) from=4u to=10u
+meas tran active_power avg supply_power from=50u to=100u
+let pd_ua = -pd_current * 1e6
+let active_mw = active_power * 1e3
+print pd_ua active_mw
+shell awk '{ print "cpu_s = " ($14 + $15) / 100 }' /proc/$PPID/stat
+.endc
+.end

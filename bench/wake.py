@@ -1,0 +1,107 @@
+# ==============================================================================
+# wake.py  Wake-up from power-down with the calibration on transistors
+# ==============================================================================
+"""Release pd at mid-scale code and time the output until it is within 1 LSB.
+
+The trim search of the response bench runs first at the same corner and
+sample, and the code that the logic finds must lie within one step of it:
+otherwise no settling time is printed, so the row fails.
+"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cirta import ngspice  # noqa: E402
+from cirta.measure import read_wrdata, settle_time  # noqa: E402
+
+LSB_V      = 2.35e-3
+RELEASE_S  = 5.13e-6
+STOP_S     = 105e-6
+TRIM_BITS  = 5
+
+CIRCUIT = """\
+* wake  whole circuit released from power-down at mid-scale code
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/cirta.spice"
+.include "{root}/bench/fixture.spice"
+
+vclk   clk_src   0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
+
+* pd falls between clock edges, so the release synchroniser takes it on the next
+vpd    pd_src    0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+
+* Search on, trim pins low, mid-scale code 128
+vbyp   byp_src   0 0
+vtrim4 trim_src4 0 0
+vtrim3 trim_src3 0 0
+vtrim2 trim_src2 0 0
+vtrim1 trim_src1 0 0
+vtrim0 trim_src0 0 0
+vcode7 code_src7 0 {{vdd}}
+vcode6 code_src6 0 0
+vcode5 code_src5 0 0
+vcode4 code_src4 0 0
+vcode3 code_src3 0 0
+vcode2 code_src2 0 0
+vcode1 code_src1 0 0
+vcode0 code_src0 0 0
+
+.control
+save v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+tran 10n {stop}
+wrdata wake.txt v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+.endc
+.end
+"""
+
+
+def response_code(folder, header, netlist):
+    """Run the response bench's deck as it stands and take its trim code."""
+    lines = (ROOT / "bench/response.sp").read_text().split("\n")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    body = body.replace(".include fixture", f".include {ROOT}/bench/fixture")
+    deck = f"* response search for wake\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+    found = ngspice.figures(ngspice.run(deck, folder, "search"))
+    if "trim_code" not in found:
+        raise ngspice.SimulationError("the response search printed no trim_code")
+    return int(round(found["trim_code"]))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    expected = response_code(folder, header, netlist)
+
+    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, release=f"{RELEASE_S:.6g}",
+                          release_end=f"{RELEASE_S + 2e-9:.6g}", stop=f"{STOP_S:.6g}")
+    ngspice.run(deck, folder, "wake")
+    time, (out, ready, *trim_bits, supply) = read_wrdata(folder / "wake.txt", 3 + TRIM_BITS)
+
+    threshold = supply[-1] / 2
+    code = sum(int(bit[-1] > threshold) << (TRIM_BITS - 1 - index) for index, bit in enumerate(trim_bits))
+    ready_at_end = bool(ready[-1] > threshold)
+    print(f"trim_code = {code}")
+    print(f"expected_code = {expected}")
+    print(f"trim_error_codes = {abs(code - expected)}")
+    print(f"ready_end = {int(ready_at_end)}")
+    if ready_at_end and abs(code - expected) <= 1:
+        settle, final = settle_time(time, out, RELEASE_S, LSB_V, 10e-6)
+        print(f"settle_us = {settle * 1e6:.3f}")
+        print(f"final_out_v = {final:.5f}")
+    else:
+        print("wake: ready is low or the code is off the search's, so no settling time is given", file=sys.stderr)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must stop the bench
+        print(f"wake: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+# ==============================================================================
+# ngspice.py  Batch runs of ngspice for command testbenches
+# ==============================================================================
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run(deck, folder, name, minutes=30):
+    """Write the deck to folder/name.cir, run it, keep its log, return stdout."""
+    folder = Path(folder)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path.name} ran out of its {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or FAILURE.search(text):
+        raise SimulationError(f"ngspice failed on {path.name}; see {name}.log")
+    return done.stdout
+
+
+def figures(text):
+    """{name: value} of every 'name = number' line."""
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def final_voltages(path):
+    """{node: volts} at the last point of an ASCII raw file."""
+    text = Path(path).read_text(errors="replace")
+    header, _, values = text.partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", header)
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", header.partition("Variables:")[2])
+    if not count or len(names) != int(count[1]) or not values.strip():
+        raise SimulationError(f"{path} is not a whole ASCII raw file")
+    numbers = values.split()
+    points = len(numbers) // (len(names) + 1)
+    if points < 1 or len(numbers) % (len(names) + 1):
+        raise SimulationError(f"{path} holds a cut-off table")
+    last = numbers[-len(names):]
+    voltages = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match:
+            voltages[match[1]] = float(value)
+        elif not (name == "time" or name.startswith("i(") or "#branch" in name):
+            voltages[name] = float(value)
+    return voltages

@@ -1,0 +1,144 @@
+.. ============================================================================
+.. design_review.rst  Findings of the design review and their cover
+.. ============================================================================
+
+Design review
+=============
+
+1 Scope
+-------
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. A second reading of the plan added two cases on
+the calibration logic. Each finding below holds the failing case, its
+severity, the fix that the design carries, and the test or run that covers
+it. Where the cover is not built yet, the table says so and the item stands
+in signoff/pending.
+
+2 Findings
+----------
+
+The table lists every finding. Severity S is serious, M is minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 5 30 29
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - S1
+     - The CPU plan exceeded its own budget of 90 CPU-minutes (94 before
+       faults and the analog configuration), and a tone run at the wake
+       bench's rate took 6 CPU-minutes against the cap of 5.
+     - S
+     - The response bench is a trim search over the replica and comparator
+       with the bench keeping the SAR's bookkeeping, then .ac of the core.
+       The tone run is cut to 150 us.
+     - Every bench prints the CPU time of its ngspice process as cpu_s, and
+       ``make cpu`` (run by CI after sign-off) tabulates every run and fails
+       over 90 CPU-minutes or on a run without the figure. The table of the
+       last run is in the README.
+   * - S2
+     - The host clock may run in power-down. At ff_100C_1v95 each flop's
+       clock pin takes 50 nA at 2 MHz, so 33 free-running flops and leakage
+       reach 2.5 to 2.9 uA against 2 uA.
+     - S
+     - The DAC register and cal_sar are clocked through the kit's
+       latch-based clock gate (sky130_fd_sc_hd__dlclkp_1). Only the two flops
+       of the reset synchroniser see the free-running clock.
+     - The power bench keeps clk running at 2 MHz through power-down. Row
+       powerdown_current at ff_hot.
+   * - S3
+     - Comparator kickback of about 3.6 fC onto the divider tap (88 kOhm,
+       45 fF) moves it by up to 80 mV in the decision window, one-sided, so
+       the replica looks fast and the filter RC comes out high.
+     - S
+     - A MIM capacitor on the tap equal to the replica capacitor makes the
+       kick common mode, the bias wait is 6 periods so that the tap settles,
+       and the systematic offset budget is 3 mV with the real sources.
+     - The offset bench drives the comparator from the replica and divider
+       and finds the flip point by bisection of the compare instant. The
+       project's row comparator_offset (within 3 mV) runs it at every
+       corner, and ``make offset`` runs it at ss_cold alone. Rows gain_75k
+       and gain_75k_spread.
+   * - M1
+     - Keeping the largest fast code truncates. The RC error is 0 to -1 step
+       (up to -3.2 % at low codes), with a bimodal spread of 0.11 dB sigma
+       at tt.
+     - M
+     - The replica's fixed capacitor is smaller by half a bank LSB, which
+       turns the truncation into rounding.
+     - trim_code of the response bench at each corner, against the code that
+       the corner's RC factor predicts (README, section 4).
+   * - M2
+     - The replica carries parasitics that the filter barely sees (poly body
+       to substrate, comparator gate, switches), 2 to 4 % of its RC, and the
+       poly part follows its own corner.
+     - M
+     - The replica capacitor is sized to absorb its estimated parasitics.
+     - Response at ss_cold and ff_hot. The crossings are not built yet and
+       stand in signoff/pending.
+   * - M3
+     - One res_high_po unit of 0.5 um width gives an Rf/Rg ratio sigma of
+       0.8 % (0.34 dB), failing the spread row alone.
+     - M
+     - Units of res_high_po_1p41, and Rf and Rg of four units each in common
+       centroid (0.13 % ratio sigma).
+     - Row gain_75k_spread (30 samples at tt).
+   * - M4
+     - Amplifier and Rf/Rg noise is shaped by the loop, whose noise gain
+       rises from 2 to 11.8 near 80 kHz, so Rf = Rg = 20 kOhm gave 66 uV in
+       all against the stretch limit of 60 uV.
+     - M
+     - Rf = Rg = 5 kOhm and an amplifier input noise of 5 nV/rtHz, for about
+       59 uV, with the stretch row marked marginal.
+     - The noise bench and stretch row output_noise.
+   * - M5
+     - Capacitance on one node costs more than a common RC error (2 % on C3
+       is -0.47 dB at 75 kHz, stray from n2 to ground -0.34 dB per pF).
+     - M
+     - Per-node budgets (n2 and n3 at most 0.5 pF), C2's bottom plate on
+       out, the amplifier's effective input capacitance at most 0.5 pF.
+     - Rows gain_75k and atten_300k on the schematic with estimated wire
+       loads. The extracted core and its row core_gain_10k are not built yet
+       and stand in signoff/pending.
+   * - M6
+     - The CI corners miss the RC extremes (x1.31 and x0.735). At code 0 with
+       res low at -40 C a step overshoots to 0.29 V at the output.
+     - M
+     - Both points are crossings run by ``make crossings``, and the
+       amplifier's output range reaches 0.25 V.
+     - Not built yet: the crossings stand in signoff/pending.
+   * - M7
+     - With code 31 held until the search ends, the state-space estimate
+       settles in 43 us at ss_cold, not 39 us.
+     - M
+     - The estimate was corrected. The 70 us row still holds.
+     - Row wake_up at every corner.
+   * - R1
+     - If the logic charged the replica for 5 periods instead of 4, the
+       search would aim at 2.5 us and the filter RC would come out 25 % high
+       (-4.7 dB at 75 kHz), while the response bench, which keeps its own
+       bookkeeping, and the wake bench's settling row would both still pass.
+     - S
+     - The wake bench first runs the response bench's search at the same
+       corner, and prints no settling time unless ready is high and the
+       logic's code lies within one step of that search's code.
+     - Rows wake_up and the project's wake_trim_error (at most 1 code) at
+       every corner.
+   * - R2
+     - pd is asynchronous to the running clock. Released just before an
+       edge, some flops leave reset on that edge and others on the next, and
+       a plain AND clock gate can pass a runt pulse, so the search can start
+       in an illegal state, never end, and leave the filter at code 31.
+     - S
+     - pd resets the logic asynchronously, but the release passes a two-flop
+       synchroniser on the free-running clock, and the search clock passes
+       the kit's latch-based clock gate enabled by the synchronised release.
+       The 6-period wait counts from that release.
+     - The wake bench releases pd between clock edges. A sweep of the
+       release instant over the clock period is not run yet and stands in
+       signoff/pending with the SAR bench.

@@ -1,0 +1,135 @@
+// =============================================================================
+// cal_sar.sv  Trim search of the filter corner at wake-up
+// =============================================================================
+module cal_sar (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       cal_bypass,
+    input  logic [4:0] trim_in,
+    input  logic       cmp_fast,
+    output logic [4:0] trim_filter,
+    output logic [4:0] trim_rep,
+    output logic       rep_reset,
+    output logic       cmp_clk,
+    output logic       rep_off,
+    output logic       ready
+);
+
+    // -------------------------------------------------------------------------
+    // Timing in clock periods
+    // -------------------------------------------------------------------------
+    localparam int unsigned WAIT_PERIODS   = 6;
+    localparam int unsigned CHARGE_PERIODS = 4;
+    localparam int unsigned BIT_PERIODS    = 1 + CHARGE_PERIODS + 1;
+    localparam logic [4:0]  CODE_HOLD      = 5'd31;
+
+    typedef enum logic [1:0] {WAITING, SEARCHING, DONE} state_t;
+
+    // -------------------------------------------------------------------------
+    // Reset release synchroniser
+    // -------------------------------------------------------------------------
+    // pd resets everything at once, but the release reaches the search only
+    // through two flops on the free-running clock, so that no flop leaves reset
+    // on a different edge from the others.
+    logic sync_first, run_n;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            sync_first <= 1'b0;
+            run_n      <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            run_n      <= sync_first;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+    // The kit's latch-based gate keeps the search clock still in power-down
+    // and passes only whole pulses when the release arrives.
+    logic gclk;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(run_n),
+        .GCLK(gclk)
+    );
+
+    // -------------------------------------------------------------------------
+    // Search
+    // -------------------------------------------------------------------------
+    state_t     state;
+    logic [2:0] phase;
+    logic [2:0] bit_index;
+    logic [4:0] trial_bit;
+
+    assign trial_bit = 5'd1 << bit_index;
+
+    always_ff @(posedge gclk or negedge run_n) begin
+        if (!run_n) begin
+            state       <= WAITING;
+            phase       <= '0;
+            bit_index   <= 3'd4;
+            trim_rep    <= '0;
+            trim_filter <= CODE_HOLD;
+            rep_reset   <= 1'b1;
+            cmp_clk     <= 1'b0;
+            rep_off     <= 1'b1;
+            ready       <= 1'b0;
+        end else begin
+            unique case (state)
+                WAITING: begin
+                    rep_off <= 1'b0;
+                    if (phase == 3'(WAIT_PERIODS - 1)) begin
+                        phase <= '0;
+                        if (cal_bypass) begin
+                            state       <= DONE;
+                            trim_filter <= trim_in;
+                            rep_off     <= 1'b1;
+                            ready       <= 1'b1;
+                        end else begin
+                            state    <= SEARCHING;
+                            trim_rep <= 5'b10000;
+                        end
+                    end else begin
+                        phase <= phase + 3'd1;
+                    end
+                end
+
+                SEARCHING: begin
+                    phase <= phase + 3'd1;
+                    unique case (phase)
+                        3'd0:                       rep_reset <= 1'b0;
+                        3'(CHARGE_PERIODS):         cmp_clk   <= 1'b1;
+                        3'(BIT_PERIODS - 1): begin
+                            phase     <= '0;
+                            cmp_clk   <= 1'b0;
+                            rep_reset <= 1'b1;
+                            if (bit_index == 3'd0) begin
+                                state       <= DONE;
+                                trim_filter <= cmp_fast ? trim_rep : trim_rep & ~trial_bit;
+                                trim_rep    <= cmp_fast ? trim_rep : trim_rep & ~trial_bit;
+                                rep_off     <= 1'b1;
+                                ready       <= 1'b1;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                                trim_rep  <= (cmp_fast ? trim_rep : trim_rep & ~trial_bit)
+                                           | (trial_bit >> 1);
+                            end
+                        end
+                        default: ;
+                    endcase
+                end
+
+                DONE: begin
+                    if (cal_bypass)
+                        trim_filter <= trim_in;
+                end
+
+                default: state <= WAITING;
+            endcase
+        end
+    end
+
+endmodule
