@@ -52,6 +52,7 @@ vcode0 code_src0 0 0
 LOAD = """\
 * noise  code loading transient
 {sources}
+.option klu bypass=1
 .control
 set filetype=ascii
 save all

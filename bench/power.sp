@@ -1,6 +1,10 @@
 * power  Supply power in power-down with the clock running, then streaming
 .include ../build/bench/tone_codes.spice
+.include ../spice/cirta.spice
 .include fixture.spice
+
+* KLU and device bypass cut the run time of the whole circuit by about half
+.option klu bypass=1
 
 * ==============================================================================
 * Stimulus
@@ -23,13 +27,13 @@ vtrim0 trim_src0 0 0
 * ==============================================================================
 .control
 save vdd#branch v(vdd)
-tran 10n 100u
+tran 100n 100u
 let supply_power = -v(vdd) * i(vdd)
 meas tran pd_current avg i(vdd) from=4u to=10u
 meas tran active_power avg supply_power from=50u to=100u
 let pd_ua = -pd_current * 1e6
 let active_mw = active_power * 1e3
 print pd_ua active_mw
-shell awk '{ print "cpu_s = " ($14 + $15) / 100 }' /proc/$PPID/stat
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -1,6 +1,10 @@
 * tone  20 kHz tone streamed from codes through the whole circuit
 .include ../build/bench/tone_codes.spice
+.include ../spice/cirta.spice
 .include fixture.spice
+
+* KLU and device bypass cut the run time of the whole circuit by about half
+.option klu bypass=1
 
 * ==============================================================================
 * Stimulus
@@ -23,8 +27,8 @@ vtrim0 trim_src0 0 0
 * ==============================================================================
 .control
 save v(out) v(vdac)
-tran 10n 150u 40u
+tran 100n 150u 40u
 wrdata tone.txt v(out) v(vdac)
-shell awk '{ print "cpu_s = " ($14 + $15) / 100 }' /proc/$PPID/stat
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -30,6 +30,11 @@ CIRCUIT = """\
 .include "{root}/spice/cirta.spice"
 .include "{root}/bench/fixture.spice"
 
+* KLU and device bypass cut the run time of the whole circuit by about half.
+* The comparator regenerates in under 1 ns, where trapezoidal integration
+* rings, so gear with a tight truncation tolerance is used.
+.option klu bypass=1 method=gear trtol=1
+
 vclk   clk_src   0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
 
 * pd falls between clock edges, so the release synchroniser takes it on the next
@@ -64,7 +69,7 @@ def response_code(folder, header, netlist):
     """Run the response bench's deck as it stands and take its trim code."""
     lines = (ROOT / "bench/response.sp").read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    body = body.replace(".include fixture", f".include {ROOT}/bench/fixture")
+    body = body.replace("$ROOT", str(ROOT))
     deck = f"* response search for wake\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
     found = ngspice.figures(ngspice.run(deck, folder, "search"))
     if "trim_code" not in found:

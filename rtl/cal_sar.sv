@@ -47,12 +47,15 @@ module cal_sar (
     // Clock gate
     // -------------------------------------------------------------------------
     // The kit's latch-based gate keeps the search clock still in power-down
-    // and passes only whole pulses when the release arrives.
-    logic gclk;
+    // and once ready is set, and passes only whole pulses. Both enable terms
+    // change just after a rising edge, while the gate's latch is closed.
+    logic gclk, clock_enable;
+
+    assign clock_enable = run_n & ~ready;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (clk),
-        .GATE(run_n),
+        .GATE(clock_enable),
         .GCLK(gclk)
     );
 
@@ -66,13 +69,16 @@ module cal_sar (
 
     assign trial_bit = 5'd1 << bit_index;
 
+    // The filter holds code 31 until ready, then takes the search's result,
+    // or the pins in bypass, in one step
+    assign trim_filter = !ready ? CODE_HOLD : cal_bypass ? trim_in : trim_rep;
+
     always_ff @(posedge gclk or negedge run_n) begin
         if (!run_n) begin
             state       <= WAITING;
             phase       <= '0;
             bit_index   <= 3'd4;
             trim_rep    <= '0;
-            trim_filter <= CODE_HOLD;
             rep_reset   <= 1'b1;
             cmp_clk     <= 1'b0;
             rep_off     <= 1'b1;
@@ -85,7 +91,6 @@ module cal_sar (
                         phase <= '0;
                         if (cal_bypass) begin
                             state       <= DONE;
-                            trim_filter <= trim_in;
                             rep_off     <= 1'b1;
                             ready       <= 1'b1;
                         end else begin
@@ -108,7 +113,6 @@ module cal_sar (
                             rep_reset <= 1'b1;
                             if (bit_index == 3'd0) begin
                                 state       <= DONE;
-                                trim_filter <= cmp_fast ? trim_rep : trim_rep & ~trial_bit;
                                 trim_rep    <= cmp_fast ? trim_rep : trim_rep & ~trial_bit;
                                 rep_off     <= 1'b1;
                                 ready       <= 1'b1;
@@ -122,10 +126,7 @@ module cal_sar (
                     endcase
                 end
 
-                DONE: begin
-                    if (cal_bypass)
-                        trim_filter <= trim_in;
-                end
+                DONE: ;
 
                 default: state <= WAITING;
             endcase
