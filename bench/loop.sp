@@ -27,7 +27,7 @@ vt4   trim4 0 {b4*vdd}
 * DAC stand-in, probe and load
 * ------------------------------------------------------------------------------
 idac  0     n1   {idac}
-cdac  n1    0    1.5p
+cdac  n1    0    0.18p
 xdut  n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd vdd 0 filter_core
 
 * voltage injection in series, current injection into the sense side

@@ -22,6 +22,7 @@ LOAD_STOP_S  = 30.4e-6
 LOW_HZ       = 1e3
 HIGH_HZ      = 150e3
 TRIM_CODE    = 12
+KIT_CELLS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SOURCES = """\
 .include "{header}"
@@ -56,7 +57,7 @@ LOAD = """\
 .control
 set filetype=ascii
 save all
-tran 10n {stop} {start}
+tran 100n {stop} {start}
 write load.raw
 .endc
 .end
@@ -87,12 +88,14 @@ print out_noise_uvrms
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "root": ROOT}
+    cells = ngspice.kit_cells((ROOT / "bench/fixture.spice").read_text(), netlist, KIT_CELLS)
 
     # The clock stops low after its last rising edge, as the .noise run has it
     clock = "vclk   clk_src   0 pulse(0 {vdd} 0 1n 1n 249n 500n)"
     pd = "pwl(0 {vdd} 2.1u {vdd} 2.102u 0)"
-    sources = SOURCES.format(clock=clock, pd=pd, **common)
+    sources = SOURCES.format(clock=clock, pd=pd, **common) + cells
     ngspice.run(LOAD.format(sources=sources, stop=f"{LOAD_STOP_S:.6g}", start=f"{LOAD_STOP_S - 20e-9:.6g}"),
                 folder, "load")
     voltages = ngspice.final_voltages(folder / "load.raw")
@@ -101,7 +104,7 @@ def main():
         raise ngspice.SimulationError("the loading transient saved no inner node")
     nodesets = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(inner.items()))
 
-    sources = SOURCES.format(clock="vclk   clk_src   0 0", pd="0", **common)
+    sources = SOURCES.format(clock="vclk   clk_src   0 0", pd="0", **common) + cells
     text = ngspice.run(NOISE.format(sources=sources, nodesets=nodesets, low=LOW_HZ, high=HIGH_HZ), folder, "noise")
     found = ngspice.figures(text)
     supply = found.get("supply_level")

@@ -45,9 +45,9 @@ vft2   ftrim2  0  dc 0
 vft3   ftrim3  0  dc 0
 vft4   ftrim4  0  dc 0
 
-* 17.5 uA puts n1 at mid-scale, and 1.5 pF stands for the DAC's own drains
+* 17.5 uA puts n1 at mid-scale, and 0.18 pF stands for the DAC's own drains and wire
 idac   0  n1  dc 17.5u ac 1
-cdac   n1 0   1.5p
+cdac   n1 0   0.18p
 xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core vdd 0 filter_core
 cload  out 0  5p
 

@@ -20,8 +20,9 @@ from cirta.measure import read_wrdata, settle_time  # noqa: E402
 
 LSB_V      = 2.35e-3
 RELEASE_S  = 5.13e-6
-STOP_S     = 105e-6
+STOP_S     = 85e-6
 TRIM_BITS  = 5
+KIT_CELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CIRCUIT = """\
 * wake  whole circuit released from power-down at mid-scale code
@@ -58,7 +59,7 @@ vcode0 code_src0 0 0
 
 .control
 save v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-tran 10n {stop}
+tran 50n {stop}
 wrdata wake.txt v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 .endc
 .end
@@ -70,7 +71,8 @@ def response_code(folder, header, netlist):
     lines = (ROOT / "bench/response.sp").read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     body = body.replace("$ROOT", str(ROOT))
-    deck = f"* response search for wake\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+    cells = ngspice.kit_cells(body, netlist, KIT_CELLS)
+    deck = f"* response search for wake\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{body}\n.end\n"
     found = ngspice.figures(ngspice.run(deck, folder, "search"))
     if "trim_code" not in found:
         raise ngspice.SimulationError("the response search printed no trim_code")
@@ -84,6 +86,8 @@ def main():
 
     deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, release=f"{RELEASE_S:.6g}",
                           release_end=f"{RELEASE_S + 2e-9:.6g}", stop=f"{STOP_S:.6g}")
+    fixture = (ROOT / "bench/fixture.spice").read_text()
+    deck = deck.replace(".control", ngspice.kit_cells(fixture, netlist, KIT_CELLS) + ".control", 1)
     ngspice.run(deck, folder, "wake")
     time, (out, ready, *trim_bits, supply) = read_wrdata(folder / "wake.txt", 3 + TRIM_BITS)
 

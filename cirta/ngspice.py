@@ -30,6 +30,25 @@ def run(deck, folder, name, minutes=30):
     return done.stdout
 
 
+def kit_cells(deck, netlist, library):
+    """Definitions from the kit's library of the cells that deck instantiates and netlist lacks.
+
+    A command bench gets the cells of its listed blocks only, so the kit cells
+    of its own fixture (clock buffers, loads) are added here.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"))}
+    wanted = {name.lower() for name in re.findall(r"(?im)^x\S*\s.*?\s(sky130_fd_sc_hd__\w+)\s*$", deck)}
+    wanted -= defined
+    if not wanted:
+        return ""
+    text = Path(library).read_text(errors="replace")
+    blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+    missing = sorted(wanted - set(blocks))
+    if missing:
+        raise SimulationError(f"the kit library has no {', '.join(missing)}")
+    return "\n".join(blocks[name] for name in sorted(wanted)) + "\n"
+
+
 def figures(text):
     """{name: value} of every 'name = number' line."""
     return {name: float(value) for name, value in FIGURE.findall(text)}

@@ -17,11 +17,11 @@ xr3b  n23  n3   vss sky130_fd_pr__res_high_po_1p41 l=85.63
 * Fixed capacitors
 * ------------------------------------------------------------------------------
 * Each fixed part is 72 % of its capacitor at code 12, less the strays on its
-* node. C1 gives 1.5 pF to the DAC and 0.1 pF to wire, resistor ends and open
-* bank switches. C3 gives 0.06 pF to the amplifier input and the same strays.
+* node. C1 gives 0.18 pF to the DAC and 0.1 pF to wire, resistor ends and
+* open bank switches. C3 gives 0.06 pF to the amplifier input and the same strays.
 * MIM units are capped at 30 um, so m with a matching mf makes up the array.
-xc1   n1   vss  sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=81 mf=81
-xc1r  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=29.18 l=29.18
+xc1   n1   vss  sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=82 mf=82
+xc1r  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=24.57 l=24.57
 * top plate on n2, so the bottom plate's stray lands on out
 xc2   n2   outs sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=21 mf=21
 xc2r  n2   outs sky130_fd_pr__cap_mim_m3_1 w=25.04 l=25.04

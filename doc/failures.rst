@@ -1,0 +1,113 @@
+.. ============================================================================
+.. failures.rst  Design failures met while building, with cause and fix
+.. ============================================================================
+
+Design failures
+===============
+
+1 Use
+-----
+
+Each note gives what failed, its cause and the fix that the design now
+carries. Figures come from schematic runs of ``signoff sim`` at the corner
+named. A limit that is still missed says so and stands in signoff/pending.
+
+2 Filter amplifier and core
+---------------------------
+
+2.1 Open-loop gain of 38 dB
+   An input pair of L = 0.5 um had low output resistance and about 0.2 V of
+   drain-source room. Fixed with an L = 3 um pair, long lvt loads and then a
+   wide-swing cascoded load (70 dB at tt, loop bench).
+
+2.2 Input capacitance of 0.56 pF at n3
+   The pair's bulk on vdd loaded n3 with its well. The bulk is now on the
+   tail, which bootstraps it down to 0.024 pF.
+
+2.3 Input pair in triode at 0.15 V in at ff_hot
+   The lvt PMOS threshold drops more than the lvt NMOS one at ff_hot, so the
+   pair leaves saturation at the bottom of the input range and the loop gain
+   fell to 27 dB. The pair's W/L was held to 53 and the loads and second
+   stage widened, which gives 45.9 dB of DC gain at 0.15 V in. The block
+   budget of 60 dB over the whole input range is still missed there. The
+   filter's own input only reaches 0.18 V at ff_hot (code 0, pedestal only),
+   and no locked row is missed by it at the CI corners.
+
+2.4 Phase margin of 64 degrees and GBW of 8.4 MHz in the first cut
+   Fixed with Rz raised to 2.8 kOhm, which moves the compensation zero into
+   the left half plane, and Cc cut to 4.4 pF (74 degrees and 11 MHz at tt).
+
+2.5 Phase margin of 57 degrees at 1.3 V out at ff_hot
+   A large second-stage gate pulled the second pole down. Fixed with a
+   smaller device and Rz retuned (61 degrees).
+
+2.6 75 kHz gain 0.3 dB low at ff_hot
+   An open-loop gain of 55 dB put a -0.36 % error on the gain of two, which
+   the replica does not see. The cascoded load brought it to -0.25 %.
+
+2.7 C2 bank switch Ron x C of 16 ns at ss_cold
+   With n2 at 0.65 V the body effect raised Ron. The switches are twice as
+   wide (5.5 ns) for 0.12 pF of stray on n2, within its 0.5 pF budget.
+
+2.8 Cascode bias left 0.08 V across the cascode at ff_hot
+   Fixed by widening the bias diode from 1 to 2 um.
+
+2.9 Standard-Vt NMOS loads tried for noise
+   Flicker noise rose to 97 nV/rtHz at 1 kHz and the input range at ff_hot
+   broke, so the lvt loads were kept.
+
+2.10 Amplifier white input noise of 17.9 nV/rtHz against 5
+   The lvt PMOS pair reaches a gm/Id of only 15 to 17 per volt, so 5 nV/rtHz
+   needs about 2 mS, at least 120 uA a side, which the 280 uA budget cannot
+   hold beside a class-A output that sources up to 130 uA. Not fixed. The
+   stretch row output_noise is missed (see the results), and the budget of
+   the plan for the amplifier's share is optimistic.
+
+3 Replica, comparator and bias
+------------------------------
+
+3.1 Wrong latch decisions in simulation
+   Trapezoidal integration rings across the regeneration of the StrongARM
+   latch, which takes under 1 ns, and returned code 10 at tt and 31 at
+   ff_hot. Every deck that takes a comparator decision now runs gear with
+   trtol = 1, which agrees within 0.25 mV with a run at a fixed 0.05 ns step.
+
+3.2 Systematic offset over 10 mV from the output latch
+   A NAND latch directly on the StrongARM outputs loaded the two sides
+   differently depending on its state. Two inverters now buffer the outputs
+   into a NOR latch (0.6 to 1.2 mV, offset bench).
+
+3.3 Replica 1.9 % fast
+   The fixed capacitor was sized for 0.205 pF of estimated parasitics on
+   vrep, but their effective value is 0.087 pF. The trim piece of the fixed
+   capacitor was resized so that the crossing at code 12 matches an ideal
+   320 kOhm and 6.25 pF x (0.7084 + 0.0232 code) within 0.1 % at tt.
+
+3.4 Power-down leakage of 0.69 uA at ff_hot
+   The two replica headers (W = 10, L = 0.15) leaked. They are hvt devices at
+   L = 0.35 now (0.32 nA).
+
+3.5 DAC bias sink of 9.15 uA at ss_cold
+   The DAC's reference leaves about 0.21 V on the sink there. The mirror
+   stacks were resized (upper device 64/4, lower 8/4) for 9.88 uA.
+
+4 Whole circuit and testbenches
+-------------------------------
+
+4.1 Whole-circuit transient too slow for the CPU budget
+   The first tone run took 8.3 CPU-minutes against the cap of 5, with 4.7
+   Newton iterations a timepoint over about 3,000 devices, most of them in
+   the logic. The logic's clock is now gated off once ready is set, its
+   trim register was folded into the search register (24 flops to 19), and
+   the whole-circuit decks run KLU with device bypass, which cut a 10 us
+   segment from 41 s to 18 s.
+
+4.2 CPU figure lost to ngspice's variable substitution
+   A shell line with awk fields ($14) in a control block was read by ngspice
+   as variables and failed the run. The CPU time is now printed by a script
+   that finds the ngspice process above it.
+
+4.3 Logic netlist without its kit cells
+   Listed as a netlist cell, the logic was included as it is, without the
+   kit's cells under it. It is listed by its schematic instead, so the kit's
+   SPICE is pulled in as for the DAC.

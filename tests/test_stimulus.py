@@ -1,0 +1,29 @@
+# ==============================================================================
+# test_stimulus.py  Code streams of the whole-circuit testbenches
+# ==============================================================================
+import re
+
+import numpy as np
+import pytest
+
+from cirta.stimulus import bit_sources, tone_codes
+
+
+def test_tone_codes_reach_minus_one_dbfs():
+    codes = tone_codes(100)
+    assert codes.max() == round(127.5 + 127.5 * 10 ** (-1 / 20))
+    assert codes.min() == round(127.5 - 127.5 * 10 ** (-1 / 20))
+    assert codes[0] == 128 and codes[25] > codes[75]
+
+
+def test_bits_change_half_a_period_after_the_edge():
+    text = bit_sources(np.array([128, 129, 129, 128]), first_code=128)
+    bit0 = re.search(r"(?m)^vcode_src0 code_src0 0 pwl\((.*)\)$", text)[1].split()
+    times = [float(word) for word in bit0[0::2]]
+    assert times[1:3] == pytest.approx([1.5 * 500e-9, 1.5 * 500e-9 + 2e-9], rel=1e-6)
+    assert bit0[3] == "0" and bit0[5] == "{vdd}" and bit0[-1] == "0"
+
+
+def test_every_bit_has_its_source():
+    text = bit_sources(tone_codes(10))
+    assert sorted(int(bit) for bit in re.findall(r"(?m)^vcode_src(\d) ", text)) == list(range(8))
