@@ -19,8 +19,8 @@ from cirta import ngspice  # noqa: E402
 from cirta.measure import read_wrdata, settle_time  # noqa: E402
 
 LSB_V      = 2.35e-3
-RELEASE_S  = 5.13e-6
-STOP_S     = 85e-6
+RELEASE_S  = 2.13e-6
+STOP_S     = 82e-6
 TRIM_BITS  = 5
 KIT_CELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
