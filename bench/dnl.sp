@@ -6,9 +6,12 @@
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Codes change half a period before a rising clock edge and are held one period.
-.param thold = 0.5u
-.param ta    = 1.85u
+* Codes change half a period before a rising clock edge and are held one
+* period. The staircase runs the clock at 4 MHz, twice the product's rate,
+* to halve the run time of the 30 mismatch samples. The levels are static
+* and settle within 16 time constants, so the rate does not enter them.
+.param thold = 0.25u
+.param ta    = 1.725u
 .param trf   = 2n
 
 * ------------------------------------------------------------------------------
@@ -21,7 +24,7 @@ iref     ibias  vss    dc 10u
 vpd      pdsrc  vss    0
 rpd      pdsrc  pd     1k
 
-vclk     clksrc vss    pulse(0 {vdd} 0.1u {trf} {trf} {0.25u-trf} 0.5u)
+vclk     clksrc vss    pulse(0 {vdd} 0.1u {trf} {trf} {thold/2-trf} {thold})
 rclk     clksrc clk    1k
 
 * ------------------------------------------------------------------------------
@@ -53,10 +56,10 @@ xdac     code0 code1 code2 code3 code4 code5 code6 code7 clk pd ibias n1 vdd vss
 xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63
 
 * The filter's 209 pF would set a 4.2 us time constant, so 256 settled codes
-* would need several ms of transient. 2 pF keeps the time constant near
-* 45 ns, every sample sits about ten time constants after its clock edge,
-* and the settled level does not depend on the capacitor.
-cfilter  n1     vss    2p
+* would need several ms of transient. 0.5 pF with the DAC's own 0.18 pF
+* keeps the time constant near 14 ns, every sample sits 215 ns after its
+* clock edge, and the settled level does not depend on the capacitor.
+cfilter  n1     vss    0.5p
 
 * ------------------------------------------------------------------------------
 * Staircase and samples
@@ -65,7 +68,7 @@ cfilter  n1     vss    2p
 * about 1 LSB in the settled levels.
 .option klu
 .save v(n1)
-.tran 5n 130.1u 0 50n
+.tran 5n 65.9u 0 25n
 
 * One sample a code, 35 ns before the rising edge that loads the next code
 .control
@@ -73,7 +76,7 @@ run
 set tranplot = $curplot
 set polydegree = 1
 setplot new
-let sampletime = 2.565e-6 + 0.5e-6*vector(256)
+let sampletime = 2.065e-6 + 0.25e-6*vector(256)
 setscale sampletime
 let level = interpolate({$tranplot}.v(n1))
 wrdata dnl_levels.txt level

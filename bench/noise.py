@@ -5,8 +5,9 @@
 
 An operating point alone leaves every flop of the DAC register and the logic
 in whatever state Newton finds. So a short transient loads the code first,
-and every node voltage at its last point seeds the operating point of the
-.noise run as a nodeset. The run then checks that the code and trim held.
+and the inner nodes of every flop and latch at its last point seed the
+operating point of the .noise run as nodesets. The run then checks that the
+trim code held.
 """
 
 import os
@@ -53,10 +54,10 @@ vcode0 code_src0 0 0
 LOAD = """\
 * noise  code loading transient
 {sources}
-.option klu bypass=1
+.option klu
 .control
 set filetype=ascii
-save all
+save {saved}
 tran 100n {stop} {start}
 write load.raw
 .endc
@@ -96,13 +97,14 @@ def main():
     clock = "vclk   clk_src   0 pulse(0 {vdd} 0 1n 1n 249n 500n)"
     pd = "pwl(0 {vdd} 2.1u {vdd} 2.102u 0)"
     sources = SOURCES.format(clock=clock, pd=pd, **common) + cells
-    ngspice.run(LOAD.format(sources=sources, stop=f"{LOAD_STOP_S:.6g}", start=f"{LOAD_STOP_S - 20e-9:.6g}"),
-                folder, "load")
+    storage = ngspice.storage_nodes(netlist, {"xdac": "dac", "xsar": "cal_sar"})
+    saved = " ".join(f"v({node})" for node in storage)
+    ngspice.run(LOAD.format(sources=sources, saved=saved, stop=f"{LOAD_STOP_S:.6g}",
+                            start=f"{LOAD_STOP_S - 20e-9:.6g}"), folder, "load")
     voltages = ngspice.final_voltages(folder / "load.raw")
-    inner = {node: volts for node, volts in voltages.items() if "." in node}
-    if not inner:
-        raise ngspice.SimulationError("the loading transient saved no inner node")
-    nodesets = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(inner.items()))
+    if sorted(voltages) != sorted(storage):
+        raise ngspice.SimulationError("the loading transient did not save every flop node")
+    nodesets = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(voltages.items()))
 
     sources = SOURCES.format(clock="vclk   clk_src   0 0", pd="0", **common) + cells
     text = ngspice.run(NOISE.format(sources=sources, nodesets=nodesets, low=LOW_HZ, high=HIGH_HZ), folder, "noise")

@@ -49,6 +49,41 @@ def kit_cells(deck, netlist, library):
     return "\n".join(blocks[name] for name in sorted(wanted)) + "\n"
 
 
+def _device_nodes(row):
+    nodes = []
+    for word in row.split()[1:]:
+        if "=" in word or word.lower().startswith("sky130_"):
+            break
+        nodes.append(word)
+    return nodes
+
+
+def storage_nodes(netlist, blocks):
+    """Inner nodes of every kit flop and latch in the named blocks, as xdut.BLOCK.INSTANCE.NODE.
+
+    blocks maps the instance name of a block inside the device under test to
+    its subcircuit, for example {"xdac": "dac"}.
+    """
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    bodies = {match[1].lower(): (match[2].split(), match[3])
+              for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text)}
+    nodes = []
+    for instance, name in blocks.items():
+        if name.lower() not in bodies:
+            raise SimulationError(f"the netlist has no .subckt {name}")
+        for line in bodies[name.lower()][1].split("\n"):
+            words = line.split()
+            if not words or words[0][0].lower() != "x" or not re.fullmatch(r"(?i)sky130_fd_sc_hd__(df|dl|sdf|edf)\w*", words[-1]):
+                continue
+            ports, body = bodies[words[-1].lower()]
+            inner = sorted({node for row in body.split("\n") if row[:1].upper() == "X"
+                            for node in _device_nodes(row)} - set(ports))
+            nodes += [f"xdut.{instance}.{words[0]}.{node}".lower() for node in inner]
+    if not nodes:
+        raise SimulationError("no flop or latch found in the blocks")
+    return nodes
+
+
 def figures(text):
     """{name: value} of every 'name = number' line."""
     return {name: float(value) for name, value in FIGURE.findall(text)}

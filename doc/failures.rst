@@ -91,10 +91,42 @@ named. A limit that is still missed says so and stands in signoff/pending.
    The DAC's reference leaves about 0.21 V on the sink there. The mirror
    stacks were resized (upper device 64/4, lower 8/4) for 9.88 uA.
 
-4 Whole circuit and testbenches
+4 DAC
+-----
+
+4.1 First DNL deck too slow
+   A three-period hold with 10 pF on n1 took about 8.5 CPU-minutes a run.
+   The bench now holds each code one clock period with 2 pF on n1, which
+   keeps the time constant near 45 ns (about ten time constants a sample),
+   and the settled level does not depend on the capacitor.
+
+4.2 Samples read from the wrong points
+   .option interp did not give the grid that the samples were indexed on.
+   The levels are now interpolated onto a vector of sample times.
+
+4.3 Overshoot of 368 % after release in a bias check
+   The register loaded a new code on the first clock after release, and the
+   switch charge went into the ideal source that held n1. The check now runs
+   the DAC before power-down, so release moves no switch.
+
+4.4 DNL of about 1 LSB from the simulator, not the circuit
+   With device bypass, or with a 25 ns setup before the clock and the
+   default truncation tolerance, the settled levels came out wrong by about
+   1 LSB at ff_hot (DNL 1.19 and 224 LSB in two runs). The DNL deck runs KLU
+   without bypass and changes the codes half a period before the clock,
+   which gives the same figures as a run with trtol = 1 (DNL 0.089 LSB at
+   ff_hot) in less than half the CPU time.
+
+4.5 Corner DNL of 0.09 LSB at the 15 to 16 step
+   In the kit's models the corner threshold shift follows a device's whole
+   width, not its finger width, so a 16-finger segment and 15 single units
+   shift differently at ss_cold and ff_hot. The figure is well inside the
+   0.6 LSB limit, and the sizing was kept.
+
+5 Whole circuit and testbenches
 -------------------------------
 
-4.1 Whole-circuit transient too slow for the CPU budget
+5.1 Whole-circuit transient too slow for the CPU budget
    The first tone run took 8.3 CPU-minutes against the cap of 5, with 4.7
    Newton iterations a timepoint over about 3,000 devices, most of them in
    the logic. The logic's clock is now gated off once ready is set, its
@@ -102,12 +134,25 @@ named. A limit that is still missed says so and stands in signoff/pending.
    the whole-circuit decks run KLU with device bypass, which cut a 10 us
    segment from 41 s to 18 s.
 
-4.2 CPU figure lost to ngspice's variable substitution
+5.2 CPU figure lost to ngspice's variable substitution
    A shell line with awk fields ($14) in a control block was read by ngspice
    as variables and failed the run. The CPU time is now printed by a script
    that finds the ngspice process above it.
 
-4.3 Logic netlist without its kit cells
+5.3 Logic netlist without its kit cells
    Listed as a netlist cell, the logic was included as it is, without the
    kit's cells under it. It is listed by its schematic instead, so the kit's
    SPICE is pulled in as for the DAC.
+
+5.4 Wrong trim code in the whole circuit
+   With trapezoidal integration the wake testbench's search ended at code 16,
+   and with gear at the default truncation tolerance at code 8, against 12
+   from the response testbench. The project's row wake_trim_error caught
+   both. The wake testbench runs gear with trtol = 1, like every deck that
+   takes a comparator decision, and finds code 12.
+
+5.5 Command testbenches without their own kit cells
+   A command testbench gets the cells of its listed blocks only, so the
+   clock buffer of the fixture and the buffers of the search were undefined.
+   The kit's definitions of the cells that a deck uses and the netlist lacks
+   are now added from the kit's library.

@@ -16,23 +16,23 @@ xmhd  dtop  pd  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 
 * ------------------------------------------------------------------------------
 * Replica resistor, 16 units
 * ------------------------------------------------------------------------------
-* l = 85.64 gives 20.0 kOhm a unit at tt, the unit of the filter
-xr1   rtop  r1    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr2   r1    r2    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr3   r2    r3    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr4   r3    r4    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr5   r4    r5    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr6   r5    r6    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr7   r6    r7    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr8   r7    r8    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr9   r8    r9    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr10  r9    r10   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr11  r10   r11   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr12  r11   r12   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr13  r12   r13   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr14  r13   r14   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr15  r14   r15   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xr16  r15   vrep  vss  sky130_fd_pr__res_high_po_1p41 l=85.64
+* l = 85.63 gives 20.0 kOhm a unit at tt, the unit of the filter
+xr1   rtop  r1    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr2   r1    r2    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr3   r2    r3    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr4   r3    r4    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr5   r4    r5    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr6   r5    r6    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr7   r6    r7    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr8   r7    r8    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr9   r8    r9    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr10  r9    r10   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr11  r10   r11   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr12  r11   r12   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr13  r12   r13   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr14  r13   r14   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr15  r14   r15   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xr16  r15   vrep  vss  sky130_fd_pr__res_high_po_1p41 l=85.63
 
 * ------------------------------------------------------------------------------
 * Reset and power-down clamps
@@ -102,25 +102,25 @@ xms4  b4  trim4  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * ------------------------------------------------------------------------------
 * Threshold divider, 7 units over 12
 * ------------------------------------------------------------------------------
-xd1   dtop  d1    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd2   d1    d2    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd3   d2    d3    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd4   d3    d4    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd5   d4    d5    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd6   d5    d6    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd7   d6    vtap  vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd8   vtap  d8    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd9   d8    d9    vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd10  d9    d10   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd11  d10   d11   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd12  d11   d12   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd13  d12   d13   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd14  d13   d14   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd15  d14   d15   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd16  d15   d16   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd17  d16   d17   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd18  d17   d18   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
-xd19  d18   vss   vss  sky130_fd_pr__res_high_po_1p41 l=85.64
+xd1   dtop  d1    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd2   d1    d2    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd3   d2    d3    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd4   d3    d4    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd5   d4    d5    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd6   d5    d6    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd7   d6    vtap  vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd8   vtap  d8    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd9   d8    d9    vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd10  d9    d10   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd11  d10   d11   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd12  d11   d12   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd13  d12   d13   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd14  d13   d14   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd15  d14   d15   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd16  d15   d16   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd17  d16   d17   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd18  d17   d18   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
+xd19  d18   vss   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
 
 * ------------------------------------------------------------------------------
 * Tap capacitor

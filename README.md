@@ -45,3 +45,97 @@ Python with the packages pinned in requirements.txt.
 `bash .ci/run` installs what it needs into build/venv and runs `make test`
 from a clean tree. `make offset` runs the comparator offset testbench at
 ss_cold alone.
+
+## 4 Ports
+
+The top level `cirta` (spice/cirta.spice) has the ports below. It is not a
+sign-off cell, and the whole-circuit testbenches include it.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| clk | input | 2 MHz sample and calibration clock, may run in power-down |
+| pd | input | Power-down, active high, also the asynchronous reset of the logic |
+| code7 to code0 | input | DAC code, registered on the rising clock edge |
+| cal_bypass | input | High: the filter takes trim_in4 to trim_in0 and no search runs |
+| trim_in4 to trim_in0 | input | Trim code for bypass mode |
+| iref | input | 10 uA reference current, sourced into the pin by the host |
+| out | output | Filter output, 0.4 to 1.0 V, 5 pF load |
+| ready | output | Calibration done, code applied to the filter |
+| trim4 to trim0 | output | Code applied to the filter |
+| vdac | analog test | Node n1, for AC stimulus and DNL |
+
+## 5 Design
+
+### 5.1 DAC
+
+The 8-bit register of kit flops (sky130_fd_sc_hd__dfxtp_1) runs behind the
+kit's latch-based clock gate, enabled by the inverse of pd. The upper nibble
+drives a 4-to-15 thermometer decoder of kit gates, the lower one four binary
+bits. Each unit is a 0.42/20 um PMOS finger of 58.8 nA under an lvt cascode,
+and a segment is one device of 16 fingers, so the kit's area-scaled mismatch
+model gives each its own draw. A pedestal of 170 fingers adds 10 uA, and lvt
+steering pairs send every source to n1 or to vss. The DAC's reference diode
+takes the 10 uA that the bias block sinks from it. Source and cascode gates
+sit at one DC level, and the lvt cascode's lower threshold leaves every
+source 0.5 to 0.75 V of Vsd over the corners, so one current biases both. A
+resistor unit keeps steering kicks on the cascode line off the source
+gates.
+
+### 5.2 Filter core
+
+The filter is the third-order single-amplifier lowpass of section 11.6 of
+the chapter on sensitivity and component spread, with R1 = 20 kOhm (the
+DAC's load), R2 = R3 = 40 kOhm and tapered capacitors C1 = 208.8 pF,
+C2 = 54.7 pF (bottom plate on out) and C3 = 36.6 pF at the calibrated code.
+Every resistor is built of one 20.0 kOhm unit of res_high_po_1p41
+(l = 85.63 um). Each capacitor is a fixed MIM part of 72 % plus a 5-bit
+binary MIM bank switched by one code, so that C(code) = C x (0.72 +
+0.0232 code). The fixed parts are reduced by the stray on their node,
+including the DAC's 0.18 pF on n1. The two-stage Miller amplifier has an
+lvt PMOS input pair with its bulk on the tail, a wide-swing cascoded NMOS
+mirror load and an NMOS common-source output, and Rf = Rg = 5 kOhm (four
+units each) set the gain of two.
+
+### 5.3 Calibration
+
+The replica charges a MIM capacitor with its own 5-bit bank from vdd
+through 16 resistor units (320 kOhm), for a time constant of 2.0 us at the
+calibrated code. A 12:7 divider of the same unit gives the threshold of
+12/19 vdd, about 1 - 1/e, and a MIM capacitor on the tap equal to the
+replica capacitor keeps the comparator's kickback common mode. The fixed
+replica capacitor is smaller by half a bank step and by the replica's own
+parasitics, so the search rounds instead of truncating. The comparator is a
+StrongARM latch with an NMOS pair, buffered into a NOR latch. cal_sar
+(rtl/cal_sar.sv) runs the search, and Yosys maps it to 87 kit cells with 19
+flops.
+
+### 5.4 Bias and power-down
+
+An NMOS diode takes iref, and cascoded NMOS mirrors sink 10 uA each from the
+DAC's and the amplifier's reference diodes. No block is self-biased, so no
+start-up circuit is needed. In power-down the mirror gates are pulled to
+vss, the DAC's and amplifier's gate lines to vdd, the replica's headers
+open, and the register and logic clocks stop at their clock gates. Only the
+two flops of the reset synchroniser see the running clock.
+
+## 6 Calibration and wake-up
+
+pd resets the logic asynchronously. Its release passes a two-flop
+synchroniser on clk, and the search clock passes the kit's latch-based
+clock gate, enabled by the synchronised release until ready is set. The
+filter holds code 31 until the end, so every bank capacitor follows its node
+from release, and the one update at the end can only open switches. The
+sequence is given below in clock periods after pd falls.
+
+| Step | Periods | Ends at |
+|---|---|---|
+| Release through the synchroniser | 2 | 1 us |
+| Bias, replica and divider tap settle | 6 | 4 us |
+| Five bits, each 1 reset, 4 charge and 1 compare | 30 | 19 us |
+| Filter takes the code, ready rises | at the last edge | 19 us |
+
+The comparator output cmp_fast is high when the replica is above the
+threshold at the compare edge, so its RC is too small and the trial bit
+stays set. With cal_bypass high, the filter takes trim_in once the bias
+wait is over.
