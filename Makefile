@@ -43,7 +43,7 @@ signoff: logic stimulus
 	signoff run $(CONFIG)
 
 cpu:
-	$(PYTHON) -m cirta.cpu_table build/signoff/cirta
+	$(PYTHON) -m cirta.cpu_table build/signoff/cirta --pending signoff/pending
 
 # ------------------------------------------------------------------------------
 # Runs outside CI

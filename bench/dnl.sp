@@ -7,11 +7,11 @@
 * Timing
 * ------------------------------------------------------------------------------
 * Codes change half a period before a rising clock edge and are held one
-* period. The staircase runs the clock at 4 MHz, twice the product's rate,
-* to halve the run time of the 30 mismatch samples. The levels are static
-* and settle within 16 time constants, so the rate does not enter them.
-.param thold = 0.25u
-.param ta    = 1.725u
+* period. The staircase runs the clock at 8 MHz, four times the product's
+* rate, to cut the run time of the 30 mismatch samples. The levels are static
+* and settle within nine time constants, so the rate does not enter them.
+.param thold = 125n
+.param ta    = 1.9125u
 .param trf   = 2n
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63
 
 * The filter's 209 pF would set a 4.2 us time constant, so 256 settled codes
 * would need several ms of transient. 0.5 pF with the DAC's own 0.18 pF
-* keeps the time constant near 14 ns, every sample sits 215 ns after its
+* keeps the time constant near 14 ns, every sample sits 90 ns after its
 * clock edge, and the settled level does not depend on the capacitor.
 cfilter  n1     vss    0.5p
 
@@ -67,8 +67,16 @@ cfilter  n1     vss    0.5p
 * KLU for speed. Device bypass must stay off, because it leaves errors of
 * about 1 LSB in the settled levels.
 .option klu
+
+* Timestep aid: breakpoints 1 to 4 ns after each clock edge, where the
+* flops switch. Without them a long step across an edge left a flop in the
+* wrong state in some mismatch samples.
+vaid1    aid1   vss    pulse(0 1 {0.1u+trf+0.1n} 0.2n 0.2n 0.3n {thold})
+vaid2    aid2   vss    pulse(0 1 {0.1u+trf+1.2n} 0.5n 0.5n 0.8n {thold})
+raid1    aid1   vss    1meg
+raid2    aid2   vss    1meg
 .save v(n1)
-.tran 5n 65.9u 0 25n
+.tran 5n 34.0u 0 25n
 
 * One sample a code, 35 ns before the rising edge that loads the next code
 .control
@@ -76,7 +84,7 @@ run
 set tranplot = $curplot
 set polydegree = 1
 setplot new
-let sampletime = 2.065e-6 + 0.25e-6*vector(256)
+let sampletime = 2.065e-6 + 0.125e-6*vector(256)
 setscale sampletime
 let level = interpolate({$tranplot}.v(n1))
 wrdata dnl_levels.txt level

@@ -1,8 +1,9 @@
 * ==============================================================================
 * fixture.spice  Whole-circuit fixture shared by the testbenches
 * ==============================================================================
-* The including deck defines the sources pd_src, byp_src, trim_src0 to 4 and
-* code_src0 to 7, each referred to ground.
+* The including deck defines the sources clk_src, pd_src, byp_src, trim_src0
+* to 4 and code_src0 to 7, each referred to ground, and a clock period of
+* 500 ns with edges at 0 and 250 ns.
 
 * ------------------------------------------------------------------------------
 * Device under test and its load
@@ -26,6 +27,15 @@ iref  host  iref 10u
 * ------------------------------------------------------------------------------
 rclk    clk_src clk_in 1k
 xclkbuf clk_in 0 0 host host clk sky130_fd_sc_hd__clkbuf_2
+
+* Timestep aid: breakpoints 1 to 4 ns after each clock edge, where the logic
+* switches and the comparator decides. Without them long steps across the
+* edges left flops in the wrong state at ff_hot, in the DAC register (THD
+* -24 dBc) and in the search (code 27 against 24).
+vaid1   aid1 0 pulse(0 1 1.2n 0.2n 0.2n 0.3n 250n)
+vaid2   aid2 0 pulse(0 1 2.1n 0.5n 0.5n 0.6n 250n)
+raid1   aid1 0 1meg
+raid2   aid2 0 1meg
 
 * ------------------------------------------------------------------------------
 * Controls and codes through 1 kOhm each

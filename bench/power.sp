@@ -3,7 +3,9 @@
 .include ../spice/cirta.spice
 .include fixture.spice
 
-* KLU and device bypass cut the run time of the whole circuit by about half
+* KLU and device bypass cut the run time by about half. Bypass can leave a
+* register flop in the wrong state, which moves the DAC's share of the
+* supply current by a few uA at most, so it is kept here alone.
 .option klu bypass=1
 
 * ==============================================================================

@@ -20,7 +20,7 @@ from cirta.measure import read_wrdata, settle_time  # noqa: E402
 
 LSB_V      = 2.35e-3
 RELEASE_S  = 2.13e-6
-STOP_S     = 82e-6
+STOP_S     = 72e-6
 TRIM_BITS  = 5
 KIT_CELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -31,10 +31,11 @@ CIRCUIT = """\
 .include "{root}/spice/cirta.spice"
 .include "{root}/bench/fixture.spice"
 
-* KLU and device bypass cut the run time of the whole circuit by about half.
 * The comparator regenerates in under 1 ns, where trapezoidal integration
-* rings, so gear with a tight truncation tolerance is used.
-.option klu bypass=1 method=gear trtol=1
+* rings, so gear with a tight truncation tolerance is used. Device bypass
+* stays off: with it, or without the fixture's timestep aid, the search at
+* ff_hot ended at code 27 or never ended.
+.option klu method=gear trtol=1
 
 vclk   clk_src   0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
 

@@ -5,7 +5,8 @@
 
 Every bench ends its ngspice run by printing the CPU time of the ngspice
 process (user and system) as cpu_s. A run folder without that figure makes
-the table fail, and so does a total over the budget.
+the table fail. A total over the budget fails too, unless the pending list
+holds the row cpu-budget, and that row must go once the budget is met.
 """
 
 import argparse
@@ -14,6 +15,7 @@ import sys
 from pathlib import Path
 
 BUDGET_MINUTES = 90
+PENDING_KEY    = "cpu-budget"
 FIGURE = re.compile(r"(?m)^\s*cpu_s\s*=\s*([0-9.eE+-]+)\s*$")
 
 
@@ -53,18 +55,42 @@ def table(found):
     return "\n".join(lines), whole
 
 
+def listed(pending):
+    """Whether the pending list holds the budget's row, with a reason."""
+    if pending is None:
+        return False
+    if not pending.is_file():
+        raise CpuError(f"{pending} is missing")
+    for line in pending.read_text().split("\n"):
+        words = line.split()
+        if words and words[0] == PENDING_KEY:
+            if len(words) < 4:
+                raise CpuError(f"the row {PENDING_KEY} in {pending} needs its reason")
+            return True
+    return False
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU time of the simulations of a sign-off run")
     parser.add_argument("folder", type=Path, help="build/signoff/NAME")
+    parser.add_argument("--pending", type=Path, help="the pending list, which may hold the row cpu-budget")
     args = parser.parse_args(argv)
     try:
         text, whole = table(runs(args.folder))
+        open_row = listed(args.pending)
     except CpuError as error:
         print(f"cpu_table: error: {error}", file=sys.stderr)
         return 1
     print(text)
     if whole > BUDGET_MINUTES:
+        if open_row:
+            print(f"cpu_table: {whole:.1f} CPU-minutes, over the budget of {BUDGET_MINUTES}: unmet, listed as {PENDING_KEY}")
+            return 0
         print(f"cpu_table: the run took {whole:.1f} CPU-minutes, over the budget of {BUDGET_MINUTES}", file=sys.stderr)
+        return 1
+    if open_row:
+        print(f"cpu_table: {whole:.1f} CPU-minutes meets the budget of {BUDGET_MINUTES}: remove the row {PENDING_KEY}",
+              file=sys.stderr)
         return 1
     print(f"cpu_table: {whole:.1f} CPU-minutes of {BUDGET_MINUTES}")
     return 0

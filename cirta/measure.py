@@ -39,9 +39,11 @@ def read_wrdata(path, vectors):
     time = table[:, 0]
     if any(not np.array_equal(time, table[:, 2 * index]) for index in range(vectors)):
         raise MeasureError(f"{path}: the scale columns disagree")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return time, [table[:, 2 * index + 1] for index in range(vectors)]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time falls")
+    # ngspice writes a breakpoint twice at times, so keep its last value
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], [table[keep, 2 * index + 1] for index in range(vectors)]
 
 
 # ------------------------------------------------------------------------------

@@ -49,39 +49,128 @@ def kit_cells(deck, netlist, library):
     return "\n".join(blocks[name] for name in sorted(wanted)) + "\n"
 
 
-def _device_nodes(row):
-    nodes = []
-    for word in row.split()[1:]:
-        if "=" in word or word.lower().startswith("sky130_"):
-            break
-        nodes.append(word)
-    return nodes
+def _devices(body):
+    """(gate, [drain, source]) of each transistor line of a kit cell."""
+    found = []
+    for row in body.split("\n"):
+        words = row.split()
+        if len(words) >= 5 and words[0][:1].upper() == "X":
+            found.append((words[2], [words[1], words[3]]))
+    return found
 
 
-def storage_nodes(netlist, blocks):
-    """Inner nodes of every kit flop and latch in the named blocks, as xdut.BLOCK.INSTANCE.NODE.
+def flop_nodesets(netlist, block, instance, levels, vdd):
+    """Nodesets that put flops of one block in a chosen state.
 
-    blocks maps the instance name of a block inside the device under test to
-    its subcircuit, for example {"xdac": "dac"}.
+    levels maps the net that a flop's Q drives, inside the subcircuit block,
+    to 0 or 1. Each flop gets its Q net, the storage node that drives Q
+    through an inverter, and the node before that, so that Newton starts in
+    the wanted state. instance is the block's path, such as xdut.xdac.
     """
     text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
     bodies = {match[1].lower(): (match[2].split(), match[3])
               for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text)}
-    nodes = []
-    for instance, name in blocks.items():
-        if name.lower() not in bodies:
-            raise SimulationError(f"the netlist has no .subckt {name}")
-        for line in bodies[name.lower()][1].split("\n"):
-            words = line.split()
-            if not words or words[0][0].lower() != "x" or not re.fullmatch(r"(?i)sky130_fd_sc_hd__(df|dl|sdf|edf)\w*", words[-1]):
-                continue
-            ports, body = bodies[words[-1].lower()]
-            inner = sorted({node for row in body.split("\n") if row[:1].upper() == "X"
-                            for node in _device_nodes(row)} - set(ports))
-            nodes += [f"xdut.{instance}.{words[0]}.{node}".lower() for node in inner]
-    if not nodes:
-        raise SimulationError("no flop or latch found in the blocks")
-    return nodes
+    if block.lower() not in bodies:
+        raise SimulationError(f"the netlist has no .subckt {block}")
+    lines, found = [], set()
+    for row in bodies[block.lower()][1].split("\n"):
+        words = row.split()
+        if not words or not re.fullmatch(r"(?i)sky130_fd_sc_hd__df\w*", words[-1]):
+            continue
+        ports, body = bodies[words[-1].lower()]
+        net = dict(zip(ports, words[1:-1])).get("Q", "").lower()
+        if net not in levels:
+            continue
+        devices = _devices(body)
+        storage = {gate for gate, ends in devices if "Q" in ends}
+        before = {gate for gate, ends in devices if storage & set(ends) and gate not in ports}
+        if len(storage) != 1 or len(before) != 1:
+            raise SimulationError(f"{words[-1]} has no single storage node before Q")
+        level = levels[net]
+        path = f"{instance}.{words[0]}".lower()
+        # a port's node carries the name of the level above, so it is left out
+        if net not in (port.lower() for port in bodies[block.lower()][0]):
+            lines.append(f".nodeset v({instance}.{net})={level * vdd:.4g}")
+        lines += [f".nodeset v({path}.{storage.pop()})={(1 - level) * vdd:.4g}",
+                  f".nodeset v({path}.{before.pop()})={level * vdd:.4g}"]
+        found.add(net)
+    if missing := sorted(set(levels) - found):
+        raise SimulationError(f"no flop of {block} drives {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def figures(text):
+    """{name: value} of every 'name = number' line."""
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def kit_cells(deck, netlist, library):
+    """Definitions from the kit's library of the cells that deck instantiates and netlist lacks.
+
+    A command bench gets the cells of its listed blocks only, so the kit cells
+    of its own fixture (clock buffers, loads) are added here.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"))}
+    wanted = {name.lower() for name in re.findall(r"(?im)^x\S*\s.*?\s(sky130_fd_sc_hd__\w+)\s*$", deck)}
+    wanted -= defined
+    if not wanted:
+        return ""
+    text = Path(library).read_text(errors="replace")
+    blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+    missing = sorted(wanted - set(blocks))
+    if missing:
+        raise SimulationError(f"the kit library has no {', '.join(missing)}")
+    return "\n".join(blocks[name] for name in sorted(wanted)) + "\n"
+
+
+def _devices(body):
+    """(gate, [drain, source]) of each transistor line of a kit cell."""
+    found = []
+    for row in body.split("\n"):
+        words = row.split()
+        if len(words) >= 5 and words[0][:1].upper() == "X":
+            found.append((words[2], [words[1], words[3]]))
+    return found
+
+
+def flop_nodesets(netlist, block, instance, levels, vdd):
+    """Nodesets that put flops of one block in a chosen state.
+
+    levels maps the net that a flop's Q drives, inside the subcircuit block,
+    to 0 or 1. Each flop gets its Q net, the storage node that drives Q
+    through an inverter, and the node before that, so that Newton starts in
+    the wanted state. instance is the block's path, such as xdut.xdac.
+    """
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    bodies = {match[1].lower(): (match[2].split(), match[3])
+              for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text)}
+    if block.lower() not in bodies:
+        raise SimulationError(f"the netlist has no .subckt {block}")
+    lines, found = [], set()
+    for row in bodies[block.lower()][1].split("\n"):
+        words = row.split()
+        if not words or not re.fullmatch(r"(?i)sky130_fd_sc_hd__df\w*", words[-1]):
+            continue
+        ports, body = bodies[words[-1].lower()]
+        net = dict(zip(ports, words[1:-1])).get("Q", "").lower()
+        if net not in levels:
+            continue
+        devices = _devices(body)
+        storage = {gate for gate, ends in devices if "Q" in ends}
+        before = {gate for gate, ends in devices if storage & set(ends) and gate not in ports}
+        if len(storage) != 1 or len(before) != 1:
+            raise SimulationError(f"{words[-1]} has no single storage node before Q")
+        level = levels[net]
+        path = f"{instance}.{words[0]}".lower()
+        # a port's node carries the name of the level above, so it is left out
+        if net not in (port.lower() for port in bodies[block.lower()][0]):
+            lines.append(f".nodeset v({instance}.{net})={level * vdd:.4g}")
+        lines += [f".nodeset v({path}.{storage.pop()})={(1 - level) * vdd:.4g}",
+                  f".nodeset v({path}.{before.pop()})={level * vdd:.4g}"]
+        found.add(net)
+    if missing := sorted(set(levels) - found):
+        raise SimulationError(f"no flop of {block} drives {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
 
 
 def figures(text):

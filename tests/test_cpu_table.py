@@ -51,3 +51,22 @@ def test_garbled_figure_fails(tmp_path):
 def test_over_budget_fails(tmp_path):
     make_run(tmp_path, "tone", "tt", f"cpu_s = {91 * 60}\n")
     assert main([str(tmp_path)]) == 1
+
+
+def test_over_budget_passes_only_when_listed(tmp_path):
+    make_run(tmp_path, "tone", "tt", f"cpu_s = {91 * 60}\n")
+    pending = tmp_path / "pending"
+    pending.write_text("cirta:spec:sfdr  not built yet here\ncpu-budget  the whole run takes more than 90 CPU-minutes\n")
+    assert main([str(tmp_path), "--pending", str(pending)]) == 0
+
+
+def test_listed_row_fails_once_the_budget_is_met(tmp_path):
+    make_run(tmp_path, "tone", "tt", "cpu_s = 60\n")
+    pending = tmp_path / "pending"
+    pending.write_text("cpu-budget  the whole run takes more than 90 CPU-minutes\n")
+    assert main([str(tmp_path), "--pending", str(pending)]) == 1
+
+
+def test_missing_pending_list_fails(tmp_path):
+    make_run(tmp_path, "tone", "tt", "cpu_s = 60\n")
+    assert main([str(tmp_path), "--pending", str(tmp_path / "absent")]) == 1

@@ -116,3 +116,17 @@ def test_short_row_fails(tmp_path):
     path.write_text("0 1\n1 2\n2\n3 4\n4 5\n")
     with pytest.raises(MeasureError, match="columns"):
         read_wrdata(path, 1)
+
+
+def test_repeated_time_keeps_the_last_value(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("0 1 0 5\n1 2 1 6\n1 3 1 7\n2 4 2 8\n3 5 3 9\n")
+    time, (first, second) = read_wrdata(path, 2)
+    assert list(time) == [0, 1, 2, 3] and list(first) == [1, 3, 4, 5] and list(second) == [5, 7, 8, 9]
+
+
+def test_falling_time_fails(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("0 1\n2 2\n1 3\n3 4\n4 5\n")
+    with pytest.raises(MeasureError, match="falls"):
+        read_wrdata(path, 1)

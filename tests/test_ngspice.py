@@ -3,49 +3,7 @@
 # ==============================================================================
 import pytest
 
-from cirta.ngspice import SimulationError, figures, final_voltages, kit_cells
-
-RAW = """Title: * test
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(a)\tvoltage
-\t2\txdut.x1.a_27_47#\tvoltage
-\t3\ti(vdd)\tcurrent
-Values:
- 0\t0.0
-\t1.0
-\t0.5
-\t-1e-3
- 1\t1e-9
-\t1.8
-\t0.0
-\t-2e-3
-"""
-
-
-def test_last_point_of_a_raw_file(tmp_path):
-    path = tmp_path / "load.raw"
-    path.write_text(RAW)
-    assert final_voltages(path) == {"a": 1.8, "xdut.x1.a_27_47#": 0.0}
-
-
-def test_cut_off_raw_file_fails(tmp_path):
-    path = tmp_path / "load.raw"
-    path.write_text(RAW.rsplit("\n", 3)[0] + "\n")
-    with pytest.raises(SimulationError):
-        final_voltages(path)
-
-
-def test_raw_file_without_values_fails(tmp_path):
-    path = tmp_path / "load.raw"
-    path.write_text(RAW.split("Values:")[0])
-    with pytest.raises(SimulationError):
-        final_voltages(path)
-
+from cirta.ngspice import SimulationError, figures, flop_nodesets, kit_cells
 
 def test_figures_take_plain_names_only():
     assert figures("trim_code = 12\nv(out) = 3\nx = -1.5e-3\nnoise = fast\n") == {"trim_code": 12.0, "x": -1.5e-3}
@@ -69,3 +27,35 @@ def test_kit_cell_missing_from_the_library_fails(tmp_path):
     library.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
     with pytest.raises(SimulationError, match="clkbuf_16"):
         kit_cells("xa a 0 0 vdd vdd b sky130_fd_sc_hd__clkbuf_16\n", netlist, library)
+
+
+FLOP_NETLIST = """\
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+X0 s0 CLK d0 VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 s1 s0 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X9 s1 s0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X11 VPWR s1 Q VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X23 VGND s1 Q VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt block d clk out vdd vss
+xff0 clk d vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+xff1 clk q0 vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_1
+.ends
+"""
+
+
+def test_flop_nodesets_set_q_and_its_storage_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLOP_NETLIST)
+    lines = flop_nodesets(netlist, "block", "xdut.xb", {"q0": 1, "out": 0}, 1.8).split("\n")
+    assert ".nodeset v(xdut.xb.q0)=1.8" in lines
+    assert ".nodeset v(xdut.xb.xff0.s1)=0" in lines and ".nodeset v(xdut.xb.xff0.s0)=1.8" in lines
+    assert ".nodeset v(xdut.xb.xff1.s1)=1.8" in lines and ".nodeset v(xdut.xb.xff1.s0)=0" in lines
+    assert not any("v(xdut.xb.out)" in line for line in lines)
+
+
+def test_flop_nodesets_fail_on_an_unknown_net(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLOP_NETLIST)
+    with pytest.raises(SimulationError, match="q7"):
+        flop_nodesets(netlist, "block", "xdut.xb", {"q7": 1}, 1.8)
