@@ -6,7 +6,7 @@ KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG  := signoff/cirta.toml
 
-.PHONY: all logic stimulus test pytest signoff cpu offset clean
+.PHONY: all logic stimulus test pytest signoff cpu offset plots clean
 
 all: logic stimulus
 	signoff sim $(CONFIG) tone --corner tt
@@ -50,6 +50,9 @@ cpu:
 # ------------------------------------------------------------------------------
 offset: logic
 	signoff sim $(CONFIG) offset --corner ss_cold
+
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/cirta -o doc
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cirta import ngspice  # noqa: E402
+from cirta.stimulus import static_sources  # noqa: E402
 
 LOW_HZ     = 1e3
 HIGH_HZ    = 150e3
@@ -35,21 +36,7 @@ vclk   clk_src   0 0
 vpd    pd_src    0 0
 
 * Trim code 12 on the pins, mid-scale code 128
-vbyp   byp_src   0 {{vdd}}
-vtrim4 trim_src4 0 0
-vtrim3 trim_src3 0 {{vdd}}
-vtrim2 trim_src2 0 {{vdd}}
-vtrim1 trim_src1 0 0
-vtrim0 trim_src0 0 0
-vcode7 code_src7 0 {{vdd}}
-vcode6 code_src6 0 0
-vcode5 code_src5 0 0
-vcode4 code_src4 0 0
-vcode3 code_src3 0 0
-vcode2 code_src2 0 0
-vcode1 code_src1 0 0
-vcode0 code_src0 0 0
-
+{sources}
 {nodesets}
 .control
 op
@@ -79,7 +66,8 @@ def main():
     names = " ".join(name for name in probes if name not in ("supply_level", "vdac_level"))
 
     cells = ngspice.kit_cells((ROOT / "bench/fixture.spice").read_text(), netlist, KIT_CELLS)
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT, cells=cells,
+    sources = static_sources(CODE, TRIM_CODE, bypass=True, level="{vdd}")
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT, cells=cells, sources=sources,
                        nodesets=nodesets, levels=levels, names=names, low=LOW_HZ, high=HIGH_HZ)
     found = ngspice.figures(ngspice.run(deck, folder, "noise"))
     if any(name not in found for name in [*probes, "out_noise_uvrms"]):
@@ -94,13 +82,18 @@ def main():
     print(f"trim_code = {trim}")
     print(f"vdac_v = {found['vdac_level']:.5f}")
     print(f"out_noise_uvrms = {found['out_noise_uvrms']:.3f}")
+
+
+def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.2f}")
+    return children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
     try:
         main()
     except Exception as error:  # every failure must stop the bench
+        print(f"cpu_s = {cpu_seconds():.2f}")
         print(f"noise: error: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.2f}")

@@ -1,5 +1,4 @@
-* offset.sp  Comparator offset with the replica and divider as sources
-* ==============================================================================
+* offset  Comparator offset with the replica and divider as sources
 
 * The latch regenerates in under 1 ns. Trapezoidal integration rings across
 * it and returned wrong decisions, and Gear at the default trtol put the

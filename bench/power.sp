@@ -13,8 +13,8 @@
 * ==============================================================================
 vclk   clk_src   0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 
-* Power-down for 10 us with the clock running, then the tone
-vpd    pd_src    0 pwl(0 {vdd} 10.1u {vdd} 10.102u 0)
+* Power-down for 8 us with the clock running, then the tone
+vpd    pd_src    0 pwl(0 {vdd} 8.1u {vdd} 8.102u 0)
 
 * Trim code 12 on the pins
 vbyp   byp_src   0 {vdd}
@@ -29,10 +29,10 @@ vtrim0 trim_src0 0 0
 * ==============================================================================
 .control
 save vdd#branch v(vdd)
-tran 100n 100u
+tran 100n 70u
 let supply_power = -v(vdd) * i(vdd)
-meas tran pd_current avg i(vdd) from=4u to=10u
-meas tran active_power avg supply_power from=50u to=100u
+meas tran pd_current avg i(vdd) from=3u to=8u
+meas tran active_power avg supply_power from=20u to=70u
 let pd_ua = -pd_current * 1e6
 let active_mw = active_power * 1e3
 print pd_ua active_mw

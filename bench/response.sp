@@ -116,6 +116,8 @@ let gain_10k_db     = out_10k - source_1
 let gain_75k_rel_db = out_75k - out_10k
 let atten_300k_db   = out_10k - out_300k
 print gain_10k_db gain_75k_rel_db atten_300k_db
+let response_db = out_db - source_1
+wrdata response.txt response_db
 shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -4,9 +4,10 @@
 .include fixture.spice
 
 * KLU for speed. Device bypass stays off, because it left register flops
-* in the wrong state. With the fixture's timestep aid, THD at ff_hot comes
-* within 3 dB of a run at trtol = 1 that takes 1.6 times as long.
-.option klu
+* in the wrong state, and the fixture's timestep aid alone did not keep
+* every flop right in the DNL testbench, so the truncation tolerance is
+* tight as well.
+.option klu trtol=1
 
 * ==============================================================================
 * Stimulus

@@ -17,8 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cirta import ngspice  # noqa: E402
 from cirta.measure import read_wrdata, settle_time  # noqa: E402
+from cirta.stimulus import static_sources  # noqa: E402
 
 LSB_V      = 2.35e-3
+CODE       = 128
 RELEASE_S  = 2.13e-6
 STOP_S     = 72e-6
 TRIM_BITS  = 5
@@ -43,21 +45,7 @@ vclk   clk_src   0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
 vpd    pd_src    0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 
 * Search on, trim pins low, mid-scale code 128
-vbyp   byp_src   0 0
-vtrim4 trim_src4 0 0
-vtrim3 trim_src3 0 0
-vtrim2 trim_src2 0 0
-vtrim1 trim_src1 0 0
-vtrim0 trim_src0 0 0
-vcode7 code_src7 0 {{vdd}}
-vcode6 code_src6 0 0
-vcode5 code_src5 0 0
-vcode4 code_src4 0 0
-vcode3 code_src3 0 0
-vcode2 code_src2 0 0
-vcode1 code_src1 0 0
-vcode0 code_src0 0 0
-
+{sources}
 .control
 save v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 tran 50n {stop}
@@ -85,7 +73,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     expected = response_code(folder, header, netlist)
 
-    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, release=f"{RELEASE_S:.6g}",
+    sources = static_sources(CODE, 0, bypass=False, level="{vdd}")
+    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, sources=sources, release=f"{RELEASE_S:.6g}",
                           release_end=f"{RELEASE_S + 2e-9:.6g}", stop=f"{STOP_S:.6g}")
     fixture = (ROOT / "bench/fixture.spice").read_text()
     deck = deck.replace(".control", ngspice.kit_cells(fixture, netlist, KIT_CELLS) + ".control", 1)
@@ -105,13 +94,18 @@ def main():
         print(f"final_out_v = {final:.5f}")
     else:
         print("wake: ready is low or the code is off the search's, so no settling time is given", file=sys.stderr)
+
+
+def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.2f}")
+    return children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
     try:
         main()
     except Exception as error:  # every failure must stop the bench
+        print(f"cpu_s = {cpu_seconds():.2f}")
         print(f"wake: error: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.2f}")

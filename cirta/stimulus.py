@@ -41,6 +41,14 @@ def bit_sources(codes, clock_hz=CLOCK_HZ, first_code=128, node="code_src", level
     return "\n".join(lines) + "\n"
 
 
+def static_sources(code, trim, bypass, level="{vdd}"):
+    """DC sources for the fixture's code, trim and bypass inputs."""
+    lines = [f"vbyp   byp_src   0 {level if bypass else 0}"]
+    lines += [f"vtrim{bit} trim_src{bit} 0 {level if trim >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+    lines += [f"vcode{bit} code_src{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(BITS - 1, -1, -1)]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PWL sources of a tone streamed as DAC codes")
     parser.add_argument("-o", "--output", type=Path, required=True)

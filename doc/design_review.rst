@@ -38,9 +38,12 @@ The table lists every finding. Severity S is serious, M is minor.
        with the bench keeping the SAR's bookkeeping, then .ac of the core.
        The tone run is cut to 150 us.
      - Every bench prints the CPU time of its ngspice process as cpu_s, and
-       ``make cpu`` (run by CI after sign-off) tabulates every run and fails
-       over 90 CPU-minutes or on a run without the figure. The table of the
-       last run is in the README.
+       ``make cpu`` (run by CI after sign-off) tabulates every run. It fails
+       on a run without the figure, and over 90 CPU-minutes unless the row
+       cpu-budget stands in signoff/pending. The table of the last run is in
+       the README. The tone and wake runs exceed the plan's cap of 5
+       CPU-minutes a run, because the kit's flops need a timestep aid and
+       the comparator gear at trtol = 1 (failures 5.6 and 5.7).
    * - S2
      - The host clock may run in power-down. At ff_100C_1v95 each flop's
        clock pin takes 50 nA at 2 MHz, so 33 free-running flops and leakage
@@ -72,7 +75,8 @@ The table lists every finding. Severity S is serious, M is minor.
      - The replica's fixed capacitor is smaller by half a bank LSB, which
        turns the truncation into rounding.
      - trim_code of the response bench at each corner, against the code that
-       the corner's RC factor predicts (README, section 4).
+       the corner's RC factor of one resistor unit and one MIM unit predicts
+       (12, 4 and 24 at tt, ss_cold and ff_hot), in the README's results.
    * - M2
      - The replica carries parasitics that the filter barely sees (poly body
        to substrate, comparator gate, switches), 2 to 4 % of its RC, and the
@@ -95,7 +99,12 @@ The table lists every finding. Severity S is serious, M is minor.
      - M
      - Rf = Rg = 5 kOhm and an amplifier input noise of 5 nV/rtHz, for about
        59 uV, with the stretch row marked marginal.
-     - The noise bench and stretch row output_noise.
+     - The noise bench and stretch row output_noise. The bench runs, but its
+       operating point does not converge with the register's state, so the
+       row has no figure and the item stands in signoff/pending (failure
+       5.8). The filter core alone gave 74 uVrms at tt, and the amplifier's
+       white input noise is 17.9 nV/rtHz, over its budget of 5 (failure
+       2.10).
    * - M5
      - Capacitance on one node costs more than a common RC error (2 % on C3
        is -0.47 dB at 75 kHz, stray from n2 to ground -0.34 dB per pF).
@@ -139,6 +148,7 @@ The table lists every finding. Severity S is serious, M is minor.
        synchroniser on the free-running clock, and the search clock passes
        the kit's latch-based clock gate enabled by the synchronised release.
        The 6-period wait counts from that release.
-     - The wake bench releases pd between clock edges. A sweep of the
-       release instant over the clock period is not run yet and stands in
-       signoff/pending with the SAR bench.
+     - The wake bench releases pd between clock edges, through the
+       synthesised logic on transistors. A sweep of the release instant over
+       the clock period is not run yet and stands in signoff/pending with the
+       SAR bench.

@@ -109,13 +109,19 @@ named. A limit that is still missed says so and stands in signoff/pending.
    switch charge went into the ideal source that held n1. The check now runs
    the DAC before power-down, so release moves no switch.
 
-4.4 DNL of about 1 LSB from the simulator, not the circuit
-   With device bypass, or with a 25 ns setup before the clock and the
-   default truncation tolerance, the settled levels came out wrong by about
-   1 LSB at ff_hot (DNL 1.19 and 224 LSB in two runs). The DNL deck runs KLU
-   without bypass and changes the codes half a period before the clock,
-   which gives the same figures as a run with trtol = 1 (DNL 0.089 LSB at
-   ff_hot) in less than half the CPU time.
+4.4 DNL of 1 to 226 LSB from the simulator, not the circuit
+   With device bypass the settled levels came out wrong by about 1 LSB at
+   ff_hot (DNL 1.19 LSB). Without bypass, and with the codes changing half
+   a period before the clock, 15 of the 30 mismatch samples still read
+   DNL of 4 to 226 LSB in a whole sign-off run, because a long timestep
+   across a clock edge left a register flop in the wrong state (every even
+   code from 128 up lost its MSB in one sample). A step limit of 5 ns did
+   not cure it, and breakpoints 1 to 4 ns after every clock edge left 11 of
+   30 samples wrong. The DNL deck now runs trtol = 1 with those breakpoints,
+   which read every one of the first 8 samples right (DNL 0.064 to 0.155
+   LSB, sample 8 among them, which had read 81 LSB). The staircase runs at
+   8 MHz, because the run time follows the number of edges and the levels
+   are static.
 
 4.5 Corner DNL of 0.09 LSB at the 15 to 16 step
    In the kit's models the corner threshold shift follows a device's whole
@@ -131,8 +137,9 @@ named. A limit that is still missed says so and stands in signoff/pending.
    Newton iterations a timepoint over about 3,000 devices, most of them in
    the logic. The logic's clock is now gated off once ready is set, its
    trim register was folded into the search register (24 flops to 19), and
-   the whole-circuit decks run KLU with device bypass, which cut a 10 us
-   segment from 41 s to 18 s.
+   the whole-circuit decks run KLU, which cut a 10 us segment from 41 s to
+   25 s. Device bypass cut it to 18 s but left flops in wrong states (5.6),
+   so only the power testbench keeps it.
 
 5.2 CPU figure lost to ngspice's variable substitution
    A shell line with awk fields ($14) in a control block was read by ngspice
@@ -156,3 +163,41 @@ named. A limit that is still missed says so and stands in signoff/pending.
    clock buffer of the fixture and the buffers of the search were undefined.
    The kit's definitions of the cells that a deck uses and the netlist lacks
    are now added from the kit's library.
+
+5.6 Tone THD of -20 dBc at ff_hot
+   The register flops of the DAC took wrong codes at ff_hot, with bypass
+   (THD -19.9 dBc) and without it (-24.4 dBc). The whole-circuit fixture
+   now places breakpoints 1 to 4 ns after each clock edge, as in the DNL
+   deck, which gave -45.2 dBc. A run at trtol = 1 gave -48.4 dBc, and
+   because the breakpoints alone did not hold every flop in the DNL deck,
+   the tone testbench runs both.
+
+5.7 Search of the whole circuit at ff_hot ending at code 27 or never
+   Against code 24 from the response testbench, the whole circuit ended at
+   27 with gear at trtol = 1, and at 31 with ready low (a compare period
+   skipped) with gear at the default tolerance and the timestep aid. Only
+   gear at trtol = 1 with the aid gives 24 (settling in 36.8 us). The wake
+   testbench runs that setting, at about 6 to 11 CPU-minutes a corner, over
+   the plan's cap of 5 CPU-minutes a run.
+
+5.8 No operating point for .noise
+   An operating point of the whole circuit, or of the bias, DAC and filter
+   alone, converges only through gmin stepping, which loses the register's
+   nodesets (code 0 instead of 128, trim 31 instead of 12), and the
+   operating point that .noise computes then fails. Not fixed. The noise
+   testbench runs and fails, so the stretch row output_noise has no figure,
+   and the item stands in signoff/pending. The filter core alone gives
+   74 uVrms at code 12 and tt (core noise deck of the block design, not
+   kept), over the stretch limit of 60 uVrms.
+
+5.9 CPU budget of 90 CPU-minutes missed
+   The plan's budget assumed whole-circuit runs of 3 to 5 CPU-minutes. With
+   the settings that the kit's flops and the comparator need (KLU, trtol =
+   1, breakpoints after each clock edge, gear for the comparator), a tone
+   or wake run takes 10 to 14 CPU-minutes and a DNL sample about 2, so the
+   whole run takes more than 140 CPU-minutes. Attempts: KLU with device
+   bypass (about half the time, wrong flop states), breakpoints without the
+   tight tolerance (60 % of the time, 11 of 30 DNL samples wrong), and a
+   faster DNL staircase (no gain, the run time follows the number of
+   edges). The figure stands in signoff/pending as cpu-budget, and the CPU
+   table of every run is printed by CI.

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_ngspice.py  Raw files, figures and kit cells of command testbenches
+# test_ngspice.py  Figures, kit cells and flop nodesets of testbenches
 # ==============================================================================
 import pytest
 

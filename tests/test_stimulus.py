@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from cirta.stimulus import bit_sources, tone_codes
+from cirta.stimulus import bit_sources, static_sources, tone_codes
 
 
 def test_tone_codes_reach_minus_one_dbfs():
@@ -27,3 +27,11 @@ def test_bits_change_half_a_period_after_the_edge():
 def test_every_bit_has_its_source():
     text = bit_sources(tone_codes(10))
     assert sorted(int(bit) for bit in re.findall(r"(?m)^vcode_src(\d) ", text)) == list(range(8))
+
+
+def test_static_sources_set_code_trim_and_bypass():
+    text = static_sources(128, 12, bypass=True)
+    assert "vcode7 code_src7 0 {vdd}" in text and "vcode0 code_src0 0 0" in text
+    assert "vtrim3 trim_src3 0 {vdd}" in text and "vtrim2 trim_src2 0 {vdd}" in text
+    assert "vtrim0 trim_src0 0 0" in text and "vbyp   byp_src   0 {vdd}" in text
+    assert "vbyp   byp_src   0 0" in static_sources(1, 0, bypass=False)

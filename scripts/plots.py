@@ -1,0 +1,77 @@
+# ==============================================================================
+# plots.py  Datasheet curves from the run folders of a sign-off run
+# ==============================================================================
+"""Draw the filter response, the tone spectrum and the wake-up from the
+records that the response, tone and wake testbenches leave in their run
+folders, and write them as small PNG files. Every file it writes is
+generated, and the README names the run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from cirta.measure import read_wrdata  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SIZE    = (6.0, 3.2)
+
+
+def response(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = np.loadtxt(spec / "response" / corner / "response.txt")
+        axes.semilogx(table[:, 0], table[:, 1], label=corner)
+    axes.set(xlim=(1e3, 1e6), ylim=(-40, 10), xlabel="Frequency (Hz)", ylabel="Gain from v(n1) at 1 Hz (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "response.png", dpi=100)
+
+
+def tone(spec, out):
+    time, (value, _) = read_wrdata(spec / "tone" / "tt" / "tone.txt", 2)
+    window = (time >= 50e-6) & (time <= 150e-6)
+    grid = np.linspace(50e-6, 150e-6, 4096, endpoint=False)
+    samples = np.interp(grid, time[window], value[window])
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * np.hanning(len(grid)))) * 4 / len(grid)
+    frequency = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(frequency / 1e3, 20 * np.log10(np.maximum(spectrum, 1e-9) / spectrum.max()))
+    axes.set(xlim=(0, 200), ylim=(-100, 5), xlabel="Frequency (kHz)", ylabel="Output (dBc)")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "tone.png", dpi=100)
+
+
+def wake(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        time, (value, *_) = read_wrdata(spec / "wake" / corner / "wake.txt", 8)
+        axes.plot(time * 1e6, value, label=corner)
+    axes.set(xlabel="Time (us), pd released at 2.13 us", ylabel="out (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "wake.png", dpi=100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet curves from a sign-off run")
+    parser.add_argument("run", type=Path, help="build/signoff/NAME")
+    parser.add_argument("-o", "--output", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+    spec = args.run / "spec"
+    for draw in (response, tone, wake):
+        draw(spec, args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -139,3 +139,44 @@ The comparator output cmp_fast is high when the replica is above the
 threshold at the compare edge, so its RC is too small and the trial bit
 stays set. With cal_bypass high, the filter takes trim_in once the bias
 wait is over.
+
+## 7 Verification
+
+Every row of the specification is judged by `signoff run signoff/cirta.toml`
+(kind models) on the schematics with estimated wire loads, at the corners
+tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, resistors and capacitors low), and with 30 fixed-seed
+mismatch samples at tt where a row asks for them. The testbenches are listed
+below. Whole-circuit testbenches include spice/cirta.spice and
+bench/fixture.spice, which feeds clock and pins through 1 kOhm and a kit
+clock buffer from a host supply of its own.
+
+| Testbench | Circuit | Figures |
+|---|---|---|
+| response (bench/response.sp) | replica and comparator transients with the testbench keeping the SAR's bookkeeping, then .ac of filter_core at the found code with an AC current into n1 | trim_code, gain_10k_db, gain_75k_rel_db, atten_300k_db |
+| tone (bench/tone.sp) | cirta, trim code 12 on the pins, 20 kHz at -1 dBFS streamed from codes, two periods analysed | thd_db, gain_20k_db |
+| wake (bench/wake.py) | the response testbench's search, then cirta released from power-down at code 128 with the logic running the search | settle_us, trim_code, trim_error_codes |
+| dnl (bench/dnl.sp) | dac into 20 kOhm of res_high_po, 256 codes stepped at 8 MHz | dnl_max_lsb, step_min_lsb, inl_max_lsb |
+| power (bench/power.sp) | cirta in power-down with clk running, then streaming the tone | pd_ua, active_mw |
+| loop (bench/loop.sp) | filter_core with a Tian probe between outf and outs | phase_margin_deg, crossover_hz |
+| noise (bench/noise.py) | cirta at code 128 and trim code 12, .noise | out_noise_uvrms |
+| offset (bench/offset.sp) | comparator with the replica and divider as sources, flip point by bisection of the compare instant | cmp_offset_mv |
+
+Gains are referred to the DAC's source voltage, v(n1) at 1 Hz, where no
+current flows into the filter. The gain at 20 kHz of the tone testbench is
+referred to the code amplitude times the source voltage of one LSB, which
+the mean of v(vdac) gives, so it includes the DAC's zero-order hold. The
+project adds two rows of its own: comparator_offset (systematic offset
+within 3 mV at every corner) and wake_trim_error (the logic's code within
+one step of the response testbench's search at the same corner).
+
+Every deck that takes a comparator decision runs gear integration with
+trtol = 1, because trapezoidal integration rings across the latch's
+regeneration. The whole-circuit fixture and the DNL deck place breakpoints
+1 to 4 ns after each clock edge, because long timesteps across an edge left
+the kit's flops in wrong states (doc/failures.rst, section 5).
+
+The model bench, the SAR bench and reset test in Icarus, the stock flow of
+the logic, the filter core's layout and its analog configuration, the four
+planted faults and the crossings are not built yet. They stand in
+signoff/pending, which CI prints with the verdict.
