@@ -37,14 +37,16 @@ def response(spec, out):
 
 def tone(spec, out):
     time, (value, _) = read_wrdata(spec / "tone" / "tt" / "tone.txt", 2)
-    window = (time >= 50e-6) & (time <= 150e-6)
-    grid = np.linspace(50e-6, 150e-6, 4096, endpoint=False)
-    samples = np.interp(grid, time[window], value[window])
-    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * np.hanning(len(grid)))) * 4 / len(grid)
-    frequency = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
+    periods, points = 2, 4096
+    grid = 50e-6 + np.arange(points) * (periods / 20e3) / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, value))) * 2 / points
+    frequency = np.arange(len(spectrum)) * 20e3 / periods
+    shown = (frequency > 0) & (frequency <= 200e3)
+    level = 20 * np.log10(np.maximum(spectrum[shown], 1e-9) / spectrum[periods])
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(frequency / 1e3, 20 * np.log10(np.maximum(spectrum, 1e-9) / spectrum.max()))
-    axes.set(xlim=(0, 200), ylim=(-100, 5), xlabel="Frequency (kHz)", ylabel="Output (dBc)")
+    axes.stem(frequency[shown] / 1e3, level, bottom=-120, basefmt=" ")
+    axes.set(xlim=(0, 200), ylim=(-120, 5), xlabel="Frequency (kHz), two periods from 50 us",
+             ylabel="Output (dBc)")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "tone.png", dpi=100)

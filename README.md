@@ -26,7 +26,62 @@ filter's capacitor banks from a replica RC before the first sample.
                       ---> trim_rep[4:0], rep_reset, cmp_clk, rep_off ---> replica ---> comparator ---> cmp_fast
 ```
 
-RESULTS_TABLE
+## 2 Results
+
+Every figure below comes from `signoff run signoff/cirta.toml`, as CI runs
+it (`make test`), on the schematics: transistors of the kit, its resistors
+and capacitors, kit standard cells for the logic (synthesised by Yosys),
+and estimated wire loads. Nothing is drawn or extracted yet. Rows of the
+specification are listed first, then the project's own rows and the
+figures that cover the review's findings. The table gives the worst figure
+over the corners that the row names, and the corner where it falls.
+
+| Row | Limit | Figure | Where | Testbench | Status |
+|---|---|---|---|---|---|
+| gain_10k | 5.5 to 6.5 dB | 5.939 dB | tt | response | met |
+| gain_75k | -1.5 to +1.0 dB | -0.583 dB (-0.472 at tt, -0.489 at ss_cold) | ff_hot | response | met |
+| atten_300k | at least 32 dB | 38.93 dB | tt | response | met |
+| gain_75k_spread | at most 0.25 dB sigma | 0.047 dB | tt, 30 samples | response | met |
+| tone_thd | at most -40 dBc | -48.49 dBc (-60.23 at tt, -54.78 at ss_cold) | ff_hot | tone | met |
+| wake_up | at most 70 us | 41.77 us (39.55 at tt, 36.83 at ff_hot) | ss_cold | wake | met |
+| dnl | at most 0.6 LSB | 0.201 LSB | tt, 30 samples | dnl | met |
+| monotonic | step at least 0 LSB | 0.817 LSB | tt, 30 samples | dnl | met |
+| active_power | at most 1.1 mW | 0.553 mW | tt | power | met |
+| powerdown_current | at most 2 uA | 0.252 uA (clock running) | ff_hot | power | met |
+| loop_phase_margin | at least 60 deg | 69.7 deg (74.0 at tt, 77.9 at ss_cold) | ff_hot | loop | met |
+| model_agreement | at most 0.3 dB | none | | model | not built, pending |
+| sar_failures, sar_cases, sar_reset | 0, 32, 0 | none | | sarbench, sarreset | not built, pending |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | none | | flow | not built, pending |
+| output_noise (stretch) | at most 60 uVrms | none | | noise | testbench fails, pending |
+| sfdr (stretch) | at least 50 dBc | none | | model | not built |
+| comparator_offset (project) | within 3 mV | 1.318 mV (0.897 at tt, 0.636 at ss_cold) | ff_hot | offset | met |
+| wake_trim_error (project) | at most 1 code | 0 codes | every corner | wake | met |
+
+The figures below are printed by the same runs and carry no row of their
+own.
+
+| Figure | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|
+| Trim code found by the replica search | 12 | 4 | 24 | response |
+| Code that the RC factor of one resistor and one MIM unit predicts (RC of 36.36, 44.78 and 28.55 ns) | 12 | 4 | 24 | unit RC deck run in design, not kept |
+| Trim code found by the logic in the whole circuit | 12 | 4 | 24 | wake |
+| Gain at 20 kHz of the streamed tone, from the code amplitude | 5.77 dB | 5.67 dB | 5.83 dB | tone |
+| Crossover of the amplifier loop | 5.79 MHz | 7.06 MHz | 5.18 MHz | loop |
+| Largest INL over the 30 samples | 0.30 LSB | | | dnl |
+
+The systematic offset of the comparator with the replica and divider as its
+sources is 0.636 mV at ss_cold (offset testbench in the same run, which
+covers review finding S3, and `make offset` runs it alone), within its
+budget of 3 mV. Its random offset was 2.99 mV sigma
+at tt and 2.43 mV at ss_cold in 30 samples of the offset testbench during
+the block's design, against 5 mV. The plots below are drawn by
+`make plots` from the same run folders: the filter's response at the three
+corners, the spectrum of the streamed tone at tt, and the output after
+release from power-down.
+
+![Filter response](doc/response.png)
+![Tone spectrum](doc/tone.png)
+![Wake-up](doc/wake.png)
 
 ## 3 Tools and set-up
 
@@ -138,7 +193,9 @@ sequence is given below in clock periods after pd falls.
 The comparator output cmp_fast is high when the replica is above the
 threshold at the compare edge, so its RC is too small and the trial bit
 stays set. With cal_bypass high, the filter takes trim_in once the bias
-wait is over.
+wait is over. The output shows a spike of up to 0.5 V for under 1 us about
+0.5 us after release, while the amplifier's bias starts (wake testbench,
+plot in section 2), and then settles to 1 LSB in 36.8 to 41.8 us.
 
 ## 7 Verification
 
@@ -173,10 +230,36 @@ one step of the response testbench's search at the same corner).
 Every deck that takes a comparator decision runs gear integration with
 trtol = 1, because trapezoidal integration rings across the latch's
 regeneration. The whole-circuit fixture and the DNL deck place breakpoints
-1 to 4 ns after each clock edge, because long timesteps across an edge left
-the kit's flops in wrong states (doc/failures.rst, section 5).
+1 to 4 ns after each clock edge, and the tone and DNL decks run trtol = 1
+as well, because long timesteps across an edge left the kit's flops in
+wrong states (doc/failures.rst, sections 4 and 5). Only the power testbench
+keeps device bypass, whose wrong flop states move its figures by a few uA
+at most.
 
 The model bench, the SAR bench and reset test in Icarus, the stock flow of
 the logic, the filter core's layout and its analog configuration, the four
 planted faults and the crossings are not built yet. They stand in
 signoff/pending, which CI prints with the verdict.
+
+## 8 CPU time
+
+The table gives the CPU time of every simulation of the run, as each
+testbench prints it from its own ngspice processes (`make cpu`). The whole
+run misses the plan's budget of 90 CPU-minutes, and the tone and wake runs
+its cap of 5 CPU-minutes a run, because the kit's flops need a tight
+truncation tolerance and breakpoints after each clock edge, and the
+comparator needs gear integration (doc/failures.rst, 5.9). The miss stands
+in signoff/pending as cpu-budget.
+
+```
+bench         runs   CPU min  longest min
+dnl             30     59.79         2.20
+loop             3      0.01         0.01
+noise            3      0.50         0.21
+offset           3      0.89         0.32
+power            2      7.49         3.88
+response        33      6.88         0.24
+tone             3     45.90        16.87
+wake             3     25.60         8.99
+all             80    147.05
+```
