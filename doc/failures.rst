@@ -195,7 +195,7 @@ named. A limit that is still missed says so and stands in signoff/pending.
    the settings that the kit's flops and the comparator need (KLU, trtol =
    1, breakpoints after each clock edge, gear for the comparator), a tone
    or wake run takes 10 to 14 CPU-minutes and a DNL sample about 2, so the
-   whole run takes more than 140 CPU-minutes. Attempts: KLU with device
+   whole run takes 125 to 147 CPU-minutes. Attempts: KLU with device
    bypass (about half the time, wrong flop states), breakpoints without the
    tight tolerance (60 % of the time, 11 of 30 DNL samples wrong), and a
    faster DNL staircase (no gain, the run time follows the number of

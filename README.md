@@ -243,7 +243,7 @@ signoff/pending, which CI prints with the verdict.
 
 ## 8 CPU time
 
-The table gives the CPU time of every simulation of the run, as each
+The table gives the CPU time of every simulation of the last CI run on a clean clone (124.6 CPU-minutes, 147.1 in the run before it, whose figures are otherwise the same), as each
 testbench prints it from its own ngspice processes (`make cpu`). The whole
 run misses the plan's budget of 90 CPU-minutes, and the tone and wake runs
 its cap of 5 CPU-minutes a run, because the kit's flops need a tight
@@ -253,13 +253,13 @@ in signoff/pending as cpu-budget.
 
 ```
 bench         runs   CPU min  longest min
-dnl             30     59.79         2.20
-loop             3      0.01         0.01
-noise            3      0.50         0.21
-offset           3      0.89         0.32
-power            2      7.49         3.88
-response        33      6.88         0.24
-tone             3     45.90        16.87
-wake             3     25.60         8.99
-all             80    147.05
+dnl             30     53.43         1.94
+loop             3      0.01         0.00
+noise            3      0.40         0.16
+offset           3      0.78         0.28
+power            2      5.15         2.59
+response        33      6.30         0.21
+tone             3     36.36        13.15
+wake             3     22.16         7.71
+all             80    124.61
 ```
