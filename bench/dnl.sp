@@ -6,7 +6,7 @@
 * Codes change half a period before a rising clock edge and are held one
 * period. The staircase runs the clock at 8 MHz, four times the product's
 * rate, to cut the run time of the 30 mismatch samples. The levels are static
-* and settle within nine time constants, so the rate does not enter them.
+* and settle for about six time constants (under 0.03 LSB of a 16 LSB step).
 .param thold = 125n
 .param ta    = 1.9125u
 .param trf   = 2n
