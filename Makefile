@@ -6,7 +6,7 @@ KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG  := signoff/cirta.toml
 
-.PHONY: all logic stimulus test pytest signoff cpu offset plots clean
+.PHONY: all logic stimulus test pytest signoff signoff-core cpu offset plots crossings mismatch release-sweep clean
 
 all: logic stimulus
 	signoff sim $(CONFIG) tone --corner tt
@@ -34,16 +34,31 @@ build/bench/tone_codes.spice: cirta/stimulus.py
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff cpu
+test: pytest signoff signoff-core cpu
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic stimulus
-	signoff run $(CONFIG)
+signoff: logic stimulus layout
+	$(PYTHON) -m cirta.timed build/cpu/cirta.log signoff run $(CONFIG)
+
+signoff-core: layout
+	$(PYTHON) -m cirta.timed build/cpu/filter_core.log signoff run signoff/filter_core.toml
 
 cpu:
-	$(PYTHON) -m cirta.cpu_table build/signoff/cirta --pending signoff/pending
+	$(PYTHON) -m cirta.cpu_table build/signoff/cirta --whole build/cpu/cirta.log \
+	    --timed build/cpu/filter_core.log --pending signoff/pending
+
+# ------------------------------------------------------------------------------
+# Layout of the filter core
+# ------------------------------------------------------------------------------
+.PHONY: layout
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/filter_core.tcl
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
@@ -53,6 +68,31 @@ offset: logic
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/cirta -o doc
+
+# Each block's shortest testbenches once at every crossing of the ranges
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rlow,ff_hot_rhigh
+crossings: logic stimulus
+	signoff sim signoff/crossings.toml response loop offset noise dnl register wake \
+	    --corner $(CROSSINGS) --samples 1 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+
+# Response testbench over 30 mismatch samples at the extreme CI corners
+mismatch: logic
+	signoff sim $(CONFIG) response --corner ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch 2>&1 \
+	    | tee build/mismatch.log
+
+# Release of pd at ten instants over one clock period, two of them near each
+# edge. The search-only runs print no settling time, so signoff sim reports
+# the row wake_up unmeasured and exits 1; the figures are read from its log.
+RELEASE_NS := 0.5 2.5 62.5 125 187.5 249 252 312.5 375 437.5
+SWEEP_JOBS ?= 4
+release-sweep: logic
+	mkdir -p build/sweep
+	printf '%s\n' $(RELEASE_NS) | xargs -P $(SWEEP_JOBS) -I{} sh -c 'WAKE_RELEASE_NS={} WAKE_SEARCH_ONLY=1 \
+	    signoff sim $(CONFIG) wake --corner tt --out build/sweep/{} > build/sweep/{}.log 2>&1 || true'
+	for ns in $(RELEASE_NS); do \
+	    grep -h "^wake tt" build/sweep/$$ns.log || echo "release $$ns ns: no figures, see build/sweep/$$ns.log"; \
+	    grep -h "wake: error" build/sweep/$$ns/spec/wake/tt/command.log || true; \
+	done | tee build/sweep.log
 
 clean:
 	rm -rf build

@@ -7,8 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cirta.dnl import figures, read_levels  # noqa: E402
+from cirta.dnl import check_points, figures, read_points  # noqa: E402
 
-levels = read_levels(Path(os.environ["SIGNOFF_DIR"]) / "dnl_levels.txt")
-for name, value in figures(levels).items():
+points = read_points(Path(os.environ["SIGNOFF_DIR"]) / "dnl_points.txt")
+check_points(points, float(os.environ["SIGNOFF_VDD"]))
+for name, value in figures(points["level"]).items():
     print(f"{name} = {value:.6g}")

@@ -41,7 +41,7 @@ cload outs  0    5p
 * Tian probe: T = (Tv Ti - 1) / (Tv + Ti + 2), where Tv is
 * the voltage return ratio and Ti the current return ratio at the break.
 .control
-save outf outs vinj#branch
+save outf outs xdut.n3 vinj#branch
 ac dec 40 10 1e9
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -69,6 +69,81 @@ print gain_margin_db
 meas ac loop_1meg find loopmag at=1e6
 let gbw_hz = 2 * loop_1meg * 1e6
 print gbw_hz
+
+* ------------------------------------------------------------------------------
+* Amplifier gain at the ends of the input range
+* ------------------------------------------------------------------------------
+* The DAC current is scaled from an operating point so that n3 lands on each
+* end, because R1 moves with the resistor corner. The loop gain at 10 Hz over
+* the feedback factor of 1/2 (Rf and Rg of equal units) is then the
+* amplifier's gain with its real load and input level. Results are carried
+* between plots in variables, because plot numbers are not fixed.
+op
+let current = @idac[dc] * 0.15 / v(xdut.n3)
+set current = "$&current"
+alter idac dc = $current
+op
+let current = $current * 0.15 / v(xdut.n3)
+set current = "$&current"
+alter idac dc = $current
+op
+let n3_low_v   = v(xdut.n3)
+let outf_low_v = v(outf)
+set n3_low_v   = "$&n3_low_v"
+set outf_low_v = "$&outf_low_v"
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac lin 1 10 10
+let tv = -v(outf) / v(outs)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+set tv_re = "$&tv_re"
+set tv_im = "$&tv_im"
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 1 10 10
+let tv = $tv_re + j($tv_im)
+let ti = -i(vinj) / (i(vinj) + 1)
+let gain_low = db((tv*ti - 1) / (tv + ti + 2)) + 20*log10(2)
+set amp_gain_low_db = "$&gain_low"
+
+let current = $current * 0.65 / 0.15
+set current = "$&current"
+alter idac dc = $current
+op
+let current = $current * 0.65 / v(xdut.n3)
+set current = "$&current"
+alter idac dc = $current
+op
+let n3_high_v   = v(xdut.n3)
+let outf_high_v = v(outf)
+set n3_high_v   = "$&n3_high_v"
+set outf_high_v = "$&outf_high_v"
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac lin 1 10 10
+let tv = -v(outf) / v(outs)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+set tv_re = "$&tv_re"
+set tv_im = "$&tv_im"
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 1 10 10
+let tv = $tv_re + j($tv_im)
+let ti = -i(vinj) / (i(vinj) + 1)
+let gain_high = db((tv*ti - 1) / (tv + ti + 2)) + 20*log10(2)
+set amp_gain_high_db = "$&gain_high"
+
+let n3_low_v         = $n3_low_v
+let outf_low_v       = $outf_low_v
+let n3_high_v        = $n3_high_v
+let outf_high_v      = $outf_high_v
+let amp_gain_low_db  = $amp_gain_low_db
+let amp_gain_high_db = $amp_gain_high_db
+let amp_gain_min_db  = min(amp_gain_low_db, amp_gain_high_db)
+print n3_low_v outf_low_v n3_high_v outf_high_v
+print amp_gain_low_db amp_gain_high_db amp_gain_min_db
 shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

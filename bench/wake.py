@@ -6,25 +6,34 @@
 The trim search of the response bench runs first at the same corner and
 sample, and the code that the logic finds must lie within one step of it:
 otherwise no settling time is printed, so the row fails.
+
+WAKE_RELEASE_NS moves the release instant within the clock period, and
+WAKE_SEARCH_ONLY=1 stops the run once the search is over, without the
+settling figures, for the sweep of the release instant (make release-sweep).
 """
 
 import os
-import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cirta import ngspice  # noqa: E402
 from cirta.measure import read_wrdata, settle_time  # noqa: E402
+from cirta.search import KIT_CELLS, response_code, run_bench  # noqa: E402
 from cirta.stimulus import static_sources  # noqa: E402
 
-LSB_V      = 2.35e-3
-CODE       = 128
-RELEASE_S  = 2.13e-6
-STOP_S     = 72e-6
-TRIM_BITS  = 5
-KIT_CELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LSB_V        = 2.35e-3
+CODE         = 128
+EDGE_S       = 2.0e-6
+RELEASE_NS   = float(os.environ.get("WAKE_RELEASE_NS", "130"))
+RELEASE_S    = EDGE_S + RELEASE_NS * 1e-9
+SEARCH_ONLY  = os.environ.get("WAKE_SEARCH_ONLY", "0") == "1"
+STOP_S       = RELEASE_S + (24e-6 if SEARCH_ONLY else 62e-6)
+SPIKE_S      = 5e-6
+TRIM_BITS    = 5
 
 CIRCUIT = """\
 * wake  whole circuit released from power-down at mid-scale code
@@ -55,19 +64,6 @@ wrdata wake.txt v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(v
 """
 
 
-def response_code(folder, header, netlist):
-    """Run the response bench's deck as it stands and take its trim code."""
-    lines = (ROOT / "bench/response.sp").read_text().split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    body = body.replace("$ROOT", str(ROOT))
-    cells = ngspice.kit_cells(body, netlist, KIT_CELLS)
-    deck = f"* response search for wake\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{body}\n.end\n"
-    found = ngspice.figures(ngspice.run(deck, folder, "search"))
-    if "trim_code" not in found:
-        raise ngspice.SimulationError("the response search printed no trim_code")
-    return int(round(found["trim_code"]))
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -88,6 +84,17 @@ def main():
     print(f"expected_code = {expected}")
     print(f"trim_error_codes = {abs(code - expected)}")
     print(f"ready_end = {int(ready_at_end)}")
+    print(f"release_ns = {RELEASE_NS:.3f}")
+
+    early = (time >= RELEASE_S) & (time <= RELEASE_S + SPIKE_S)
+    peak = int(np.argmax(np.where(early, out, -np.inf)))
+    print(f"spike_peak_v = {out[peak]:.4f}")
+    print(f"spike_at_us = {(time[peak] - RELEASE_S) * 1e6:.3f}")
+    if SEARCH_ONLY:
+        if not (ready_at_end and abs(code - expected) <= 1):
+            raise ngspice.SimulationError(f"the search ended with ready {int(ready_at_end)} at code {code}, "
+                                          f"against {expected} from the response search")
+        return
     if ready_at_end and abs(code - expected) <= 1:
         settle, final = settle_time(time, out, RELEASE_S, LSB_V, 10e-6)
         print(f"settle_us = {settle * 1e6:.3f}")
@@ -96,16 +103,5 @@ def main():
         print("wake: ready is low or the code is off the search's, so no settling time is given", file=sys.stderr)
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must stop the bench
-        print(f"cpu_s = {cpu_seconds():.2f}")
-        print(f"wake: error: {error}", file=sys.stderr)
-        sys.exit(1)
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    run_bench("wake", main)

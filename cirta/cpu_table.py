@@ -5,8 +5,10 @@
 
 Every bench ends its ngspice run by printing the CPU time of the ngspice
 process (user and system) as cpu_s. A run folder without that figure makes
-the table fail. A total over the budget fails too, unless the pending list
-holds the row cpu-budget, and that row must go once the budget is met.
+the table fail. Runs of other configurations (the drawn core's checks) come
+as logs of cirta.timed. A total over the budget, or one run over its cap,
+fails too, unless the pending list holds the row cpu-budget, and that row
+must go once both are met.
 """
 
 import argparse
@@ -14,13 +16,21 @@ import re
 import sys
 from pathlib import Path
 
-BUDGET_MINUTES = 90
+BUDGET_MINUTES = 100
+RUN_CAP_MINUTES = 9
 PENDING_KEY    = "cpu-budget"
 FIGURE = re.compile(r"(?m)^\s*cpu_s\s*=\s*([0-9.eE+-]+)\s*$")
 
 
 class CpuError(Exception):
     pass
+
+
+def seconds(log):
+    values = [float(value) for value in FIGURE.findall(log.read_text(errors="replace"))]
+    if not values:
+        raise CpuError(f"{log} has no cpu_s figure")
+    return sum(values)
 
 
 def runs(folder):
@@ -33,12 +43,23 @@ def runs(folder):
         logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
         if not logs:
             raise CpuError(f"{run} holds no log")
-        values = [float(value) for log in logs for value in FIGURE.findall(log.read_text(errors="replace"))]
-        if not values:
-            raise CpuError(f"{run} has no cpu_s figure")
-        found.append((run.parent.name, run.name, sum(values)))
+        try:
+            found.append((run.parent.name, run.name, sum(seconds(log) for log in logs)))
+        except CpuError:
+            raise CpuError(f"{run} has no cpu_s figure") from None
     if not found:
         raise CpuError(f"{spec} holds no run")
+    return found
+
+
+def timed_runs(logs):
+    """(name, 'whole', seconds) of each log written by cirta.timed."""
+    found = []
+    for log in logs:
+        log = Path(log)
+        if not log.is_file():
+            raise CpuError(f"{log} is missing")
+        found.append((log.stem, "whole", seconds(log)))
     return found
 
 
@@ -74,25 +95,43 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU time of the simulations of a sign-off run")
     parser.add_argument("folder", type=Path, help="build/signoff/NAME")
     parser.add_argument("--pending", type=Path, help="the pending list, which may hold the row cpu-budget")
+    parser.add_argument("--timed", type=Path, nargs="*", default=[], help="logs of cirta.timed to add")
+    parser.add_argument("--whole", type=Path,
+                        help="log of cirta.timed for the whole run of the folder; what its benches do not print "
+                             "is added as the row 'other'")
     args = parser.parse_args(argv)
     try:
-        text, whole = table(runs(args.folder))
+        found = runs(args.folder)
+        if args.whole is not None:
+            spent = sum(value for _, _, value in found)
+            total = timed_runs([args.whole])[0][2]
+            if total < spent:
+                raise CpuError(f"{args.whole} gives {total:.1f} s, less than the {spent:.1f} s that the benches print")
+            found.append(("other", "whole", total - spent))
+        found += timed_runs(args.timed)
+        text, whole = table(found)
         open_row = listed(args.pending)
     except CpuError as error:
         print(f"cpu_table: error: {error}", file=sys.stderr)
         return 1
     print(text)
+    misses = []
     if whole > BUDGET_MINUTES:
+        misses.append(f"{whole:.1f} CPU-minutes in all, over the budget of {BUDGET_MINUTES}")
+    misses += [f"{bench} at {point} took {value / 60:.1f} CPU-minutes, over the cap of {RUN_CAP_MINUTES} a run"
+               for bench, point, value in found if value > RUN_CAP_MINUTES * 60 and bench != "other"]
+    if misses:
+        for miss in misses:
+            print(f"cpu_table: {miss}", file=sys.stdout if open_row else sys.stderr)
         if open_row:
-            print(f"cpu_table: {whole:.1f} CPU-minutes, over the budget of {BUDGET_MINUTES}: unmet, listed as {PENDING_KEY}")
+            print(f"cpu_table: unmet, listed as {PENDING_KEY}")
             return 0
-        print(f"cpu_table: the run took {whole:.1f} CPU-minutes, over the budget of {BUDGET_MINUTES}", file=sys.stderr)
         return 1
     if open_row:
-        print(f"cpu_table: {whole:.1f} CPU-minutes meets the budget of {BUDGET_MINUTES}: remove the row {PENDING_KEY}",
-              file=sys.stderr)
+        print(f"cpu_table: {whole:.1f} CPU-minutes meets the budget of {BUDGET_MINUTES} and the cap of "
+              f"{RUN_CAP_MINUTES} a run: remove the row {PENDING_KEY}", file=sys.stderr)
         return 1
-    print(f"cpu_table: {whole:.1f} CPU-minutes of {BUDGET_MINUTES}")
+    print(f"cpu_table: {whole:.1f} CPU-minutes of {BUDGET_MINUTES}, no run over {RUN_CAP_MINUTES}")
     return 0
 
 

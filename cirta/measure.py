@@ -96,3 +96,18 @@ def settle_time(time, value, release, tolerance, final_window):
     share = (low - tolerance) / (low - high) if low != high else 0.0
     crossing = time[last] + share * (time[last + 1] - time[last])
     return crossing - release, final
+
+
+# ------------------------------------------------------------------------------
+# Code streams
+# ------------------------------------------------------------------------------
+def code_fundamental(codes, tone_hz, clock_hz):
+    """Amplitude of the fundamental over one whole tone period of codes, one code a clock period."""
+    codes = np.asarray(codes, dtype=float)
+    count = clock_hz / tone_hz
+    if abs(count - round(count)) > 1e-9 or len(codes) != round(count):
+        raise MeasureError(f"{len(codes)} codes do not make one tone period of {count:g} clock periods")
+    if not np.all(np.isfinite(codes)):
+        raise MeasureError("a code is not finite")
+    phase = 2 * np.pi * np.arange(len(codes)) / len(codes)
+    return float(2 * abs(np.sum(codes * np.exp(-1j * phase))) / len(codes))

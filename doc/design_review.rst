@@ -10,10 +10,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan added two cases on
-the calibration logic. Each finding below holds the failing case, its
-severity, the fix that the design carries, and the test or run that covers
-it. Where the cover is not built yet, the table says so and the item stands
-in signoff/pending.
+the calibration logic (R1 and R2). The first build was then read block by
+block, with the sign-off report of a clean-clone run, and its findings are
+R3 to R11. Each finding below holds the failing case, its severity, the fix
+that the design carries, and the test or run that covers it. Where the cover
+is not built yet, the table says so and the item stands in signoff/pending.
 
 2 Findings
 ----------
@@ -150,6 +151,8 @@ The table lists every finding. Severity S is serious, M is minor.
        the kit's latch-based clock gate enabled by the synchronised release.
        The 6-period wait counts from that release.
      - The wake bench releases pd between clock edges, through the
-       synthesised logic on transistors. A sweep of the release instant over
-       the clock period is not run yet and stands in signoff/pending with the
-       SAR bench.
+       synthesised logic on transistors, at every corner. ``make
+       release-sweep`` releases pd at ten instants over one clock period at
+       tt, two of them within 2 ns of each clock edge (section 4 of the
+       crossings record).
+@@R3@@

@@ -2,7 +2,6 @@
 * bias.spice  Reference diode and self-cascode sink mirrors
 * ==============================================================================
 .subckt bias iref pd ibias_dac ibias_amp vdd vss
-* vdd reaches no device, so no current can be drawn from it here
 
 * ------------------------------------------------------------------------------
 * Reference diode
@@ -10,32 +9,42 @@
 * Every branch is a self-cascode stack on the one gate line, iref itself.
 * The wide upper device keeps the lower one near the triode edge and acts as
 * its cascode, so the output resistance rises without a second bias voltage.
-* The DAC's reference leaves the sink only 0.21 V at ss_cold, too little for
-* a stacked cascode, and the sinks hold 10 uA within 1.5 % from 0.2 to 0.8 V.
-* The line carries about 8 pF of gates and no filter capacitor, so iref
-* brings it up in under 1 us after release.
-xmti  iref   iref  xref   vss  sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmbi  xref   iref  vss    vss  sky130_fd_pr__nfet_01v8 w=8  l=4 ad=2.32 as=2.32 pd=16.58  ps=16.58
+* The DAC's reference can leave the sink only 0.21 V at ss_cold, too little
+* for a stacked cascode, and the sinks hold 10 uA within 1.2 % from 0.21 to
+* 0.8 V there.
+* The lower devices carry the line's noise into the DAC's gate line. At 32 x 16
+* their flicker noise is a quarter of that at 8 x 4, and the same W/L keeps
+* the sinks' headroom. What is left is mostly their channel noise.
+xmti  iref      iref  xref   vss  sky130_fd_pr__nfet_01v8 w=64  l=4   ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmbi  xref      iref  vss    vss  sky130_fd_pr__nfet_01v8 w=32  l=16  ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * ------------------------------------------------------------------------------
 * DAC reference sink
 * ------------------------------------------------------------------------------
-* the 8 x 4 lower device sets the ratio and its matching
-xmtd  ibias_dac  iref  xdac   vss  sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmbd  xdac       iref  vss    vss  sky130_fd_pr__nfet_01v8 w=8  l=4 ad=2.32 as=2.32 pd=16.58  ps=16.58
+* the lower device sets the ratio and its matching
+xmtd  sink_dac  iref  xdac   vss  sky130_fd_pr__nfet_01v8 w=64  l=4   ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmbd  xdac      iref  vss    vss  sky130_fd_pr__nfet_01v8 w=32  l=16  ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * ------------------------------------------------------------------------------
 * Amplifier reference sink
 * ------------------------------------------------------------------------------
-xmta  ibias_amp  iref  xamp   vss  sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmba  xamp       iref  vss    vss  sky130_fd_pr__nfet_01v8 w=8  l=4 ad=2.32 as=2.32 pd=16.58  ps=16.58
+* same lengths as the diode, because a shorter stack runs 8 % low
+xmta  sink_amp  iref  xamp   vss  sky130_fd_pr__nfet_01v8 w=64  l=4   ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmba  xamp      iref  vss    vss  sky130_fd_pr__nfet_01v8 w=32  l=16  ad=9.28  as=9.28  pd=64.58  ps=64.58
 
 * ------------------------------------------------------------------------------
-* Power-down clamp
+* Power-down switches
 * ------------------------------------------------------------------------------
-* pd grounds the gate line and takes iref, which comes from the host's own
-* supply, so both sinks are off and nothing flows from vdd
-xmpd  iref  pd  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The gate line stays biased in power-down by iref, which comes from the
+* host's own supply, and switches open both sink outputs instead. The line
+* then needs no charging after release, which saves 0.75 us of the DAC's
+* settling at ss_cold against a grounded line.
+* long inverter, because a minimum one leaks 50 nA at ff_hot in power-down
+xmpn  pdb       pd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+xmpp  pdb       pd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* about 4 mV across each at 10 uA
+xmsd  ibias_dac pdb   sink_dac vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmsa  ibias_amp pdb   sink_amp vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Wire load estimates

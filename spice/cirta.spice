@@ -13,8 +13,9 @@ xbias     iref pd ibias_dac ibias_amp vdd vss                  bias
 * ------------------------------------------------------------------------------
 * DAC into the filter's first node
 * ------------------------------------------------------------------------------
-xdac      code0 code1 code2 code3 code4 code5 code6 code7 clk pd ibias_dac
-+         vdac vdd vss                                          dac
+xregister code0 code1 code2 code3 code4 code5 code6 code7 clk pd
++         b0 b1 b2 b3 m0 m1 m2 m3 vdd vss                       dac_register
+xdac      b0 b1 b2 b3 m0 m1 m2 m3 pd ibias_dac vdac vdd vss     dac
 
 * ------------------------------------------------------------------------------
 * Filter, output and feedback sense tied at the pin

@@ -1,22 +1,7 @@
 * ==============================================================================
-* dac.spice  Segmented 8-bit PMOS current-steering DAC
+* dac.spice  Segmented 8-bit PMOS current-steering DAC core
 * ==============================================================================
-.subckt dac code0 code1 code2 code3 code4 code5 code6 code7 clk pd ibias n1 vdd vss
-
-* ------------------------------------------------------------------------------
-* Clock gate and input register
-* ------------------------------------------------------------------------------
-xpdinv   pd           vss vss vdd vdd pdb   sky130_fd_sc_hd__inv_1
-xcg      clk   pdb    vss vss vdd vdd gclk  sky130_fd_sc_hd__dlclkp_1
-
-xreg0    gclk  code0  vss vss vdd vdd b0    sky130_fd_sc_hd__dfxtp_1
-xreg1    gclk  code1  vss vss vdd vdd b1    sky130_fd_sc_hd__dfxtp_1
-xreg2    gclk  code2  vss vss vdd vdd b2    sky130_fd_sc_hd__dfxtp_1
-xreg3    gclk  code3  vss vss vdd vdd b3    sky130_fd_sc_hd__dfxtp_1
-xreg4    gclk  code4  vss vss vdd vdd m0    sky130_fd_sc_hd__dfxtp_1
-xreg5    gclk  code5  vss vss vdd vdd m1    sky130_fd_sc_hd__dfxtp_1
-xreg6    gclk  code6  vss vss vdd vdd m2    sky130_fd_sc_hd__dfxtp_1
-xreg7    gclk  code7  vss vss vdd vdd m3    sky130_fd_sc_hd__dfxtp_1
+.subckt dac b0 b1 b2 b3 m0 m1 m2 m3 pd ibias n1 vdd vss
 
 * ------------------------------------------------------------------------------
 * Thermometer decoder
@@ -80,6 +65,7 @@ xmcref   ibias ibias sref  vdd  sky130_fd_pr__pfet_01v8_lvt w=170   l=1    nf=17
 xrcas    ibias vcas  vss        sky130_fd_pr__res_high_po_1p41 l=86
 
 * power-down pull-up, minimum size because it only holds the gate line at vdd
+xpdinv   pd                vss vss vdd vdd pdb    sky130_fd_sc_hd__inv_1
 xmpd     ibias pdb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * estimates for the gate and cascode lines across the array

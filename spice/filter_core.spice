@@ -16,17 +16,20 @@ xr3b  n23  n3   vss sky130_fd_pr__res_high_po_1p41 l=85.63
 * ------------------------------------------------------------------------------
 * Fixed capacitors
 * ------------------------------------------------------------------------------
-* Each fixed part is 72 % of its capacitor at code 12, less the strays on its
-* node. C1 gives 0.18 pF to the DAC and 0.1 pF to wire, resistor ends and
-* open bank switches. C3 gives 0.06 pF to the amplifier input and the same strays.
+* Each fixed part is 72 % of its capacitor less the strays on its node at
+* code 12, taken from the extracted core, and is drawn in its bank's unit so
+* that the columns interleave, with one smaller trim unit for the remainder.
+* C1 gives 2.42 pF to wire and bank bottom plates and 0.18 pF to the DAC,
+* C2 gives 0.33 pF to wire across it, and C3 gives 0.74 pF to wire and bank
+* bottom plates and 0.31 pF to the amplifier input.
 * MIM units are capped at 30 um, so m with a matching mf makes up the array.
-xc1   n1   vss  sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=82 mf=82
-xc1r  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=24.57 l=24.57
+xc1   n1   vss  sky130_fd_pr__cap_mim_m3_1 w=28.29 l=28.29 m=91 mf=91
+xc1t  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=13.61 l=13.61
 * top plate on n2, so the bottom plate's stray lands on out
-xc2   n2   outs sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=21 mf=21
-xc2r  n2   outs sky130_fd_pr__cap_mim_m3_1 w=25.04 l=25.04
-xc3   n3   vss  sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=14 mf=14
-xc3r  n3   vss  sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+xc2   n2   outs sky130_fd_pr__cap_mim_m3_1 w=25.06 l=25.06 m=30 mf=30
+xc2t  n2   outs sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+xc3   n3   vss  sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=29 mf=29
+xc3t  n3   vss  sky130_fd_pr__cap_mim_m3_1 w=17.70 l=17.70
 
 * ------------------------------------------------------------------------------
 * Trim banks
@@ -50,14 +53,4 @@ xrg2  fb   vss  vss sky130_fd_pr__res_high_po_1p41 l=85.63
 xrg3  fb   vss  vss sky130_fd_pr__res_high_po_1p41 l=85.63
 xrg4  fb   vss  vss sky130_fd_pr__res_high_po_1p41 l=85.63
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* Estimates until the core is extracted. n1 is the long run from the DAC, and
-* out also carries an estimate of C2's bottom plate over substrate.
-cwire_n1   n1   vss 50f
-cwire_n2   n2   vss 10f
-cwire_n3   n3   vss 10f
-cwire_out  outs vss 400f
-cwire_outf outf vss 10f
 .ends filter_core

@@ -8,51 +8,63 @@
 * ------------------------------------------------------------------------------
 * W/L of 40 for 10 uA keeps the ibias pin above 0.4 V for the sink at ss_cold
 xm9  ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=7.25   as=7.25   pd=51.45  ps=51.45
-* tail of 80 uA, which with 180 uA below and 12.5 uA of bias makes 272 uA
-xm5  tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=320 l=1   nf=32 ad=47.85  as=47.85  pd=339.57 ps=339.57
-* 180 uA source, so 50 uA is left in xm6 with 130 uA into Rf and Rg at 1.3 V
-xm7  outf  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=720 l=1   nf=72 ad=105.85 as=105.85 pd=751.17 ps=751.17
+* tail of 60 uA, which with 215 uA below and 12.5 uA of bias makes 288 uA
+xm5  tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=240 l=1   nf=24 ad=36.25  as=36.25  pd=257.25 ps=257.25
+* 215 uA source, so about 50 uA is left in xm6 with 160 uA into Rf and Rg at
+* 1.3 V, which holds the second stage's gain at the top of the range
+xm7  outf  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=860 l=1   nf=86 ad=126.1  as=126.1  pd=895.23 ps=895.23
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* lvt with bulk on the tail, so the gate-bulk capacitance is bootstrapped.
-* W/L is held to 53 to raise Vsg: ff_hot drops the pfet threshold more than
-* the nfet one, and a wider pair leaves its drains in triode at 0.15 V in.
-xm1  d1    inn   tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=3   nf=8  ad=26.1   as=26.1   pd=182.61 ps=182.61
-xm2  d2    inp   tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=3   nf=8  ad=26.1   as=26.1   pd=182.61 ps=182.61
+* lvt with bulk on vdd. The reverse body bias is largest at the bottom of the
+* input range, where it raises the threshold by about 0.27 V at ff_hot and
+* keeps d2 out of triode at 0.15 V in. At 0.65 V in and 1.62 V it adds only
+* 0.03 V, which the tail can take. With its well at AC ground the pair loads
+* inp with 0.28 to 0.41 pF, so it is kept to 240 um2 of gate.
+xm1  d1    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=80  l=3   nf=4  ad=14.5   as=14.5   pd=101.45 ps=101.45
+xm2  d2    inp   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=80  l=3   nf=4  ad=14.5   as=14.5   pd=101.45 ps=101.45
 
 * ------------------------------------------------------------------------------
 * Cascoded mirror load
 * ------------------------------------------------------------------------------
-* lvt at W/L of 320 keeps d1 near 0.42 V for the input pair's headroom.
+* lvt at W/L of 320 keeps d1 at 0.44 to 0.55 V for the input pair's headroom.
 * The wide-swing cascode adds 4 to 7 dB of amplifier gain, which matters
 * because the 75 kHz gain moves 0.4 dB for 1 % of closed-loop gain error.
-xm3  s3    d1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=640 l=2   nf=64 ad=94.25  as=94.25  pd=668.85 ps=668.85
-xm4  s4    d1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=640 l=2   nf=64 ad=94.25  as=94.25  pd=668.85 ps=668.85
+xm3  s3    d1    deg3 vss  sky130_fd_pr__nfet_01v8_lvt w=640 l=2   nf=64 ad=94.25  as=94.25  pd=668.85 ps=668.85
+xm4  s4    d1    deg4 vss  sky130_fd_pr__nfet_01v8_lvt w=640 l=2   nf=64 ad=94.25  as=94.25  pd=668.85 ps=668.85
 xm3c d1    vbc   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=1   nf=16 ad=49.3   as=49.3   pd=344.93 ps=344.93
 xm4c d2    vbc   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=1   nf=16 ad=49.3   as=49.3   pd=344.93 ps=344.93
 
-* cascode bias near 0.64 V from 2.5 uA leaves about 0.2 V on each device at ff_hot
+* Degeneration of 2.8 kOhm drops 0.08 V. The load's gm is 2.5 times the
+* pair's, so its channel noise set the amplifier's floor, and the resistors
+* cut the input noise in a gain of two from 19 to 16 nV/rtHz at 100 kHz.
+xrs3 deg3  vss   vss       sky130_fd_pr__res_high_po_1p41 l=11
+xrs4 deg4  vss   vss       sky130_fd_pr__res_high_po_1p41 l=11
+
+* Cascode bias near 0.73 V from 2.5 uA. 30 kOhm under the diode lifts it by
+* the degeneration's drop, so the load keeps its drain-source voltage.
 xm8  vbc   ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=10  l=1         ad=2.9    as=2.9    pd=20.58  ps=20.58
-xm10 vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=4         ad=0.58   as=0.58   pd=4.58   ps=4.58
+xm10 vbc   vbc   degb vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=4         ad=0.58   as=0.58   pd=4.58   ps=4.58
+xrsb degb  vss   vss       sky130_fd_pr__res_high_po_1p41 l=130
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* W/L three times that of xm3 for 110 uA at mid-scale, so d2 sits with d1
+* W/L three times that of xm3 for 190 uA at the bottom of the range
 xm6  outf  d2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=960 l=1   nf=48 ad=142.1  as=142.1  pd=994.21 ps=994.21
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* Rz of 2.8 kOhm is several times 1/gm6 on purpose: the left-half-plane zero
-* adds about 15 deg at crossover, and gain margin stays above 13 dB
-xrz  d2    cz    vss       sky130_fd_pr__res_high_po_1p41 l=11
-* 4.4 pF for a GBW near 10 MHz
-xcc1 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcc2 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcc3 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Rz of 4.9 kOhm is several times 1/gm6 on purpose: the left-half-plane zero
+* holds the phase margin at 1.3 V out, where xm6 runs at its least current,
+* and gain margin stays above 15 dB
+xrz  d2    cz    vss       sky130_fd_pr__res_high_po_1p41 l=20
+* 3.5 pF for a GBW near 10 MHz
+xcc1 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc2 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc3 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -52,11 +52,11 @@ xm4  node trim4 t4 vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 ad=9.28  as=9.28  pd
 * ------------------------------------------------------------------------------
 .subckt trim_bank_c3 node trim0 trim1 trim2 trim3 trim4 vss
 
-xc0  node b0 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 m=1  mf=1
-xc1  node b1 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 m=2  mf=2
-xc2  node b2 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 m=4  mf=4
-xc3  node b3 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 m=8  mf=8
-xc4  node b4 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 m=16 mf=16
+xc0  node b0 sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=1  mf=1
+xc1  node b1 sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=2  mf=2
+xc2  node b2 sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=4  mf=4
+xc3  node b3 sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=8  mf=8
+xc4  node b4 sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=16 mf=16
 
 * near minimum width; Ron x C is 2 ns or less
 xm0  b0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58

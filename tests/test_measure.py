@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from cirta.measure import MeasureError, harmonics, read_wrdata, settle_time, thd_db
+from cirta.measure import MeasureError, code_fundamental, harmonics, read_wrdata, settle_time, thd_db
 
 TONE = 20e3
 
@@ -130,3 +130,24 @@ def test_falling_time_fails(tmp_path):
     path.write_text("0 1\n2 2\n1 3\n3 4\n4 5\n")
     with pytest.raises(MeasureError, match="falls"):
         read_wrdata(path, 1)
+
+
+# ------------------------------------------------------------------------------
+# Code streams
+# ------------------------------------------------------------------------------
+def test_code_fundamental_of_a_known_sine():
+    phase = 2 * np.pi * np.arange(100) / 100
+    codes = 127.5 + 100 * np.sin(phase + 0.3) + 5 * np.sin(2 * phase)
+    assert code_fundamental(codes, 20e3, 2e6) == pytest.approx(100, rel=1e-9)
+    assert code_fundamental(127.5 + 50 * np.cos(phase), 20e3, 2e6) == pytest.approx(50, rel=1e-9)
+
+
+def test_code_fundamental_needs_one_whole_period():
+    with pytest.raises(MeasureError, match="one tone period"):
+        code_fundamental(np.zeros(99), 20e3, 2e6)
+    with pytest.raises(MeasureError, match="one tone period"):
+        code_fundamental(np.zeros(100), 30e3, 2e6)
+    codes = np.zeros(100)
+    codes[5] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        code_fundamental(codes, 20e3, 2e6)
