@@ -68,6 +68,8 @@ offset: logic
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/cirta -o doc
+	klayout -zz -rd gds=build/layout/filter_core.gds -rd png=doc/filter_core.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/picture.py
 
 # Each block's shortest testbenches once at every crossing of the ranges
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rlow,ff_hot_rhigh

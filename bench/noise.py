@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cirta import ngspice  # noqa: E402
-from cirta.noise import group_shares, integrated  # noqa: E402
+from cirta.noise import core_groups, group_shares, integrated  # noqa: E402
 from cirta.search import KIT_CELLS, response_code, run_bench  # noqa: E402
 
 LOW_HZ     = 1e3
@@ -29,6 +29,7 @@ GROUPS = [
     ("ladder",    r"\.xcore\.xr[123][ab]?\."),
     ("feedback",  r"\.xcore\.xr[fg]\d\."),
     ("amplifier", r"\.xcore\.xamp\."),
+    ("banks",     r"\.xcore\.xb\d\."),
     ("dac",       r"\.xdac\."),
     ("bias",      r"\.xbias\."),
 ]
@@ -140,7 +141,8 @@ def main():
         raise ngspice.SimulationError(f"out at {found['out_v']:.4f} V is not twice vdac at {found['vdac_v']:.4f} V")
 
     noise = integrated(text)
-    shares = group_shares(noise, GROUPS)
+    # an extracted core numbers its devices, so they are grouped by their nets
+    shares = group_shares(noise, core_groups(Path(netlist).read_text(errors="replace")) + GROUPS)
     if shares["ladder"] <= 0 or shares["feedback"] <= 0:
         raise ngspice.SimulationError("the poly resistors make no noise in this run")
 

@@ -60,3 +60,43 @@ def group_shares(found, groups, tolerance=0.01):
     if total <= 0 or abs(summed - total) > tolerance * total:
         raise NoiseError(f"the devices add up to {summed:.4g} V against a total of {total:.4g} V")
     return {name: math.sqrt(value) for name, value in power.items()}
+
+
+# ------------------------------------------------------------------------------
+# Groups of an extracted block
+# ------------------------------------------------------------------------------
+FEEDBACK_NETS = {"outs", "fb"}
+
+
+def core_groups(netlist_text, block="filter_core", instance="xcore"):
+    """(group, pattern) of every device of the filter core, from its nets.
+
+    An extracted netlist numbers its devices and names inner nodes by place,
+    so they are grouped by what they connect: resistors on fb or outs form the
+    feedback pair, resistors on the amplifier's own nets belong to it, every
+    other resistor to the ladder, MOS devices gated by a trim line to the
+    banks, and the rest to the amplifier.
+    """
+    text = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"(?ims)^\.subckt\s+{block}\b[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise NoiseError(f"the netlist has no .subckt {block}")
+    groups = []
+    for line in match[1].split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 4 or words[0][:1].lower() != "x":
+            continue
+        name, model = words[0].lower(), words[-1].lower()
+        nets = [word.lower() for word in words[1:-1]]
+        if "res_" in model:
+            ends = set(nets[:2])
+            inside = any(net.startswith("xamp") for net in ends)
+            group = "feedback" if ends & FEEDBACK_NETS else "amplifier" if inside else "ladder"
+        elif "fet" in model:
+            group = "banks" if nets[1].startswith("trim") else "amplifier"
+        else:
+            continue
+        groups.append((group, rf"\.{instance}\.{re.escape(name)}\."))
+    if not groups:
+        raise NoiseError(f"the .subckt {block} holds no resistor or transistor")
+    return groups

@@ -13,8 +13,8 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 
 
 def response_code(folder, header, netlist):
-    """Run the response bench's deck as it stands and take its trim code."""
-    lines = (ROOT / "bench/response.sp").read_text().split("\n")
+    """Run the trim search of the response bench and take its code."""
+    lines = (ROOT / "bench/search.sp").read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     body = body.replace("$ROOT", str(ROOT))
     cells = ngspice.kit_cells(body, netlist, KIT_CELLS)

@@ -155,4 +155,93 @@ The table lists every finding. Severity S is serious, M is minor.
        release-sweep`` releases pd at ten instants over one clock period at
        tt, two of them within 2 ns of each clock edge (section 4 of the
        crossings record).
-@@R3@@
+   * - R3
+     - The clean-clone CI run took 125 CPU-minutes on a quiet machine and
+       195 on a busy one, a tone run up to 23, and a machine of 2 cores
+       would come near CI's limit of 120 minutes.
+     - S
+     - DNL from one operating point a code on the DAC core, with the
+       register checked by its own short transient. The tone streams one
+       analysed period after 56 us. The trim search runs on the replica and
+       comparator alone, apart from the filter core, whose extracted netlist
+       made it several times slower. ``make cpu`` holds the whole run to
+       100 CPU-minutes and every run to 9.
+     - The CPU table of every CI run (``make cpu``), which counts the
+       signoff runs' own work too. The tone runs stay over the cap of 9
+       CPU-minutes (README section 8), so the row cpu-budget stands in
+       signoff/pending.
+   * - R4
+     - .noise of the whole circuit needed gmin stepping, which lost the
+       flops' state, so the noise row had no figure.
+     - S
+     - The noise testbench runs .noise on the analog path alone (DAC core
+       at code 128, bias, filter core at the search's code), checks its
+       operating point, and prints each group's share.
+     - Stretch row output_noise at every corner, with the shares printed
+       by the noise testbench.
+   * - R5
+     - The tone ran at code 12 at every corner, so the filter was about
+       20 % off its corner at ss_cold and ff_hot.
+     - M
+     - The tone testbench is a command testbench that runs the response
+       search first and streams at its code.
+     - Row tone_thd at every corner, with trim_code printed. A rerun of the
+       first build at ff_hot at code 24 gave -46.9 dBc against -48.7 at code
+       12, so the code was not the cause of its 12 dB (see R7).
+   * - R6
+     - About 0.2 to 0.5 us after release the output rises to about 0.5 V
+       for under 1 us.
+     - M
+     - Explained in the README (section 6). Two small changes were tried
+       and did not remove it (failure 5.10).
+     - spike_peak_v and spike_at_us of the wake testbench at every corner.
+   * - R7
+     - The amplifier's DC gain fell to 46 dB at 0.15 V in at ff_hot.
+     - S
+     - The pair's bulk moved to vdd, the pair halved, the output source
+       raised to 215 uA (failure 2.11). The ff_hot THD of the first build
+       was the amplifier's second harmonic, 13 dB weaker at the DAC node.
+     - The project's row amp_dc_gain (at least 60 dB at 0.15 and 0.65 V in)
+       of the loop testbench at every corner, and the crossings.
+   * - R8
+     - The bias block's flicker noise, carried by the DAC's gate line, gave
+       about 87 uVrms at the output.
+     - S
+     - The bias block's lower devices are 32 x 16 um (failure 3.6). A
+       low-pass on the DAC's gate line (2 MOhm and 100 pF, bypassed until
+       ready) would give 71 uVrms at tt in a noise run and was not built,
+       because it would not meet the stretch limit either.
+     - The noise testbench's bias share at every corner.
+   * - R9
+     - More amplifier current buys little noise while the mirror load sets
+       it.
+     - M
+     - The load is degenerated (failure 2.13). A scaled run with the first
+       stage doubled showed 80 against 86 uVrms at tt, at 350 uA and 56
+       degrees of margin, so the current was not spent.
+     - The noise testbench's amplifier share.
+   * - R10
+     - Operating points alone miss the register. A register with bits 2
+       and 3 swapped gives 8 LSB of DNL while the THD stays inside its row.
+     - S
+     - The dac netlist is split into dac_register and the core dac. The DNL
+       testbench checks each point's convergence and reads back the decoder
+       outputs, and the register testbench compares the levels through the
+       register with operating points of the core.
+     - Rows dnl and monotonic (30 samples), the project's row
+       register_level_error (0.1 LSB) at every corner, and the planted fault
+       swapped_register_bits, which must fail that row.
+   * - R11
+     - The amplifier's closed-loop error is 2/A, 1 % at 46 dB (0.42 dB at
+       75 kHz), which the replica does not see.
+     - M
+     - 60 dB over the input range at every corner (R7).
+     - Row amp_dc_gain and the crossings.
+   * - R-rep
+     - The replica's 35 resistor units have no common centroid with the
+       filter's, so its 0.6 % budget against the filter rests on unit and
+       orientation alone.
+     - M
+     - The replica is drawn only after the whole specification stands, with
+       its units beside or interleaved with the filter's resistor row.
+     - Not built: the replica is not drawn yet (README section 7).

@@ -63,6 +63,40 @@ named. A limit that is still missed says so and stands in signoff/pending.
    stretch row output_noise is missed (see the results), and the budget of
    the plan for the amplifier's share is optimistic.
 
+2.11 DC gain of 46 dB at 0.15 V in at ff_hot
+   With the pair's bulk on the tail, d2 (held at the output device's Vgs)
+   sat above the input plus the pair's threshold at the bottom of the input
+   range, and the output device was starved at 1.3 V out, which also left
+   58 to 60 dB at 0.65 V in with resistors low. The pair's bulk is now on
+   vdd, which raises its threshold by about 0.27 V at the bottom of the range
+   and 0.03 V at the top, the pair is halved to 80/3 to hold its input
+   capacitance (0.28 to 0.41 pF at n3), and the output source carries
+   215 uA. The loop testbench gives at least 63.8 dB over the range at the
+   CI corners and the crossings (row amp_dc_gain).
+
+2.12 GBW of 7.45 MHz at ss_hot_low after the pair change
+   Fixed with Cc cut from 4.4 to 3.5 pF and Rz raised from 2.8 to 4.9 kOhm.
+
+2.13 Mirror load setting the amplifier's noise
+   The load's gm was 2.5 times the pair's, so its channel noise set the
+   floor. The load sources are degenerated with 2.8 kOhm, which cuts the
+   input noise from 19 to 16 nV/rtHz at 100 kHz. A 3.5 kOhm try cut the DC
+   gain to 58.8 dB at ff_hot_low, so the cascode bias lift was held to
+   0.08 V. A scaled run with the first stage doubled cut the amplifier's
+   share of the output noise from 41 to 29 uVrms (80 uVrms in all at tt),
+   at 350 uA, 0.82 pF at n3 and 56 degrees of phase margin, so that current
+   was not spent.
+
+2.14 Response of the drawn core 0.5 dB below the schematic
+   The first extracted core gave a 75 kHz gain of -1.67 dB at tt, because
+   Magic counted metal4 over metal3 inside every MIM unit as capacitance
+   between the plates (70 fF a 28.29 um unit, 4.5 %). The generator's
+   contact stripe setting (ccov 2) leaves 5 fF a unit, and the gain came
+   back to -1.21 dB. Tracks that ran the full width of the arrays and the
+   amplifier cost another 0.06 dB and were cut at their last tap. The rest
+   was the amplifier's input capacitance and the stray on n3, which the
+   fixed part of C3 did not allow for.
+
 3 Replica, comparator and bias
 ------------------------------
 
@@ -90,6 +124,23 @@ named. A limit that is still missed says so and stands in signoff/pending.
 3.5 DAC bias sink of 9.15 uA at ss_cold
    The DAC's reference leaves about 0.21 V on the sink there. The mirror
    stacks were resized (upper device 64/4, lower 8/4) for 9.88 uA.
+
+3.6 Bias flicker noise dominant at the output
+   The bias block's 8 x 4 um lower devices gave about 84 uVrms at the
+   output through the DAC's gate line. They are 32 x 16 um now, in all three
+   stacks, because an amplifier sink left at 8 x 4 ran 8 % low. The density
+   at n1 fell from 465, 190 and 32 to 163, 97 and 28 nV/rtHz at 1, 10 and
+   100 kHz (noise testbench at tt).
+
+3.7 DAC settling of 4.8 us with the larger bias devices
+   The larger gate line took longer to charge after release. The line now
+   stays biased in power-down, from iref on the host's own supply, and
+   switches open the two sink outputs instead, which gives 3.6 to 4.1 us
+   (settle testbench, row dac_bias_settle).
+
+3.8 Power-down leakage of 50 nA from the bias block's inverter
+   A minimum-size inverter for the sink switches leaked at ff_hot. It is
+   0.42/1 now.
 
 4 DAC
 -----
@@ -128,6 +179,27 @@ named. A limit that is still missed says so and stands in signoff/pending.
    width, not its finger width, so a 16-finger segment and 15 single units
    shift differently at ss_cold and ff_hot. The figure is well inside the
    0.6 LSB limit, and the sizing was kept.
+
+4.6 DNL operating points slow to converge
+   214 of 257 operating points fell back to gmin stepping, because Newton
+   started with the gate line at 0 V and swung n1 and the source drains
+   between the rails (52 CPU-s a sample). Nodesets on the gate and cascode
+   lines, the reference and pedestal nodes and the source drains bring it to
+   about 19 s. A gmin of 1e-10 would also do it but moves steps by 0.027
+   LSB, so it is not used.
+
+4.7 A failed operating point that does not look failed
+   By default ngspice falls back to a 10 us transient operating point and
+   reports success, and optran with a step kept the previous solution. A
+   failed point still creates a plot, with empty vectors. The DNL testbench
+   turns the transient fallback off (optran with step 0), and each point
+   carries its own supply level as its converged flag, so that a failed
+   point fails the run.
+
+4.8 Register levels 0.07 to 0.08 LSB off the operating points
+   The largest difference is at the 0 to 255 step, 480 ns after the edge,
+   most likely the gate line's settling. The row register_level_error
+   (0.1 LSB) is met with 16 to 29 % margin.
 
 5 Whole circuit and testbenches
 -------------------------------
@@ -201,3 +273,26 @@ named. A limit that is still missed says so and stands in signoff/pending.
    faster DNL staircase (no gain, the run time follows the number of
    edges). The figure stands in signoff/pending as cpu-budget, and the CPU
    table of every run is printed by CI.
+
+5.10 Output spike at wake-up
+   About 0.2 us after release the output rises to 0.48 V for under 1 us at
+   tt (wake testbench, spike_peak_v). The amplifier's output source and its
+   tail share one gate line, which comes down first, while the cascode bias
+   of the mirror load, fed by 2.5 uA, takes about 1 us to come up. Until
+   then the first stage cannot pull d2 up, so nothing sinks the source's
+   current. Two small changes were tried on a copy of the whole circuit with
+   the first build's amplifier and bias, over the first 4 us after release.
+   A pull-up of d2 in power-down in place of the pull-down forward-biased
+   the pair's drain junction into the tail and left a DC path in power-down,
+   with a peak of 0.33 V. Five resistor units (100 kOhm) in series with the
+   source's gate cut the peak from 0.45 to 0.24 V but did not remove it.
+   Neither was adopted. The spike ends about 18 us before ready and 35 us
+   before the output settles, and the README states it.
+
+5.11 Wake testbench near the cap of 9 CPU-minutes a run
+   A wake run at tt took 9.7 CPU-minutes on a loaded machine. A larger
+   output step (100 ns) or a maximum step of 250 ns gave the same code,
+   settling time within 0.004 us and no saving, because the run time
+   follows the clock edges. The record now ends 62 us after release instead
+   of 70, which still leaves 10 us of final window after the slowest
+   settling.

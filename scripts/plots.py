@@ -37,15 +37,17 @@ def response(spec, out):
 
 def tone(spec, out):
     time, (value, _) = read_wrdata(spec / "tone" / "tt" / "tone.txt", 2)
-    periods, points = 2, 4096
-    grid = 50e-6 + np.arange(points) * (periods / 20e3) / points
+    periods, points, start = 1, 2048, 56e-6
+    if time[0] > start or time[-1] < start + periods / 20e3 * (1 - 1e-9):
+        raise ValueError("the tone record does not cover its analysed period")
+    grid = start + np.arange(points) * (periods / 20e3) / points
     spectrum = np.abs(np.fft.rfft(np.interp(grid, time, value))) * 2 / points
     frequency = np.arange(len(spectrum)) * 20e3 / periods
     shown = (frequency > 0) & (frequency <= 200e3)
     level = 20 * np.log10(np.maximum(spectrum[shown], 1e-9) / spectrum[periods])
     figure, axes = plt.subplots(figsize=SIZE)
     axes.stem(frequency[shown] / 1e3, level, bottom=-120, basefmt=" ")
-    axes.set(xlim=(0, 200), ylim=(-120, 5), xlabel="Frequency (kHz), two periods from 50 us",
+    axes.set(xlim=(0, 200), ylim=(-120, 5), xlabel="Frequency (kHz), one period from 56 us",
              ylabel="Output (dBc)")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

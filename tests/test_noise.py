@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cirta.noise import NoiseError, device_totals, group_shares, integrated
+from cirta.noise import NoiseError, core_groups, device_totals, group_shares, integrated
 
 PRINTOUT = (Path(__file__).parent / "cases/noise_printout.txt").read_text()
 GROUPS   = [("ladder", r"\.xcore\.xr\d\."), ("feedback", r"\.xcore\.xrf\d\."),
@@ -64,3 +64,28 @@ def test_printout_without_devices_fails():
 def test_garbled_entry_fails():
     with pytest.raises(NoiseError, match="negative"):
         integrated(PRINTOUT.replace("= 2.000000e-06", "= -2.000000e-06"))
+
+
+EXTRACTED = """\
+.subckt filter_core n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd vdd vss
+X0 n1 vss sky130_fd_pr__cap_mim_m3_1 l=28.29 w=28.29
+X3 n1 net_507_295 vss sky130_fd_pr__res_high_po_1p41 l=85.63
+X4 outs fb vss sky130_fd_pr__res_high_po_1p41 l=85.63
+X5 xamp_deg3 vss vss sky130_fd_pr__res_high_po_1p41 l=11
+X6 xb1_b0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+X7 outf xamp_d2
++ vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20
+.ends
+"""
+
+
+def test_extracted_core_devices_are_grouped_by_their_nets():
+    groups = dict((pattern, group) for group, pattern in core_groups(EXTRACTED))
+    assert groups[r"\.xcore\.x3\."] == "ladder" and groups[r"\.xcore\.x4\."] == "feedback"
+    assert groups[r"\.xcore\.x5\."] == "amplifier" and groups[r"\.xcore\.x6\."] == "banks"
+    assert groups[r"\.xcore\.x7\."] == "amplifier" and len(groups) == 5
+
+
+def test_core_groups_need_the_block():
+    with pytest.raises(NoiseError):
+        core_groups(".subckt other a b\nX1 a b sky130_fd_pr__res_high_po_1p41 l=1\n.ends\n")

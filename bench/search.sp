@@ -1,4 +1,4 @@
-* response  Trim search on the replica, then the filter's response at its code
+* search  Trim search on the replica and comparator
 
 * The latch regenerates in under 1 ns, and trapezoidal integration rings
 * across it, so gear with a tight truncation tolerance is used throughout.
@@ -8,8 +8,6 @@
 * Supplies
 * ==============================================================================
 vdd    vdd     0  {vdd}
-vpdf   pd_core 0  0
-ibias  ibias   0  10u
 
 * ==============================================================================
 * Replica, comparator and the logic's input
@@ -37,27 +35,12 @@ xcmp   vrep vtap cmp_clk cmp_fast vdd 0                                     comp
 xload  cmp_fast 0 0 vdd vdd cmp_load                                        sky130_fd_sc_hd__inv_1
 
 * ==============================================================================
-* Filter core with the DAC as a current source on n1
-* ==============================================================================
-vft0   ftrim0  0  dc 0
-vft1   ftrim1  0  dc 0
-vft2   ftrim2  0  dc 0
-vft3   ftrim3  0  dc 0
-vft4   ftrim4  0  dc 0
-
-* 17.5 uA puts n1 at mid-scale, and 0.18 pF stands for the DAC's own drains and wire
-idac   0  n1  dc 17.5u ac 1
-cdac   n1 0   0.18p
-xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core vdd 0 filter_core
-cload  out 0  5p
-
-* ==============================================================================
 * Search, with the bench keeping the SAR's bookkeeping
 * ==============================================================================
 * Every trial restarts from power-down, so the tap has only its six periods
 * to settle, fewer than the later trials of the real search.
 .control
-save v(cmp_fast) v(vrep) v(vtap) v(rep_reset) v(n1) v(out)
+save v(cmp_fast) v(vrep) v(vtap) v(rep_reset)
 let vsup  = @vdd[dc]
 let half  = vsup / 2
 let code  = 0
@@ -90,34 +73,6 @@ end
 
 let trim_code = code
 print trim_code
-
-* ==============================================================================
-* Response at the found code
-* ==============================================================================
-let f0 = (floor(code / 1)  - 2 * floor(code / 2))  * vsup
-let f1 = (floor(code / 2)  - 2 * floor(code / 4))  * vsup
-let f2 = (floor(code / 4)  - 2 * floor(code / 8))  * vsup
-let f3 = (floor(code / 8)  - 2 * floor(code / 16)) * vsup
-let f4 = (floor(code / 16) - 2 * floor(code / 32)) * vsup
-alter vft0 dc = $&f0
-alter vft1 dc = $&f1
-alter vft2 dc = $&f2
-alter vft3 dc = $&f3
-alter vft4 dc = $&f4
-
-ac dec 50 1 1meg
-let out_db    = db(v(out))
-let source_db = db(v(n1))
-meas ac source_1 find source_db at=1
-meas ac out_10k  find out_db at=10e3
-meas ac out_75k  find out_db at=75e3
-meas ac out_300k find out_db at=300e3
-let gain_10k_db     = out_10k - source_1
-let gain_75k_rel_db = out_75k - out_10k
-let atten_300k_db   = out_10k - out_300k
-print gain_10k_db gain_75k_rel_db atten_300k_db
-let response_db = out_db - source_1
-wrdata response.txt response_db
 shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end
