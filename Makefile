@@ -71,14 +71,17 @@ plots:
 	klayout -zz -rd gds=build/layout/filter_core.gds -rd png=doc/filter_core.png \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/picture.py
 
-# Each block's shortest testbenches once at every crossing of the ranges
+# Each block's shortest testbenches once at every crossing of the ranges. The
+# DNL rows are mismatch rows only, so dnl runs two fixed-seed samples there.
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rlow,ff_hot_rhigh
-crossings: logic stimulus
-	signoff sim signoff/crossings.toml response loop offset noise dnl register wake \
-	    --corner $(CROSSINGS) --samples 1 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+crossings: logic stimulus layout
+	signoff sim signoff/crossings.toml response loop offset noise settle register wake \
+	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim signoff/crossings.toml dnl --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings_dnl 2>&1 \
+	    | tee build/crossings_dnl.log
 
 # Response testbench over 30 mismatch samples at the extreme CI corners
-mismatch: logic
+mismatch: logic layout
 	signoff sim $(CONFIG) response --corner ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch 2>&1 \
 	    | tee build/mismatch.log
 

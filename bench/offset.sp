@@ -43,19 +43,23 @@ xld   out 0 0 vdd vdd  out_load                                    sky130_fd_sc_
 * ------------------------------------------------------------------------------
 * Bisection of the compare instant
 * ------------------------------------------------------------------------------
-* 12 steps over 2 us resolve the flip to 0.5 ns, about 0.2 mV of input
+* The window runs from the end of the reset to 9.3 us, so that the flip lies
+* inside it at every code and corner, and 14 steps resolve it to 0.34 ns,
+* about 0.15 mV of input. A flip outside the window gives no figure.
 .control
 set noaskquit
 save v(out) v(vrep) v(vtap) v(cmp_clk)
 let vsup  = @vdd[dc]
 let half  = vsup/2
-let early = 5.1e-6
-let late  = 7.1e-6
+let early = 3.7e-6
+let late  = 9.3e-6
 let vd_early = 0
 let vd_late  = 0
+let got_low  = 0
+let got_high = 0
 let step = 0
 
-while step < 12
+while step < 14
   let tmid  = (early + late)/2
   let tstop = tmid + 0.25e-6
   let tread = tmid + 0.2e-6
@@ -72,18 +76,24 @@ while step < 12
   setplot const
 
   if $decision > $&half
-    let late    = tmid
-    let vd_late = $vdiff
+    let late     = tmid
+    let vd_late  = $vdiff
+    let got_high = 1
   else
     let early    = tmid
     let vd_early = $vdiff
+    let got_low  = 1
   end
   let step = step + 1
 end
 
-let cmp_offset_mv = (vd_early + vd_late)/2*1000
 let flip_us = (early + late)/2*1e6
-print cmp_offset_mv flip_us
+if got_low * got_high > 0
+  let cmp_offset_mv = (vd_early + vd_late)/2*1000
+  print cmp_offset_mv flip_us
+else
+  echo "offset: the flip lies outside the bisection window"
+end
 shell sh $ROOT/scripts/cpu_time.sh
 .endc
 

@@ -31,7 +31,7 @@ EDGE_S       = 2.0e-6
 RELEASE_NS   = float(os.environ.get("WAKE_RELEASE_NS", "130"))
 RELEASE_S    = EDGE_S + RELEASE_NS * 1e-9
 SEARCH_ONLY  = os.environ.get("WAKE_SEARCH_ONLY", "0") == "1"
-STOP_S       = RELEASE_S + (24e-6 if SEARCH_ONLY else 62e-6)
+STOP_S       = RELEASE_S + (24e-6 if SEARCH_ONLY else 70e-6)
 SPIKE_S      = 5e-6
 TRIM_BITS    = 5
 

@@ -256,11 +256,10 @@ named. A limit that is still missed says so and stands in signoff/pending.
    An operating point of the whole circuit, or of the bias, DAC and filter
    alone, converges only through gmin stepping, which loses the register's
    nodesets (code 0 instead of 128, trim 31 instead of 12), and the
-   operating point that .noise computes then fails. Not fixed. The noise
-   testbench runs and fails, so the stretch row output_noise has no figure,
-   and the item stands in signoff/pending. The filter core alone gives
-   74 uVrms at code 12 and tt (core noise deck of the block design, not
-   kept), over the stretch limit of 60 uVrms.
+   operating point that .noise computes then fails. Fixed: the noise
+   testbench now runs .noise on the analog path alone (DAC core at a static
+   code, bias, filter core), which holds no flop, and checks the operating
+   point that it reads back.
 
 5.9 CPU budget of 90 CPU-minutes missed
    The plan's budget assumed whole-circuit runs of 3 to 5 CPU-minutes. With
@@ -293,6 +292,64 @@ named. A limit that is still missed says so and stands in signoff/pending.
    A wake run at tt took 9.7 CPU-minutes on a loaded machine. A larger
    output step (100 ns) or a maximum step of 250 ns gave the same code,
    settling time within 0.004 us and no saving, because the run time
-   follows the clock edges. The record now ends 62 us after release instead
-   of 70, which still leaves 10 us of final window after the slowest
-   settling.
+   follows the clock edges. A record cut from 70 to 62 us after release
+   failed at the crossing ss_hot_low, where the output still moved by
+   1.4 mV over the last 10 us, so the record stays at 70 us.
+
+5.12 Tone runs over the cap of 9 CPU-minutes
+   The tone took 12.6 to 20.7 CPU-minutes a run on a shared machine and 17
+   to 23 in a run pinned to 2 cores, against 9. About 165 timepoints of 3.9
+   Newton iterations each are spent in every clock period, set by the
+   breakpoints after each edge and trtol = 1 that the kit's flops need, and
+   the extracted core adds about 35 %. Three attempts were made. The record
+   was cut from 150 us with two analysed periods to 106 us with one, from
+   56 us, because a window from 46 us read the THD 1.3 dB off its steady
+   state. A start that puts the filter at the tone's steady state from the
+   first codes was modelled and dropped, because it does not hold against
+   the trim error and the DAC's own start-up. The trim search was moved to a
+   deck without the filter core, which saved about 75 s a run. The miss
+   stands in signoff/pending as cpu-budget.
+
+5.13 Tone THD 12 dB worse at ff_hot in the first build
+   A rerun of the first build at ff_hot gave -48.7 dBc at code 12 and
+   -46.9 dBc at code 24, the code that the search finds there, so the trim
+   code was not the cause. The output's second harmonic (-47.9 dBc) came
+   from the amplifier's low DC gain at the bottom of its input range
+   (2.11); it was 13 dB weaker at the DAC node. With the present amplifier
+   every corner reads -58.7 to -59.5 dBc, at the floor that the quantised
+   -1 dBFS codes give through an ideal filter (-59.6 dBc).
+
+5.14 Comparator offset read outside its window at two crossings
+   The offset testbench holds code 12 and bisected the compare instant
+   between 5.1 and 7.1 us. At ff_cold_high and ss_cold_rlow the replica
+   crossed the threshold before 5.1 us, every decision was high, and the
+   testbench printed 12.8 and 15.5 mV from one side of the window. The
+   window now runs from 3.7 to 9.3 us in 14 steps, and the testbench prints
+   no figure unless it saw both decisions (1.15 and 0.65 mV there).
+
+6 Layout of the filter core
+---------------------------
+
+6.1 Serpentine resistor open in LVS
+   The kit's serpentine resistor (snake 1) comes without end metal. The
+   script paints the contacts and metal1 heads.
+
+6.2 Metal3 spacing errors between the device rows
+   Risers coming down from the PMOS row met risers going up from the NMOS
+   row. The script checks the placement so that they never share a column.
+
+6.3 Rebuilds kept the old layout
+   Rerunning the script in an old build/layout drew onto the loaded cells,
+   so the GDS did not change. make layout clears the folder first.
+
+6.4 Response of the extracted core 0.33 to 0.61 dB low at 75 kHz
+   After 2.14 the extracted core at the replica's codes 12, 4 and 24 still
+   gave -1.14, -1.38 and -0.94 dB, and its own search wanted codes 8, 0 and
+   20. The fixed parts were exactly 72 % with no allowance for the strays
+   of the drawn core: 2.4 pF on n1 (mostly the bottom plates of the off bank
+   bits, about 20 fF a unit on C1 and 15 fF on C3), 0.33 pF across C2, and
+   0.74 pF on n3 with 0.31 pF of amplifier input. Each fixed part was
+   reduced by its node's stray at code 12, as bank units plus one trim unit,
+   which gives -0.48, -0.56 and -0.41 dB. About -0.08 dB at code 4 and
+   +0.1 dB at code 24 are left, because the off bits' bottom plates make
+   the stray depend on the code.

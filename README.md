@@ -21,6 +21,7 @@ filter's capacitor banks from a replica RC before the first sample.
                   |    |  bank    bank     bank  +-- Rg/Rf ----+
                  vss  vss                     |
                                               vss
+ code, clk, pd ---> dac_register ---> b0..b3, m0..m3 ---> dac
  iref, pd ---> bias ---> dac, opamp
  clk, pd ---> cal_sar ---> trim[4:0] ---> the three banks
                       ---> trim_rep[4:0], rep_reset, cmp_clk, rep_off ---> replica ---> comparator ---> cmp_fast
@@ -28,60 +29,41 @@ filter's capacitor banks from a replica RC before the first sample.
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/cirta.toml`, as CI runs
-it (`make test`), on the schematics: transistors of the kit, its resistors
-and capacitors, kit standard cells for the logic (synthesised by Yosys),
-and estimated wire loads. Nothing is drawn or extracted yet. Rows of the
-specification are listed first, then the project's own rows and the
-figures that cover the review's findings. The table gives the worst figure
+Every figure below comes from `signoff run` as CI runs it (`make test`) on
+a clean clone, @@RUN@@. The filter core is drawn and its extracted netlist
+(capacitance only) is what every testbench simulates, so figures of the
+response, loop, noise, tone, wake and power testbenches come from the
+extracted core with the other blocks on their schematics (kit transistors,
+resistors and capacitors, kit standard cells for the logic, and estimated
+wire loads). The DNL, register, offset and settle testbenches hold no
+drawn block and come from the schematics. Rows of the specification are
+listed first, then the project's own rows. The table gives the worst figure
 over the corners that the row names, and the corner where it falls.
 
-| Row | Limit | Figure | Where | Testbench | Status |
-|---|---|---|---|---|---|
-| gain_10k | 5.5 to 6.5 dB | 5.939 dB | tt | response | met |
-| gain_75k | -1.5 to +1.0 dB | -0.583 dB (-0.472 at tt, -0.489 at ss_cold) | ff_hot | response | met |
-| atten_300k | at least 32 dB | 38.93 dB | tt | response | met |
-| gain_75k_spread | at most 0.25 dB sigma | 0.047 dB | tt, 30 samples | response | met |
-| tone_thd | at most -40 dBc | -48.49 dBc (-60.23 at tt, -54.78 at ss_cold) | ff_hot | tone | met |
-| wake_up | at most 70 us | 41.77 us (39.55 at tt, 36.83 at ff_hot) | ss_cold | wake | met |
-| dnl | at most 0.6 LSB | 0.201 LSB | tt, 30 samples | dnl | met |
-| monotonic | step at least 0 LSB | 0.817 LSB | tt, 30 samples | dnl | met |
-| active_power | at most 1.1 mW | 0.553 mW | tt | power | met |
-| powerdown_current | at most 2 uA | 0.252 uA (clock running) | ff_hot | power | met |
-| loop_phase_margin | at least 60 deg | 69.7 deg (74.0 at tt, 77.9 at ss_cold) | ff_hot | loop | met |
-| model_agreement | at most 0.3 dB | none | | model | not built, pending |
-| sar_failures, sar_cases, sar_reset | 0, 32, 0 | none | | sarbench, sarreset | not built, pending |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | none | | flow | not built, pending |
-| output_noise (stretch) | at most 60 uVrms | none | | noise | testbench fails, pending |
-| sfdr (stretch) | at least 50 dBc | none | | model | not built |
-| comparator_offset (project) | within 3 mV | 1.318 mV (0.897 at tt, 0.636 at ss_cold) | ff_hot | offset | met |
-| wake_trim_error (project) | at most 1 code | 0 codes | every corner | wake | met |
+@@RESULTS@@
 
 The figures below are printed by the same runs and carry no row of their
 own.
 
-| Figure | tt | ss_cold | ff_hot | Testbench |
-|---|---|---|---|---|
-| Trim code found by the replica search | 12 | 4 | 24 | response |
-| Code that the RC factor of one resistor and one MIM unit predicts (RC of 36.36, 44.78 and 28.55 ns) | 12 | 4 | 24 | unit RC deck run in design, not kept |
-| Trim code found by the logic in the whole circuit | 12 | 4 | 24 | wake |
-| Gain at 20 kHz of the streamed tone, from the code amplitude | 5.77 dB | 5.67 dB | 5.83 dB | tone |
-| Crossover of the amplifier loop | 5.79 MHz | 7.06 MHz | 5.18 MHz | loop |
-| Largest INL over the 30 samples | 0.30 LSB | | | dnl |
+@@FIGURES@@
 
-The systematic offset of the comparator with the replica and divider as its
-sources is 0.636 mV at ss_cold (offset testbench in the same run, which
-covers review finding S3, and `make offset` runs it alone), within its
-budget of 3 mV. Its random offset was 2.99 mV sigma
-at tt and 2.43 mV at ss_cold in 30 samples of the offset testbench during
-the block's design, against 5 mV. The plots below are drawn by
-`make plots` from the same run folders: the filter's response at the three
-corners, the spectrum of the streamed tone at tt, and the output after
-release from power-down.
+The drawn filter core is judged on its own by `signoff run
+signoff/filter_core.toml` (kind analog) in the same CI run: @@CORE@@
+
+The plots below are drawn by `make plots` from the same run folders: the
+filter's response at the three corners, the spectrum of the streamed tone
+at tt, the output after release from power-down, and the drawn core.
 
 ![Filter response](doc/response.png)
 ![Tone spectrum](doc/tone.png)
 ![Wake-up](doc/wake.png)
+![Drawn filter core](doc/filter_core.png)
+
+Runs outside CI are recorded in doc/crossings.rst: each block's shortest
+testbenches at the five crossings of the supply, temperature and passive
+ranges (`make crossings`), the response over 30 mismatch samples at
+ss_cold and ff_hot (`make mismatch`), and a sweep of the pd release instant
+over one clock period (`make release-sweep`).
 
 ## 3 Tools and set-up
 
@@ -89,13 +71,19 @@ The project needs `signoff`, the sign-off command of this machine, which
 judges every row of the specification over the corners and mismatch samples.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending. It also
-needs ngspice, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and
-Python with the packages pinned in requirements.txt.
+needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the sky130A
+PDK under `$PDK_ROOT`, and Python with the packages pinned in
+requirements.txt.
 
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the logic to kit cells, writes the testbench stimulus and runs the tone testbench at tt |
-| `make test` | What CI runs: pytest, then `signoff run signoff/cirta.toml` whole, then the CPU table of that run |
+| `make layout` | Draws the filter core with layout/filter_core.tcl in Magic and writes build/layout/filter_core.gds |
+| `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on signoff/filter_core.toml, then the CPU table |
+| `make crossings` | Outside CI: each block's shortest testbenches at the five crossings (signoff/crossings.toml) |
+| `make mismatch` | Outside CI: the response testbench over 30 mismatch samples at ss_cold and ff_hot |
+| `make release-sweep` | Outside CI: the wake testbench's search with pd released at ten instants of one clock period |
+| `make plots` | The PNG plots of doc/ from the last sign-off run |
 
 `bash .ci/run` installs what it needs into build/venv and runs `make test`
 from a clean tree. `make offset` runs the comparator offset testbench at
@@ -124,18 +112,19 @@ sign-off cell, and the whole-circuit testbenches include it.
 
 ### 5.1 DAC
 
-The 8-bit register of kit flops (sky130_fd_sc_hd__dfxtp_1) runs behind the
-kit's latch-based clock gate, enabled by the inverse of pd. The upper nibble
-drives a 4-to-15 thermometer decoder of kit gates, the lower one four binary
-bits. Each unit is a 0.42/20 um PMOS finger of 58.8 nA under an lvt cascode,
-and a segment is one device of 16 fingers, so the kit's area-scaled mismatch
-model gives each its own draw. A pedestal of 170 fingers adds 10 uA, and lvt
-steering pairs send every source to n1 or to vss. The DAC's reference diode
-takes the 10 uA that the bias block sinks from it. Source and cascode gates
-sit at one DC level, and the lvt cascode's lower threshold leaves every
-source 0.5 to 0.75 V of Vsd over the corners, so one current biases both. A
-resistor unit keeps steering kicks on the cascode line off the source
-gates.
+The DAC is two cells. dac_register holds the 8-bit register of kit flops
+(sky130_fd_sc_hd__dfxtp_1) behind the kit's latch-based clock gate, enabled
+by the inverse of pd. dac, the analog core, holds a 4-to-15 thermometer
+decoder of kit gates for the upper nibble, drivers for four binary bits,
+the reference and the sources. Each unit is a 0.42/20 um PMOS finger of
+58.8 nA under an lvt cascode, and a segment is one device of 16 fingers, so
+the kit's area-scaled mismatch model gives each its own draw. A pedestal of
+170 fingers adds 10 uA, and lvt steering pairs send every source to n1 or to
+vss. The DAC's reference diode takes the 10 uA that the bias block sinks
+from it. Source and cascode gates sit at one DC level, and the lvt
+cascode's lower threshold leaves every source 0.5 to 0.75 V of Vsd over the
+corners, so one current biases both. A resistor unit keeps steering kicks
+on the cascode line off the source gates.
 
 ### 5.2 Filter core
 
@@ -144,13 +133,37 @@ the chapter on sensitivity and component spread, with R1 = 20 kOhm (the
 DAC's load), R2 = R3 = 40 kOhm and tapered capacitors C1 = 208.8 pF,
 C2 = 54.7 pF (bottom plate on out) and C3 = 36.6 pF at the calibrated code.
 Every resistor is built of one 20.0 kOhm unit of res_high_po_1p41
-(l = 85.63 um). Each capacitor is a fixed MIM part of 72 % plus a 5-bit
-binary MIM bank switched by one code, so that C(code) = C x (0.72 +
-0.0232 code). The fixed parts are reduced by the stray on their node,
-including the DAC's 0.18 pF on n1. The two-stage Miller amplifier has an
-lvt PMOS input pair with its bulk on the tail, a wide-swing cascoded NMOS
-mirror load and an NMOS common-source output, and Rf = Rg = 5 kOhm (four
-units each) set the gain of two.
+(l = 85.63 um). Each capacitor is a fixed MIM part plus a 5-bit binary MIM
+bank switched by one code, so that C(code) = C x (0.72 + 0.0232 code). The
+fixed parts are arrays of their bank's unit with one smaller trim unit, and
+each is reduced by the stray on its node at code 12, as the extraction of
+the drawn core gives it: the DAC's 0.18 pF and 2.4 pF of wire and bank
+bottom plates on n1, 0.33 pF across C2, and 0.74 pF of stray and 0.31 pF of
+amplifier input on n3.
+
+The two-stage Miller amplifier has an lvt PMOS input pair (80/3) with its
+bulk on vdd, whose reverse body bias keeps the pair saturated at the bottom
+of the input range, a wide-swing cascoded lvt NMOS mirror load degenerated
+by 2.8 kOhm, an NMOS common-source output under a 215 uA source, and
+Rz = 4.9 kOhm with Cc = 3.5 pF. It draws 274 to 292 uA, Rf and Rg included.
+Rf = Rg = 5 kOhm (four units each) set the gain of two.
+
+The core is drawn by layout/filter_core.tcl from the kit's Magic device
+generators, 647.5 x 1202 um. The amplifier sits at the bottom edge with the
+resistor row beside it, and the three MIM arrays lie above, C3 nearest. The
+matching is drawn as the table below gives it.
+
+| Group | Arrangement |
+|---|---|
+| Input pair | common centroid A B B A of 2-finger chunks, with dummies |
+| Mirror load and cascodes | A B B A of 8- and 16-finger chunks, with dummies |
+| R1 to R3 | one row of equal units with dummies at both ends, beside Rf and Rg |
+| Rf and Rg | F G G F F G G F in one row with a dummy at each end |
+| C1, C2, C3 and their banks | equal units per capacitor, bank bits interleaved by column with the fixed part, a dummy ring, C2's bottom plates on out |
+| Bank switches | beside their bank, gates on the trim lines |
+
+The pair and the mirror are interleaved by chunk, not finger by finger, and
+four outer places of half-filled MIM columns are left empty.
 
 ### 5.3 Calibration
 
@@ -163,16 +176,21 @@ replica capacitor is smaller by half a bank step and by the replica's own
 parasitics, so the search rounds instead of truncating. The comparator is a
 StrongARM latch with an NMOS pair, buffered into a NOR latch. cal_sar
 (rtl/cal_sar.sv) runs the search, and Yosys maps it to 87 kit cells with 19
-flops.
+flops. The replica is not drawn yet.
 
 ### 5.4 Bias and power-down
 
-An NMOS diode takes iref, and cascoded NMOS mirrors sink 10 uA each from the
-DAC's and the amplifier's reference diodes. No block is self-biased, so no
-start-up circuit is needed. In power-down the mirror gates are pulled to
-vss, the DAC's and amplifier's gate lines to vdd, the replica's headers
-open, and the register and logic clocks stop at their clock gates. Only the
-two flops of the reset synchroniser see the running clock.
+An NMOS diode takes iref, and self-cascoded NMOS stacks with 32 x 16 um
+lower devices sink 10 uA each from the DAC's and the amplifier's reference
+diodes. The long lower devices keep the bias block's flicker noise, which
+the DAC's gate line carries to n1, at a quarter of that of 8 x 4 um
+devices. No block is self-biased, so no start-up circuit is needed. In
+power-down the bias line stays up on iref, which comes from the host's own
+supply, and switches open both sink outputs, so the DAC's current is within
+0.3 % of its final value 3.6 to 4.1 us after release (settle testbench).
+The DAC's and amplifier's gate lines are pulled to vdd, the replica's
+headers open, and the register and logic clocks stop at their clock gates.
+Only the two flops of the reset synchroniser see the running clock.
 
 ## 6 Calibration and wake-up
 
@@ -193,73 +211,70 @@ sequence is given below in clock periods after pd falls.
 The comparator output cmp_fast is high when the replica is above the
 threshold at the compare edge, so its RC is too small and the trial bit
 stays set. With cal_bypass high, the filter takes trim_in once the bias
-wait is over. The output shows a spike of up to 0.5 V for under 1 us about
-0.5 us after release, while the amplifier's bias starts (wake testbench,
-plot in section 2), and then settles to 1 LSB in 36.8 to 41.8 us.
+wait is over. A sweep of the release instant over one clock period at tt
+ended with ready high and code 12 at all ten instants (doc/crossings.rst).
+
+The output shows a spike after release, @@SPIKE@@ The amplifier's output
+source and its tail share one gate line, which comes down first, while the
+cascode bias of the mirror load, fed by 2.5 uA, takes about 1 us to come
+up. Until then the first stage cannot pull the output stage's gate up, so
+nothing sinks the source's current. The spike ends about 18 us before ready
+and 35 us before the output settles. Two small changes were tried and did
+not remove it (doc/failures.rst, 5.10), so a user who needs a quiet output
+at wake-up must hold the laser bias off until ready.
 
 ## 7 Verification
 
 Every row of the specification is judged by `signoff run signoff/cirta.toml`
-(kind models) on the schematics with estimated wire loads, at the corners
-tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.98 V, 85 C, resistors and capacitors low), and with 30 fixed-seed
-mismatch samples at tt where a row asks for them. The testbenches are listed
-below. Whole-circuit testbenches include spice/cirta.spice and
-bench/fixture.spice, which feeds clock and pins through 1 kOhm and a kit
-clock buffer from a host supply of its own.
+(kind models) at the corners tt, ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors
+low), and with 30 fixed-seed mismatch samples at tt where a row asks for
+them. The filter core takes its extracted netlist there. signoff/filter_core.toml
+(kind analog) judges the drawn core's DRC (the kit's KLayout deck and
+Magic's full rules), LVS, extraction and row core_gain_10k. The
+testbenches are listed below. Whole-circuit testbenches include
+spice/cirta.spice and bench/fixture.spice, which feeds clock and pins
+through 1 kOhm and a kit clock buffer from a host supply of its own.
 
 | Testbench | Circuit | Figures |
 |---|---|---|
-| response (bench/response.sp) | replica and comparator transients with the testbench keeping the SAR's bookkeeping, then .ac of filter_core at the found code with an AC current into n1 | trim_code, gain_10k_db, gain_75k_rel_db, atten_300k_db |
-| tone (bench/tone.sp) | cirta, trim code 12 on the pins, 20 kHz at -1 dBFS streamed from codes, two periods analysed | thd_db, gain_20k_db |
-| wake (bench/wake.py) | the response testbench's search, then cirta released from power-down at code 128 with the logic running the search | settle_us, trim_code, trim_error_codes |
-| dnl (bench/dnl.sp) | dac into 20 kOhm of res_high_po, 256 codes stepped at 8 MHz | dnl_max_lsb, step_min_lsb, inl_max_lsb |
+| response (bench/response.py) | trim search on the replica and comparator (bench/search.sp) with the testbench keeping the SAR's bookkeeping, then .ac of filter_core at the found code with an AC current into n1 | trim_code, gain_10k_db, gain_75k_rel_db, atten_300k_db |
+| tone (bench/tone.py) | the response search, then cirta with that code on the trim pins, 20 kHz at -1 dBFS streamed from codes, one period analysed from 56 us | thd_db, vdac_thd_db, harmonics 2 to 5, gain_20k_db |
+| wake (bench/wake.py) | the response search, then cirta released from power-down at code 128 with the logic running the search | settle_us, trim_code, trim_error_codes, spike_peak_v |
+| dnl (bench/dnl.sp) | dac core into 20 kOhm of res_high_po, one operating point a code, each checked for convergence and its decoder lines read back | dnl_max_lsb, step_min_lsb, inl_max_lsb |
+| register (bench/register.sp) | dac_register and dac, 7.5 us at 2 MHz through walking ones, 0, 255, 15 to 16 and 127 to 128, against operating points of the core | register_error_lsb |
 | power (bench/power.sp) | cirta in power-down with clk running, then streaming the tone | pd_ua, active_mw |
-| loop (bench/loop.sp) | filter_core with a Tian probe between outf and outs | phase_margin_deg, crossover_hz |
-| noise (bench/noise.py) | cirta at code 128 and trim code 12, .noise | out_noise_uvrms |
+| loop (bench/loop.sp) | filter_core with a Tian probe between outf and outs, at n3 levels of 0.15 and 0.65 V too | phase_margin_deg, amp_gain_min_db |
+| noise (bench/noise.py) | the response search, then .noise of the DAC core at code 128, bias and filter core at the found code | out_noise_uvrms, each group's share |
+| settle (bench/settle.sp) | bias and DAC core released from power-down | settle_us |
 | offset (bench/offset.sp) | comparator with the replica and divider as sources, flip point by bisection of the compare instant | cmp_offset_mv |
+| core (bench/core.sp) | the extracted core alone, a search of its own for the code nearest -0.41 dB at 75 kHz | gain_10k_db |
 
 Gains are referred to the DAC's source voltage, v(n1) at 1 Hz, where no
 current flows into the filter. The gain at 20 kHz of the tone testbench is
 referred to the code amplitude times the source voltage of one LSB, which
 the mean of v(vdac) gives, so it includes the DAC's zero-order hold. The
-project adds two rows of its own: comparator_offset (systematic offset
-within 3 mV at every corner) and wake_trim_error (the logic's code within
-one step of the response testbench's search at the same corner).
+noise figure is an estimate from .noise at a static code, on the analog
+path without the flops. The project adds rows of its own, listed in the
+results: comparator_offset, wake_trim_error, amp_dc_gain,
+register_level_error and dac_bias_settle.
 
 Every deck that takes a comparator decision runs gear integration with
 trtol = 1, because trapezoidal integration rings across the latch's
-regeneration. The whole-circuit fixture and the DNL deck place breakpoints
-1 to 4 ns after each clock edge, and the tone and DNL decks run trtol = 1
-as well, because long timesteps across an edge left the kit's flops in
-wrong states (doc/failures.rst, sections 4 and 5). Only the power testbench
-keeps device bypass, whose wrong flop states move its figures by a few uA
-at most.
+regeneration. The whole-circuit fixture and the register testbench place
+breakpoints 1 to 4 ns after each clock edge and run trtol = 1, because
+long timesteps across an edge left the kit's flops in wrong states
+(doc/failures.rst, sections 4 and 5). Only the power testbench keeps
+device bypass, whose wrong flop states move its figures by a few uA at
+most.
 
-The model bench, the SAR bench and reset test in Icarus, the stock flow of
-the logic, the filter core's layout and its analog configuration, the four
-planted faults and the crossings are not built yet. They stand in
-signoff/pending, which CI prints with the verdict.
+Planted faults check that the sign-off catches a designer's slip: one Rg
+unit wired to outs in the layout script (LVS of signoff/filter_core.toml)
+and register bits 2 and 3 swapped (row register_level_error). The model
+testbench, the SAR testbench and reset test in Icarus, the stock flow of
+the logic, and the planted faults of the model and the logic are not built
+yet. They stand in signoff/pending, which CI prints with the verdict.
 
 ## 8 CPU time
 
-The table gives the CPU time of every simulation of the last CI run on a clean clone (124.6 CPU-minutes, 147.1 in the run before it, whose figures are otherwise the same), as each
-testbench prints it from its own ngspice processes (`make cpu`). The whole
-run misses the plan's budget of 90 CPU-minutes, and the tone and wake runs
-its cap of 5 CPU-minutes a run, because the kit's flops need a tight
-truncation tolerance and breakpoints after each clock edge, and the
-comparator needs gear integration (doc/failures.rst, 5.9). The miss stands
-in signoff/pending as cpu-budget.
-
-```
-bench         runs   CPU min  longest min
-dnl             30     53.43         1.94
-loop             3      0.01         0.00
-noise            3      0.40         0.16
-offset           3      0.78         0.28
-power            2      5.15         2.59
-response        33      6.30         0.21
-tone             3     36.36        13.15
-wake             3     22.16         7.71
-all             80    124.61
-```
+@@CPU@@
