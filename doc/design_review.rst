@@ -40,11 +40,8 @@ The table lists every finding. Severity S is serious, M is minor.
        The tone run is cut to 150 us.
      - Every bench prints the CPU time of its ngspice process as cpu_s, and
        ``make cpu`` (run by CI after sign-off) tabulates every run. It fails
-       on a run without the figure, and over 90 CPU-minutes unless the row
-       cpu-budget stands in signoff/pending. The table of the last run is in
-       the README. The tone and wake runs exceed the plan's cap of 5
-       CPU-minutes a run, because the kit's flops need a timestep aid and
-       the comparator gear at trtol = 1 (failures 5.6 and 5.7).
+       on a run without the figure, over 100 CPU-minutes in all or over 9 a
+       run, unless the row cpu-budget stands in signoff/pending (see R3).
    * - S2
      - The host clock may run in power-down. At ff_100C_1v95 each flop's
        clock pin takes 50 nA at 2 MHz, so 33 free-running flops and leakage
@@ -85,8 +82,9 @@ The table lists every finding. Severity S is serious, M is minor.
        poly part follows its own corner.
      - M
      - The replica capacitor is sized to absorb its estimated parasitics.
-     - Response at ss_cold and ff_hot. The crossings are not built yet and
-       stand in signoff/pending.
+     - Response at ss_cold and ff_hot, with 30 mismatch samples at each
+       (``make mismatch``), and at the five crossings (``make crossings``),
+       recorded in doc/crossings.rst.
    * - M3
      - One res_high_po unit of 0.5 um width gives an Rf/Rg ratio sigma of
        0.8 % (0.34 dB), failing the spread row alone.
@@ -101,28 +99,32 @@ The table lists every finding. Severity S is serious, M is minor.
      - M
      - Rf = Rg = 5 kOhm and an amplifier input noise of 5 nV/rtHz, for about
        59 uV, with the stretch row marked marginal.
-     - The noise bench and stretch row output_noise. The bench runs, but its
-       operating point does not converge with the register's state, so the
-       row has no figure and the item stands in signoff/pending (failure
-       5.8). The filter core alone gave 74 uVrms at tt, and the amplifier's
-       white input noise is 17.9 nV/rtHz, over its budget of 5 (failure
-       2.10).
+     - The noise testbench and stretch row output_noise (86.5 uVrms at tt,
+       missed). The ladder, Rf and Rg and the amplifier alone give 69 uVrms,
+       so the budget of 59 uV does not hold with the amplifier's input noise
+       at 16 nV/rtHz (failures 2.10 and 2.13, R4, R8 and R9).
    * - M5
      - Capacitance on one node costs more than a common RC error (2 % on C3
        is -0.47 dB at 75 kHz, stray from n2 to ground -0.34 dB per pF).
      - M
      - Per-node budgets (n2 and n3 at most 0.5 pF), C2's bottom plate on
        out, the amplifier's effective input capacitance at most 0.5 pF.
-     - Rows gain_75k and atten_300k on the schematic with estimated wire
-       loads. The extracted core and its row core_gain_10k are not built yet
-       and stand in signoff/pending.
+     - Rows gain_75k, atten_300k and gain_75k_spread on the extracted core,
+       and core_gain_10k of signoff/filter_core.toml. The extraction gives
+       0.23 pF on n2, and 0.74 pF on n3 at code 12 with the off bank bits'
+       bottom plates, over its budget, which the fixed part of C3 absorbs
+       (failure 6.4).
    * - M6
      - The CI corners miss the RC extremes (x1.31 and x0.735). At code 0 with
        res low at -40 C a step overshoots to 0.29 V at the output.
      - M
      - Both points are crossings run by ``make crossings``, and the
        amplifier's output range reaches 0.25 V.
-     - Not built yet: the crossings stand in signoff/pending.
+     - ``make crossings`` runs response, loop, wake and the other short
+       testbenches at both extremes and three more crossings (codes 2 and
+       1, 28 and 29), recorded in doc/crossings.rst. The output range at the
+       amplifier's inputs of 0.15 and 0.65 V is checked by the loop
+       testbench.
    * - M7
      - With code 31 held until the search ends, the state-space estimate
        settles in 43 us at ss_cold, not 39 us.
@@ -167,9 +169,9 @@ The table lists every finding. Severity S is serious, M is minor.
        made it several times slower. ``make cpu`` holds the whole run to
        100 CPU-minutes and every run to 9.
      - The CPU table of every CI run (``make cpu``), which counts the
-       signoff runs' own work too. The tone runs stay over the cap of 9
-       CPU-minutes (README section 8), so the row cpu-budget stands in
-       signoff/pending.
+       signoff runs' own work too. The whole run takes 127 CPU-minutes and
+       the tone and wake runs stay over the cap of 9 CPU-minutes (README
+       section 8), so the row cpu-budget stands in signoff/pending.
    * - R4
      - .noise of the whole circuit needed gmin stepping, which lost the
        flops' state, so the noise row had no figure.

@@ -30,7 +30,8 @@ filter's capacitor banks from a replica RC before the first sample.
 ## 2 Results
 
 Every figure below comes from `signoff run` as CI runs it (`make test`) on
-a clean clone, @@RUN@@. The filter core is drawn and its extracted netlist
+a clean clone of commit bb43c0b (`bash .ci/run` with an empty HOME, on 6 of the
+machine's 8 cores, about 48 minutes) The filter core is drawn and its extracted netlist
 (capacitance only) is what every testbench simulates, so figures of the
 response, loop, noise, tone, wake and power testbenches come from the
 extracted core with the other blocks on their schematics (kit transistors,
@@ -40,15 +41,63 @@ drawn block and come from the schematics. Rows of the specification are
 listed first, then the project's own rows. The table gives the worst figure
 over the corners that the row names, and the corner where it falls.
 
-@@RESULTS@@
+| Row | Limit | Figure | Where | Testbench | Status |
+|---|---|---|---|---|---|
+| gain_10k | 5.5 to 6.5 dB | 5.945 dB | tt | response | met |
+| gain_75k | -1.5 to +1.0 dB | -0.562 dB (-0.476 at tt, -0.407 at ff_hot) | ss_cold | response | met |
+| atten_300k | at least 32 dB | 38.93 dB | tt | response | met |
+| gain_75k_spread | at most 0.25 dB sigma | 0.042 dB | tt, 30 samples | response | met |
+| tone_thd | at most -40 dBc | -58.75 dBc (-58.90 at tt, -58.83 at ss_cold) | ff_hot | tone | met |
+| wake_up | at most 70 us | 46.08 us (43.71 at tt, 35.87 at ff_hot) | ss_cold | wake | met |
+| dnl | at most 0.6 LSB | 0.247 LSB | tt, 30 samples | dnl | met |
+| monotonic | step at least 0 LSB | 0.783 LSB | tt, 30 samples | dnl | met |
+| active_power | at most 1.1 mW | 0.580 mW | tt | power | met |
+| powerdown_current | at most 2 uA | 0.252 uA (clock running) | ff_hot | power | met |
+| loop_phase_margin | at least 60 deg | 68.9 deg (73.3 at tt, 77.3 at ss_cold) | ff_hot | loop | met |
+| model_agreement | at most 0.3 dB | none | | model | not built, pending |
+| sar_failures, sar_cases, sar_reset | 0, 32, 0 | none | | sarbench, sarreset | not built, pending |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | none | | flow | not built, pending |
+| output_noise (stretch) | at most 60 uVrms | 89.7 uVrms (86.5 at tt, 81.2 at ss_cold) | ff_hot | noise | missed |
+| sfdr (stretch) | at least 50 dBc | none | | model | not built |
+| comparator_offset (project) | within 3 mV | 1.259 mV (0.597 to 1.259) | ff_hot | offset | met |
+| amp_dc_gain (project) | at least 60 dB | 65.1 dB (70.4 at tt, 72.6 at ss_cold) | ff_hot | loop | met |
+| register_level_error (project) | at most 0.1 LSB | 0.084 LSB (0.071 to 0.084) | ff_hot | register | met |
+| dac_bias_settle (project) | at most 10 us | 4.06 us (3.64 to 4.06) | ss_cold | settle | met |
+| wake_trim_error (project) | at most 1 code | 0 codes | every corner | wake | met |
 
 The figures below are printed by the same runs and carry no row of their
 own.
 
-@@FIGURES@@
+| Figure | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|
+| Trim code found by the replica search | 12 | 4 | 24 | response |
+| Trim code found by the logic in the whole circuit | 12 | 4 | 24 | wake |
+| Gain at 20 kHz of the streamed tone, from the code amplitude | 5.77 dB | 5.76 dB | 5.78 dB | tone |
+| THD of v(vdac), the DAC node | -63.6 dBc | -63.6 dBc | -63.6 dBc | tone |
+| Output spike after release, peak (time after release) | 0.454 V (0.25 us) | 0.507 V (0.31 us) | 0.409 V (0.20 us) | wake |
+| Crossover of the amplifier loop | 4.88 MHz | 5.49 MHz | 4.55 MHz | loop |
+| Output noise shares: ladder, Rf and Rg, amplifier, DAC, bias (uVrms) | 51.4, 18.0, 41.8, 25.1, 46.2 | 47.2, 16.6, 32.8, 23.5, 49.6 | 53.2, 18.7, 50.0, 24.7, 41.9 | noise |
+| Largest INL over the 30 samples | 0.49 LSB | | | dnl |
+
+The THD of every corner sits at the floor that the quantised -1 dBFS
+codes give through an ideal filter (-59.6 dBc), and the DAC node is 4.7 dB
+cleaner still. In the first build ff_hot read 12 dB worse than tt. A rerun
+of that build at the code of the search there (24, against 12) read worse
+still, so the code was not the cause: the amplifier's second harmonic was,
+from its low DC gain at the bottom of its input range (doc/failures.rst,
+5.13). The noise figures are estimates from .noise at code 128. The
+stretch limit of 60 uVrms is out of reach as the core stands, because the
+ladder, Rf and Rg and the amplifier alone give 69 uVrms at tt.
 
 The drawn filter core is judged on its own by `signoff run
-signoff/filter_core.toml` (kind analog) in the same CI run: @@CORE@@
+signoff/filter_core.toml` (kind analog) in the same CI run: SIGNOFF PASS,
+with zero DRC errors in the kit's KLayout deck and Magic's full rules, an
+LVS match, core_gain_10k of 5.945 to 5.948 dB at the three corners on the
+extracted netlist, and the planted layout fault caught by LVS. The drawn
+core is 647.5 x 1202 um. Its extraction puts 0.23 pF from n2 to ground,
+within the budget of 0.5 pF, and 0.74 pF on n3 at code 12, over that
+budget because the bottom plates of the off bank bits count there. The
+fixed part of C3 is reduced by it and by the amplifier's 0.31 pF.
 
 The plots below are drawn by `make plots` from the same run folders: the
 filter's response at the three corners, the spectrum of the streamed tone
@@ -214,7 +263,9 @@ stays set. With cal_bypass high, the filter takes trim_in once the bias
 wait is over. A sweep of the release instant over one clock period at tt
 ended with ready high and code 12 at all ten instants (doc/crossings.rst).
 
-The output shows a spike after release, @@SPIKE@@ The amplifier's output
+The output shows a spike after release, 0.41 to 0.51 V at its peak 0.2 to
+0.3 us after release and gone within 1 us (wake testbench, section 2 and
+the plot). The amplifier's output
 source and its tail share one gate line, which comes down first, while the
 cascode bias of the mirror load, fed by 2.5 uA, takes about 1 us to come
 up. Until then the first stage cannot pull the output stage's gate up, so
@@ -277,4 +328,44 @@ yet. They stand in signoff/pending, which CI prints with the verdict.
 
 ## 8 CPU time
 
-@@CPU@@
+The table gives the CPU time of every simulation of the clean-clone CI run
+of section 2, as each testbench prints it from its own ngspice processes,
+with signoff's own work (netlists, extraction, checks) as other and the
+drawn core's whole run as filter_core (`make cpu`). The machine was busy
+with other runs on its remaining cores.
+
+```
+bench         runs   CPU min  longest min
+dnl             30     11.35         0.52
+filter_core      1      0.87         0.87
+loop             3      0.16         0.06
+noise            3      0.58         0.20
+offset           3      1.05         0.38
+other            1      1.64         1.64
+power            2      9.59         4.85
+register         3      0.77         0.28
+response        33      6.12         0.23
+settle           3      0.28         0.10
+tone             3     53.46        19.01
+wake             3     41.53        14.33
+all             88    127.39
+```
+
+The run misses the budget of 100 CPU-minutes, and the tone and wake runs
+the cap of 9 CPU-minutes a run, so the item stands in signoff/pending as
+cpu-budget. Every other testbench fits: the DNL fell from 53 to 11
+CPU-minutes with one operating point a code, and the response from 6.3
+with a search apart from the core. The tone and wake run the whole circuit
+with the extracted core, where the kit's flops need trtol = 1 and
+breakpoints after each clock edge, and the filter needs about 56 us to
+settle before its analysed period (doc/failures.rst, 5.12).
+
+One whole run was pinned to 2 cores (`taskset -c 0,1 bash .ci/run` on a
+clean clone of commit 03cfb64, with other runs on the remaining cores). Its
+cirta run took 65 minutes of wall time and 131.8 CPU-minutes (tone 61.4,
+wake 36.9, power 11.3, dnl 10.6, response 6.2, the rest 5.3). Its wake
+testbench at tt still ended its record 62 us after release and failed its
+settling check, which commit bb43c0b mends, so that run ended SIGNOFF FAIL
+and did not reach the drawn core's run (under 1 CPU-minute in the run
+above). On 2 cores the whole CI run therefore takes about 70 minutes,
+within CI's 120.
