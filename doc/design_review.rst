@@ -122,9 +122,9 @@ The table lists every finding. Severity S is serious, M is minor.
        amplifier's output range reaches 0.25 V.
      - ``make crossings`` runs response, loop, wake and the other short
        testbenches at both extremes and three more crossings (codes 2 and
-       1, 28 and 29), recorded in doc/crossings.rst. The output range at the
-       amplifier's inputs of 0.15 and 0.65 V is checked by the loop
-       testbench.
+       1, 28 and 29), recorded in doc/crossings.rst. The loop testbench
+       holds the amplifier's gain at 0.15 and 0.65 V in (0.3 and 1.3 V
+       out).
    * - M7
      - With code 31 held until the search ends, the state-space estimate
        settles in 43 us at ss_cold, not 39 us.
