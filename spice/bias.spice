@@ -9,7 +9,7 @@
 * Every branch is a self-cascode stack on the one gate line, iref itself.
 * The wide upper device keeps the lower one near the triode edge and acts as
 * its cascode, so the output resistance rises without a second bias voltage.
-* The DAC's reference can leave the sink only 0.21 V at ss_cold, too little
+* The DAC's reference leaves the sink about 0.39 V at ss_cold, too little
 * for a stacked cascode, and the sinks hold 10 uA within 1.2 % from 0.21 to
 * 0.8 V there.
 * The lower devices carry the line's noise into the DAC's gate line. At 32 x 16
