@@ -6,7 +6,7 @@ KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG  := signoff/cirta.toml
 
-.PHONY: all logic stimulus test pytest signoff signoff-core cpu offset plots crossings mismatch release-sweep clean
+.PHONY: all logic stimulus test pytest signoff signoff-core cpu offset plots crossings mismatch release-sweep model-records clean
 
 all: logic stimulus
 	signoff sim $(CONFIG) tone --corner tt
@@ -98,6 +98,14 @@ release-sweep: logic
 	    grep -h "^wake tt" build/sweep/$$ns.log || echo "release $$ns ns: no figures, see build/sweep/$$ns.log"; \
 	    grep -h "wake: error" build/sweep/$$ns/spec/wake/tt/command.log || true; \
 	done | tee build/sweep.log
+
+# Model records too long for CI, from the model testbench's parameters at
+# each CI corner: a long tone spectrum, linearity and calibration draws
+MODEL_RUN := build/signoff/cirta/spec/model
+model-records:
+	$(PYTHON) scripts/model_records.py $(MODEL_RUN)/tt/model_parameters.json \
+	    $(MODEL_RUN)/ss_cold/model_parameters.json $(MODEL_RUN)/ff_hot/model_parameters.json \
+	    -o doc | tee build/model_records.log
 
 clean:
 	rm -rf build

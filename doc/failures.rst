@@ -353,3 +353,31 @@ named. A limit that is still missed says so and stands in signoff/pending.
    which gives -0.48, -0.56 and -0.41 dB. About -0.08 dB at code 4 and
    +0.1 dB at code 24 are left, because the off bits' bottom plates make
    the stray depend on the code.
+
+7 Model and calibration logic
+-----------------------------
+
+7.1 Model 75 kHz gain 0.2 dB above the transistors in its first cut
+   The first model gave -0.27 dB at tt and code 12 against -0.48 dB from
+   the extracted core. Two parts were missing. Strays from a node to the
+   bottom plate of a bank bit that is switched on were dropped, where they
+   go to ground, and the amplifier's input capacitance was taken as the
+   pair's gate-to-bulk and gate-to-drain capacitance of the operating
+   point (0.19 pF). A balance of the currents at each node, from the
+   transistors' node voltages, showed about 0.13 pF more at n3 and at fb.
+   The strays to an on bit's bottom plate now count as ground, and the
+   model testbench measures the amplifier's input admittance in place
+   with a 0 V source between each input and its pair's gates. The
+   agreement is 0.042, 0.043 and 0.045 dB at tt, ss_cold and ff_hot.
+
+7.2 Per-corner slack report stopped in the final step of the flow
+   The first report script of the flow stopped with an invalid command
+   name, sta::corners, because this OpenROAD build groups its corners as
+   scenes. The script now reads each corner with find_timing_paths
+   -scenes.
+
+7.3 A failed flow step taken as done on a rerun
+   Rerunning the flow in the same folder skipped the failed final report
+   and returned 0, because the flow leaves a failed step's log in place and
+   make takes it as done. flow/run.sh clears the flow's output folders
+   before each run.

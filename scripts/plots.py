@@ -1,10 +1,10 @@
 # ==============================================================================
 # plots.py  Datasheet curves from the run folders of a sign-off run
 # ==============================================================================
-"""Draw the filter response, the tone spectrum and the wake-up from the
-records that the response, tone and wake testbenches leave in their run
-folders, and write them as small PNG files. Every file it writes is
-generated, and the README names the run."""
+"""Draw the filter response, the tone spectrum, the wake-up and the DAC's
+linearity from the records that the response, tone, wake and dnl
+testbenches leave in their run folders, and write them as small PNG files.
+Every file it writes is generated, and the datasheet names the run."""
 
 import argparse
 import sys
@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from cirta.dnl import dnl_lsb, inl_lsb, read_points  # noqa: E402
 from cirta.measure import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -66,13 +67,31 @@ def wake(spec, out):
     figure.savefig(out / "wake.png", dpi=100)
 
 
+def linearity(spec, out):
+    folders = sorted((spec / "dnl").glob("tt_sample_*"))
+    if not folders:
+        raise ValueError(f"no mismatch samples of the dnl testbench under {spec / 'dnl'}")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
+    for folder in folders:
+        levels = read_points(folder / "dnl_points.txt")["level"]
+        upper.plot(np.arange(1, 256), dnl_lsb(levels), linewidth=0.5, alpha=0.5)
+        lower.plot(np.arange(256), inl_lsb(levels), linewidth=0.5, alpha=0.5)
+    upper.set(ylabel="DNL (LSB)", ylim=(-0.6, 0.6),
+              title=f"DAC core, tt, {len(folders)} mismatch samples, untrimmed")
+    lower.set(xlabel="Code", ylabel="INL (LSB)", xlim=(0, 255))
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "linearity.png", dpi=100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from a sign-off run")
     parser.add_argument("run", type=Path, help="build/signoff/NAME")
     parser.add_argument("-o", "--output", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     spec = args.run / "spec"
-    for draw in (response, tone, wake):
+    for draw in (response, tone, wake, linearity):
         draw(spec, args.output)
     return 0
 

@@ -1,0 +1,259 @@
+# ==============================================================================
+# model.py  Block simulations feeding the filter and DAC model
+# ==============================================================================
+"""Run the blocks at one corner, fit the model to them, compare on the 75 kHz gain.
+
+The transistors' figure is the extracted core's .ac at the code of the
+replica search. The model's figure is its own response at the code that
+its own replica equations give, so a replica or bank that differs from the
+design shows up as disagreement.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cirta import model, ngspice  # noqa: E402
+from cirta.dnl import LINES, expected_lines  # noqa: E402
+from cirta.measure import read_wrdata  # noqa: E402
+from cirta.search import response_code, run_bench  # noqa: E402
+
+DAC_CODES = [0, 1, 2, 4, 8] + list(range(16, 256, 16))
+MIM_SIZES = model.mim_sizes()
+PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+
+# ------------------------------------------------------------------------------
+# Units, amplifier in place and core response
+# ------------------------------------------------------------------------------
+BLOCKS = """\
+* model  Units and the extracted core at the searched code
+.include "{header}"
+.include "{netlist}"
+
+* ==============================================================================
+* Resistor unit, both ends, and MIM units
+* ==============================================================================
+vra    ra     0   dc 0.35 ac 1
+vrb    rb     0   dc 0
+xunit  ra     rb  0 sky130_fd_pr__res_high_po_1p41 l=85.63
+{mims}
+* ==============================================================================
+* Core as in the response testbench
+* ==============================================================================
+vdd    vdd     0  {{vdd}}
+vpdf   pd_core 0  0
+ibias  ibias   0  10u
+{trim}
+idac   0  n1  dc 17.5u ac 1
+cdac   n1 0   0.18p
+xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core vdd 0 filter_core
+cload  out 0  5p
+
+.control
+ac dec 50 1 1meg
+let source_db = db(v(n1))
+let out_db    = db(v(out))
+meas ac source_1 find source_db at=1
+meas ac out_10k  find out_db at=10e3
+meas ac out_75k  find out_db at=75e3
+meas ac out_300k find out_db at=300e3
+let gain_10k_db     = out_10k - source_1
+let gain_75k_rel_db = out_75k - out_10k
+let atten_300k_db   = out_10k - out_300k
+print gain_10k_db gain_75k_rel_db atten_300k_db
+let amp = v(out) / (v(xcore.n3) - v(xcore.fb))
+let amp_re = real(amp)
+let amp_im = imag(amp)
+let ya_re  = real(-i(vra))
+let ya_im  = imag(-i(vra))
+let yb_re  = real(i(vrb))
+let y3_re  = real(i(v.xcore.vprobe_n3) / v(xcore.n3))
+let y3_im  = imag(i(v.xcore.vprobe_n3) / v(xcore.n3))
+let yf_re  = real(i(v.xcore.vprobe_fb) / v(xcore.fb))
+let yf_im  = imag(i(v.xcore.vprobe_fb) / v(xcore.fb))
+wrdata amplifier.txt amp_re amp_im ya_re ya_im yb_re y3_re y3_im yf_re yf_im
+{mim_writes}
+.endc
+.end
+"""
+
+# ------------------------------------------------------------------------------
+# DAC levels
+# ------------------------------------------------------------------------------
+DAC = """\
+* model  DAC core levels at the segment and bit codes
+.include "{header}"
+.include "{netlist}"
+
+vdd      vdd    0      {{vdd}}
+vss      vss    0      0
+iref     ibias  vss    dc 10u
+vpd      pdsrc  vss    0
+rpd      pdsrc  pd     1k
+{bits}
+xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd ibias n1 vdd vss dac
+xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63
+
+.nodeset v(ibias)={{vdd-1.2}}  v(xdac.vcas)={{vdd-1.2}}
+.nodeset v(xdac.sref)={{vdd-0.65}} v(xdac.sp)={{vdd-0.65}}
+
+.control
+optran 1 1 1 0 10u 0
+option klu
+{points}
+.endc
+.end
+"""
+
+BIT_NAMES = ["b0", "b1", "b2", "b3", "m0", "m1", "m2", "m3"]
+
+
+def trim_sources(code):
+    return "".join(f"vft{bit}   ftrim{bit}  0  dc {'{vdd}' if code >> bit & 1 else '0'}\n"
+                   for bit in range(model.TRIM_BITS))
+
+
+def probed_netlist(netlist_text):
+    """The netlist with a 0 V source between each amplifier input and its pair's gates.
+
+    The sources carry the amplifier's input current, so its input admittance
+    is measured in place, with every stray of the extracted core around it.
+    """
+    lines, inside, probed = [], False, {"n3": 0, "fb": 0}
+    for line in netlist_text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1] == "filter_core"
+        elif words and words[0].lower() == ".ends" and inside:
+            lines += [f"vprobe_{node} {node} {node}_gate 0" for node in probed]
+            inside = False
+        elif inside and len(words) > 5 and words[5] == PAIR_MODEL and words[2] in probed:
+            probed[words[2]] += 1
+            words[2] += "_gate"
+            line = " ".join(words)
+        lines.append(line)
+    if not probed["n3"] or probed["n3"] != probed["fb"]:
+        raise ngspice.SimulationError("the extracted core has no matching pair devices on n3 and fb")
+    return "\n".join(lines)
+
+
+def blocks_deck(header, netlist, code):
+    mims, writes = [], []
+    for index, size in enumerate(MIM_SIZES):
+        mims.append(f"vc{index}   cm{index}  0  dc 0 ac 1\n"
+                    f"xc{index}   cm{index}  0  sky130_fd_pr__cap_mim_m3_1 w={size:g} l={size:g}\n")
+        writes.append(f"let mim_{index} = real(-imag(i(vc{index})[0]) / (2 * pi * frequency[0]))\n"
+                      f"print mim_{index}")
+    return BLOCKS.format(header=header, netlist=netlist, trim=trim_sources(code), mims="".join(mims),
+                         mim_writes="\n".join(writes))
+
+
+def dac_deck(header, netlist, supply):
+    bits = []
+    for name in BIT_NAMES:
+        bits.append(f"v{name}      s{name}    vss    0\nr{name}      s{name}    {name}     1k")
+    lines = " ".join(f"v(xdac.{line})" for line in LINES)
+    points = []
+    for code in DAC_CODES:
+        for bit, name in enumerate(BIT_NAMES):
+            points.append(f"alter v{name} dc = {supply if code >> bit & 1 else 0}")
+        points += ["op", f"print v(vdd) v(n1) {lines}"]
+    return DAC.format(header=header, netlist=netlist, bits="\n".join(bits), points="\n".join(points))
+
+
+def dac_levels(text, supply):
+    """Level of n1 at each DAC code, each point checked for convergence and decoder lines."""
+    rows = []
+    for line in text.split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() == "v(vdd)":
+            rows.append({"v(vdd)": float(words[1])})
+        elif len(words) == 2 and rows and words[0].strip().startswith("v("):
+            rows[-1][words[0].strip()] = float(words[1])
+    points = rows
+    if len(points) != len(DAC_CODES):
+        raise ngspice.SimulationError(f"the DAC deck gave {len(points)} points, {len(DAC_CODES)} expected")
+    volts = []
+    for code, point in zip(DAC_CODES, points):
+        if abs(point["v(vdd)"] - supply) > 1e-6:
+            raise ngspice.SimulationError(f"DAC code {code}: the operating point did not converge")
+        for line, wanted in zip(LINES, expected_lines(code)):
+            level = point[f"v(xdac.{line})"]
+            if wanted and level < 0.9 * supply or not wanted and level > 0.1 * supply:
+                raise ngspice.SimulationError(f"DAC code {code}: decoder line {line} at {level:.3f} V")
+        volts.append(point["v(n1)"])
+    return volts
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    netlist_text = Path(netlist).read_text(errors="replace")
+
+    # Transistors: the replica search, then the core at its code
+    code = response_code(folder, header, netlist)
+    probed = folder / "probed_core.spice"
+    probed.write_text(probed_netlist(netlist_text))
+    text = ngspice.run(blocks_deck(header, probed, code), folder, "blocks")
+    found = ngspice.figures(text)
+    for name in ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]:
+        if name not in found:
+            raise ngspice.SimulationError(f"the blocks deck printed no {name}")
+    mims = {}
+    for index, size in enumerate(MIM_SIZES):
+        key = f"mim_{index}"
+        if key not in found:
+            raise ngspice.SimulationError(f"the blocks deck printed no {key}")
+        mims[model.size_key(size)] = found[key]
+    names = ["amp_re", "amp_im", "ya_re", "ya_im", "yb_re", "y3_re", "y3_im", "yf_re", "yf_im"]
+    frequency, columns = read_wrdata(folder / "amplifier.txt", len(names))
+    table = {name: list(map(float, column)) for name, column in zip(names, columns)}
+
+    # Unit resistor as a pi: series from the far end's current, body from the rest
+    series = table["yb_re"][0]
+    body_index = int(np.argmin(np.abs(frequency - 100e3)))
+    body = 2 * table["ya_im"][body_index] / (2 * np.pi * frequency[body_index])
+
+    dac_text = ngspice.run(dac_deck(header, netlist, supply), folder, "dac")
+
+    parameters = {
+        "corner":     os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "vdd":        supply,
+        "temp":       float(os.environ["SIGNOFF_TEMP"]),
+        "resistor":   {"r_ohm": 1 / series, "c_body_f": body},
+        "mim":        mims,
+        "strays":     model.parse_strays(netlist_text),
+        "amplifier":  {"frequency_hz": frequency.tolist(), "real": table["amp_re"], "imag": table["amp_im"],
+                       "n3_real": table["y3_re"], "n3_imag": table["y3_im"],
+                       "fb_real": table["yf_re"], "fb_imag": table["yf_im"]},
+        "trim_code":  code,
+        "dac":        {"codes": DAC_CODES, "volts": dac_levels(dac_text, supply)},
+        "transistor": {name: found[name] for name in ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]},
+    }
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
+
+    # Model, read back as any user of the parameter file would
+    parameters = model.load_parameters(folder / "model_parameters.json")
+    predicted = model.model_code(parameters)
+    figures = model.gain_figures(parameters, predicted)
+    levels = model.dac_levels(parameters)
+    sfdr, _, _ = model.tone_sfdr(parameters, predicted, levels, samples=4096, bandwidth_hz=500e3)
+
+    print(f"trim_code = {code}")
+    print(f"model_code = {predicted}")
+    print(f"gain_75k_rel_db = {found['gain_75k_rel_db']:.4f}")
+    print(f"model_gain_10k_db = {figures['gain_10k_db']:.4f}")
+    print(f"model_gain_75k_rel_db = {figures['gain_75k_rel_db']:.4f}")
+    print(f"model_atten_300k_db = {figures['atten_300k_db']:.4f}")
+    print(f"gain_75k_error_db = {abs(figures['gain_75k_rel_db'] - found['gain_75k_rel_db']):.4f}")
+    print(f"sfdr_dbc = {sfdr:.2f}")
+
+
+if __name__ == "__main__":
+    run_bench("model", main)
