@@ -75,7 +75,7 @@ plots:
 # DNL rows are mismatch rows only, so dnl runs two fixed-seed samples there.
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rlow,ff_hot_rhigh
 crossings: logic stimulus layout
-	signoff sim signoff/crossings.toml response loop offset noise settle register wake \
+	signoff sim signoff/crossings.toml response loop offset noise settle register model wake \
 	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 	signoff sim signoff/crossings.toml dnl --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings_dnl 2>&1 \
 	    | tee build/crossings_dnl.log

@@ -35,6 +35,7 @@ def main():
 
     for name, value in combine(results).items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {icarus.cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -115,6 +115,24 @@ over its last 10 us, so no settling time was given. The record is back at
 commit bb43c0b (``signoff sim signoff/crossings.toml wake --corner
 ss_hot_low,ff_hot_rhigh``).
 
+The model testbench was added later and ran at the five crossings at
+commit 9fca0c7 (``signoff sim signoff/crossings.toml model --corner ...
+--samples 0``), on the drawn core's extraction and the schematics of the
+other blocks. Row model_agreement (at most 0.3 dB) holds at each. At
+ff_hot_low the transistors' search ends one code above the model's, whose
+replica has an ideal header and comparator, and the agreement falls to
+0.24 dB.
+
+============  =========  ==========  ===============  =====================  =================  ========
+corner        trim_code  model_code  gain_75k_rel_db  model_gain_75k_rel_db  gain_75k_error_db  sfdr_dbc
+============  =========  ==========  ===============  =====================  =================  ========
+ss_hot_low    2          2           -0.579           -0.525                 0.054              69.71
+ff_cold_high  28         28          -0.492           -0.446                 0.047              69.73
+ff_hot_low    25         24          -0.604           -0.361                 0.243              69.63
+ss_cold_rlow  29         29          -0.524           -0.465                 0.059              69.70
+ff_hot_rhigh  1          1           -0.383           -0.334                 0.049              69.49
+============  =========  ==========  ===============  =====================  =================  ========
+
 2 Mismatch at the extreme CI corners
 ------------------------------------
 
@@ -161,4 +179,4 @@ release ns  ready_end  trim_code      trim_error_codes  spike_peak_v
 
 The points at 375 and 437.5 ns ran once the drawn core's extraction had
 replaced the schematic core, with its first capacitor values, which moves
-only the spike. The spike of the last CI run is given in the README.
+only the spike. The spike of the last CI run is given in the datasheet.

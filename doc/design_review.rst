@@ -75,7 +75,10 @@ The table lists every finding. Severity S is serious, M is minor.
        turns the truncation into rounding.
      - trim_code of the response bench at each corner, against the code that
        the corner's RC factor of one resistor unit and one MIM unit predicts
-       (12, 4 and 24 at tt, ss_cold and ff_hot), in the README's results.
+       (12, 4 and 24 at tt, ss_cold and ff_hot). The model testbench
+       predicts the code from its block runs and prints it beside the
+       transistors' (model_code and trim_code), and row model_agreement
+       judges the gain at the model's code.
    * - M2
      - The replica carries parasitics that the filter barely sees (poly body
        to substrate, comparator gate, switches), 2 to 4 % of its RC, and the
@@ -113,7 +116,10 @@ The table lists every finding. Severity S is serious, M is minor.
        and core_gain_10k of signoff/filter_core.toml. The extraction gives
        0.23 pF on n2, and 0.74 pF on n3 at code 12 with the off bank bits'
        bottom plates, over its budget, which the fixed part of C3 absorbs
-       (failure 6.4).
+       (failure 6.4). The model takes every stray of the extraction per
+       node, the off bits' bottom plates in series with their bits, and row
+       model_agreement compares it with the extracted core at every
+       corner. The planted fault replica_unit_missing must fail that row.
    * - M6
      - The CI corners miss the RC extremes (x1.31 and x0.735). At code 0 with
        res low at -40 C a step overshoots to 0.29 V at the output.
@@ -141,7 +147,10 @@ The table lists every finding. Severity S is serious, M is minor.
        corner, and prints no settling time unless ready is high and the
        logic's code lies within one step of that search's code.
      - Rows wake_up and the project's wake_trim_error (at most 1 code) at
-       every corner.
+       every corner. The SAR testbench in Icarus checks that every charge
+       lasts exactly 4 periods, on the RTL and the synthesised netlist
+       (row sar_failures), and the planted fault sar_charge_five_periods,
+       this very case, must fail that row.
    * - R2
      - pd is asynchronous to the running clock. Released just before an
        edge, some flops leave reset on that edge and others on the next, and
@@ -156,7 +165,10 @@ The table lists every finding. Severity S is serious, M is minor.
        synthesised logic on transistors, at every corner. ``make
        release-sweep`` releases pd at ten instants over one clock period at
        tt, two of them within 2 ns of each clock edge (section 4 of the
-       crossings record).
+       crossings record). The SAR testbench releases pd at 32 instants
+       over one period, and at 0, 1 ps and 1 ns either side of an edge,
+       and asserts it during a search (row sar_failures), and the reset
+       test fails on any unknown output (row sar_reset).
    * - R3
      - The clean-clone CI run took 125 CPU-minutes on a quiet machine and
        195 on a busy one, a tone run up to 23, and a machine of 2 cores
@@ -170,8 +182,8 @@ The table lists every finding. Severity S is serious, M is minor.
        100 CPU-minutes and every run to 9.
      - The CPU table of every CI run (``make cpu``), which counts the
        signoff runs' own work too. The whole run takes 127 CPU-minutes and
-       the tone and wake runs stay over the cap of 9 CPU-minutes (README
-       section 8), so the row cpu-budget stands in signoff/pending.
+       the tone and wake runs stay over the cap of 9 CPU-minutes (datasheet,
+       section 11), so the row cpu-budget stands in signoff/pending.
    * - R4
      - .noise of the whole circuit needed gmin stepping, which lost the
        flops' state, so the noise row had no figure.
@@ -194,7 +206,7 @@ The table lists every finding. Severity S is serious, M is minor.
      - About 0.2 to 0.5 us after release the output rises to about 0.5 V
        for under 1 us.
      - M
-     - Explained in the README (section 6). Two small changes were tried
+     - Explained in the datasheet (section 5). Two small changes were tried
        and did not remove it (failure 5.10).
      - spike_peak_v and spike_at_us of the wake testbench at every corner.
    * - R7
@@ -246,4 +258,4 @@ The table lists every finding. Severity S is serious, M is minor.
      - M
      - The replica is drawn only after the whole specification stands, with
        its units beside or interleaved with the filter's resistor row.
-     - Not built: the replica is not drawn yet (README section 7).
+     - Not built: the replica is not drawn yet (datasheet, section 1.3).

@@ -286,7 +286,7 @@ named. A limit that is still missed says so and stands in signoff/pending.
    with a peak of 0.33 V. Five resistor units (100 kOhm) in series with the
    source's gate cut the peak from 0.45 to 0.24 V but did not remove it.
    Neither was adopted. The spike ends about 18 us before ready and 35 us
-   before the output settles, and the README states it.
+   before the output settles, and the datasheet states it.
 
 5.11 Wake testbench near the cap of 9 CPU-minutes a run
    A wake run at tt took 9.7 CPU-minutes on a loaded machine. A larger
@@ -381,3 +381,11 @@ named. A limit that is still missed says so and stands in signoff/pending.
    and returned 0, because the flow leaves a failed step's log in place and
    make takes it as done. flow/run.sh clears the flow's output folders
    before each run.
+
+7.4 Flow synthesis hung in a CI run
+   In one clean-clone CI run the stock flow's synthesis stopped for 25
+   minutes at 0 % CPU, with Yosys waiting on the pipe of a reused ABC
+   process and ABC waiting on its input. The same flow had passed three
+   times by hand. The flow now skips its own synthesis and places the
+   netlist of make logic (SYNTH_NETLIST_FILES), which is also the netlist
+   that the whole-circuit testbenches simulate.

@@ -11,7 +11,11 @@ export DESIGN_NAME        = cal_sar
 export PLATFORM           = sky130hd
 export VERILOG_FILES      = $(PROJECT_FOLDER)/rtl/cal_sar.sv
 export SDC_FILE           = $(FLOW_FOLDER)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# The flow places the netlist of make logic, the one that the whole-circuit
+# testbenches simulate. Its own synthesis is skipped, because its repeated
+# ABC runs in one Yosys session hung on a pipe in a CI run.
+export SYNTH_NETLIST_FILES = $(PROJECT_FOLDER)/build/logic/cal_sar.v
 
 # SDC_FILE is erased after synthesis, so the hooks take the SDC under this name
 export CAL_SAR_SDC = $(FLOW_FOLDER)/constraint.sdc

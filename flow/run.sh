@@ -36,6 +36,12 @@ export HOME="$work/home"
 export TMPDIR="$work/tmp"
 unset MAKEFLAGS MAKELEVEL MFLAGS
 
+netlist="$project/build/logic/cal_sar.v"
+if [ ! -f "$netlist" ]; then
+    echo "flow/run.sh: $netlist is missing; run make logic first" >&2
+    exit 2
+fi
+
 # A failed step still leaves its log, which make would take as done
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 

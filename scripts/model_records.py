@@ -3,8 +3,8 @@
 # ==============================================================================
 """Records too long for CI, run on the parameter files that the model
 testbench writes at each corner: the spectrum of a long tone record, the
-DAC's linearity over many unit mismatch draws, and the calibration over
-many comparator offsets. Prints a record and writes the spectrum plot."""
+DAC's linearity over many unit mismatch draws, the resistors' noise, and
+the calibration over many comparator offsets. Prints a record and writes the spectrum plot."""
 
 import argparse
 import sys
@@ -104,6 +104,9 @@ def main(argv=None):
               f"DNL max {worst_dnl.max():.3f} LSB (median {np.median(worst_dnl):.3f}), "
               f"INL max {worst_inl.max():.3f} LSB (median {np.median(worst_inl):.3f}), "
               f"{monotonic} monotonic")
+
+        noise = model.integrated_noise(parameters, code) * 1e6
+        print(f"  noise: resistors alone, 1 to 150 kHz, {noise:.1f} uVrms")
 
         codes, gains = calibration_record(parameters)
         print(f"  calibration: {OFFSET_DRAWS} comparator offsets at sigma {OFFSET_SIGMA_V * 1e3:g} mV, "

@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 import re
+import resource
 import subprocess
 import tempfile
 from pathlib import Path
@@ -25,6 +26,12 @@ COUNT  = re.compile(r"[-+]?\d+")
 
 class BenchError(Exception):
     pass
+
+
+def cpu_seconds():
+    """CPU time of every finished child process: synthesis, compiles and runs."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
 
 
 # ------------------------------------------------------------------------------
