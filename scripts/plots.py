@@ -71,11 +71,19 @@ def linearity(spec, out):
     folders = sorted((spec / "dnl").glob("tt_sample_*"))
     if not folders:
         raise ValueError(f"no mismatch samples of the dnl testbench under {spec / 'dnl'}")
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
+    dnl, inl = [], []
     for folder in folders:
         levels = read_points(folder / "dnl_points.txt")["level"]
-        upper.plot(np.arange(1, 256), dnl_lsb(levels), linewidth=0.5, alpha=0.5)
-        lower.plot(np.arange(256), inl_lsb(levels), linewidth=0.5, alpha=0.5)
+        dnl.append(dnl_lsb(levels))
+        inl.append(inl_lsb(levels))
+    dnl, inl = np.array(dnl), np.array(inl)
+    worst = int(np.argmax(np.max(np.abs(inl), axis=1)))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
+    upper.fill_between(np.arange(1, 256), dnl.min(axis=0), dnl.max(axis=0), step="mid", alpha=0.5,
+                       label="range of the samples")
+    lower.fill_between(np.arange(256), inl.min(axis=0), inl.max(axis=0), alpha=0.5, label="range of the samples")
+    lower.plot(np.arange(256), inl[worst], linewidth=0.8, color="black", label=f"{folders[worst].name}")
+    lower.legend(fontsize=8)
     upper.set(ylabel="DNL (LSB)", ylim=(-0.6, 0.6),
               title=f"DAC core, tt, {len(folders)} mismatch samples, untrimmed")
     lower.set(xlabel="Code", ylabel="INL (LSB)", xlim=(0, 255))

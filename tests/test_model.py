@@ -245,3 +245,24 @@ def test_strays_are_read_from_the_block_only():
 def test_garbled_or_empty_strays_fail(text):
     with pytest.raises(model.ModelError):
         model.parse_strays(text)
+
+
+# ------------------------------------------------------------------------------
+# Long records
+# ------------------------------------------------------------------------------
+def test_long_record_carrier_is_the_code_amplitude_through_hold_and_filter():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "scripts" / "model_records.py"
+    spec = importlib.util.spec_from_file_location("model_records", path)
+    records = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(records)
+
+    parameters = ideal_parameters()
+    levels = model.dac_levels(parameters)
+    grid, shape = records.filter_grid(parameters, 12, samples=8192)
+    frequency, output, cycles = records.spectrum(grid, shape, levels, samples=8192)
+    tone = frequency[cycles]
+    wanted = 127.5 * 1e-3 * np.sinc(tone / model.CLOCK_HZ) * abs(model.response(parameters, 12, tone))
+    assert output[cycles] == pytest.approx(wanted, rel=0.005)
+    assert 60 < model.sfdr_dbc(frequency, output, cycles) < 80
