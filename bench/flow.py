@@ -3,7 +3,7 @@
 # ==============================================================================
 """Slack is the worst over the slow and fast library corners, each timed on
 its own after routing with the extracted parasitics. The derate is read from
-the constraints as the final timing session wrote them out.
+the constraints as the final timing step wrote them out.
 """
 
 import os

@@ -14,7 +14,7 @@ export SDC_FILE           = $(FLOW_FOLDER)/constraint.sdc
 
 # The flow places the netlist of make logic, the one that the whole-circuit
 # testbenches simulate. Its own synthesis is skipped, because its repeated
-# ABC runs in one Yosys session hung on a pipe in a CI run.
+# ABC runs in one Yosys process hung on a pipe in a CI run.
 export SYNTH_NETLIST_FILES = $(PROJECT_FOLDER)/build/logic/cal_sar.v
 
 # SDC_FILE is erased after synthesis, so the hooks take the SDC under this name
