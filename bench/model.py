@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from cirta import model, ngspice  # noqa: E402
 from cirta.dnl import LINES, expected_lines  # noqa: E402
 from cirta.measure import read_wrdata  # noqa: E402
-from cirta.search import response_code, run_bench  # noqa: E402
+from cirta.search import CORE_GAINS, GAIN_FIGURES, core_fixture, response_code, run_bench  # noqa: E402
 
 DAC_CODES = [0, 1, 2, 4, 8] + list(range(16, 256, 16))
 MIM_SIZES = model.mim_sizes()
@@ -45,28 +45,9 @@ xunit  ra     rb  0 sky130_fd_pr__res_high_po_1p41 l=85.63
 * ==============================================================================
 * Core as in the response testbench
 * ==============================================================================
-vdd    vdd     0  {{vdd}}
-vpdf   pd_core 0  0
-ibias  ibias   0  10u
-{trim}
-idac   0  n1  dc 17.5u ac 1
-cdac   n1 0   0.18p
-xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core vdd 0 filter_core
-cload  out 0  5p
-
+{fixture}
 .control
-ac dec 50 1 1meg
-let source_db = db(v(n1))
-let out_db    = db(v(out))
-meas ac source_1 find source_db at=1
-meas ac out_10k  find out_db at=10e3
-meas ac out_75k  find out_db at=75e3
-meas ac out_300k find out_db at=300e3
-let gain_10k_db     = out_10k - source_1
-let gain_75k_rel_db = out_75k - out_10k
-let atten_300k_db   = out_10k - out_300k
-print gain_10k_db gain_75k_rel_db atten_300k_db
-let amp = v(out) / (v(xcore.n3) - v(xcore.fb))
+{gains}let amp = v(out) / (v(xcore.n3) - v(xcore.fb))
 let amp_re = real(amp)
 let amp_im = imag(amp)
 let ya_re  = real(-i(vra))
@@ -113,11 +94,6 @@ option klu
 BIT_NAMES = ["b0", "b1", "b2", "b3", "m0", "m1", "m2", "m3"]
 
 
-def trim_sources(code):
-    return "".join(f"vft{bit}   ftrim{bit}  0  dc {'{vdd}' if code >> bit & 1 else '0'}\n"
-                   for bit in range(model.TRIM_BITS))
-
-
 def probed_netlist(netlist_text):
     """The netlist with a 0 V source between each amplifier input and its pair's gates.
 
@@ -149,7 +125,8 @@ def blocks_deck(header, netlist, code):
                     f"xc{index}   cm{index}  0  sky130_fd_pr__cap_mim_m3_1 w={size:g} l={size:g}\n")
         writes.append(f"let mim_{index} = real(-imag(i(vc{index})[0]) / (2 * pi * frequency[0]))\n"
                       f"print mim_{index}")
-    return BLOCKS.format(header=header, netlist=netlist, trim=trim_sources(code), mims="".join(mims),
+    return BLOCKS.format(header=header, netlist=netlist, fixture=core_fixture(code), gains=CORE_GAINS,
+                         mims="".join(mims),
                          mim_writes="\n".join(writes))
 
 
@@ -202,7 +179,7 @@ def main():
     probed.write_text(probed_netlist(netlist_text))
     text = ngspice.run(blocks_deck(header, probed, code), folder, "blocks")
     found = ngspice.figures(text)
-    for name in ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]:
+    for name in GAIN_FIGURES:
         if name not in found:
             raise ngspice.SimulationError(f"the blocks deck printed no {name}")
     mims = {}
@@ -234,7 +211,7 @@ def main():
                        "fb_real": table["yf_re"], "fb_imag": table["yf_im"]},
         "trim_code":  code,
         "dac":        {"codes": DAC_CODES, "volts": dac_levels(dac_text, supply)},
-        "transistor": {name: found[name] for name in ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]},
+        "transistor": {name: found[name] for name in GAIN_FIGURES},
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 
@@ -243,7 +220,7 @@ def main():
     predicted = model.model_code(parameters)
     figures = model.gain_figures(parameters, predicted)
     levels = model.dac_levels(parameters)
-    sfdr, _, _ = model.tone_sfdr(parameters, predicted, levels, samples=4096, bandwidth_hz=500e3)
+    sfdr = model.tone_sfdr(parameters, predicted, levels)
 
     print(f"trim_code = {code}")
     print(f"model_code = {predicted}")

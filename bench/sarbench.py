@@ -21,25 +21,5 @@ def combine(results):
     return figures
 
 
-def main():
-    folder = icarus.work_folder("sarbench")
-    designs = {"rtl": icarus.RTL, "netlist": icarus.synthesise(folder)}
-
-    results = {}
-    for name, design in designs.items():
-        image = icarus.compile_bench(folder, f"sar_{name}", TOP, [design, BENCH])
-        text = icarus.simulate(image)
-        for line in icarus.failed_checks(text):
-            print(f"{name}: {line}")
-        results[name] = icarus.figures(text, FIGURES)
-
-    for name, value in combine(results).items():
-        print(f"{name} = {value}")
-    print(f"cpu_s = {icarus.cpu_seconds():.2f}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except icarus.BenchError as error:
-        sys.exit(f"sarbench: {error}")
+    icarus.run_bench("sarbench", "sar", TOP, BENCH, FIGURES, combine)

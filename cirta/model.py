@@ -226,15 +226,6 @@ def mim(parameters, size):
     return parameters["mim"][size_key(size)]
 
 
-def capacitor_values(parameters, code):
-    """Design capacitance of each filter capacitor at a code, from the MIM units."""
-    values = {}
-    for name, design in CAPACITORS.items():
-        on = sum(count for bit, count in enumerate(design["bits"]) if code >> bit & 1)
-        values[name] = (design["fixed"] + on) * mim(parameters, design["unit"]) + mim(parameters, design["trim"])
-    return values
-
-
 def stray_node(net):
     """Signal node, bank node, ground (None) or left out (False) for an extracted net."""
     net = NET_ALIASES.get(net, net)
@@ -344,7 +335,7 @@ def solve(parameters, code, frequency_hz, injections=(("n1", 1.0),), input_noise
 
 def response(parameters, code, frequency_hz):
     """Output over the DAC's source voltage, which is the current times R1 at DC."""
-    source = parameters["resistor"]["r_ohm"] * RESISTORS["r1"][2]
+    source = parameters["resistor"]["r_ohm"] / RESISTORS["r1"][2]
     return solve(parameters, code, frequency_hz)["out"] / source
 
 
@@ -440,19 +431,6 @@ def tone_codes(samples, cycles, level_dbfs=0.0):
     return np.clip(np.round((2 ** BITS - 1) / 2 + amplitude * np.sin(phase)), 0, 2 ** BITS - 1).astype(int)
 
 
-def output_spectrum(parameters, levels, codes, code, clock_hz=CLOCK_HZ):
-    """One-sided output amplitudes of a periodic code record: levels, hold and filter."""
-    samples = len(codes)
-    spectrum = np.fft.rfft(levels[codes]) / samples * 2
-    spectrum[0] /= 2
-    frequency = np.arange(len(spectrum)) * clock_hz / samples
-    hold = np.sinc(frequency / clock_hz) * np.exp(-1j * np.pi * frequency / clock_hz)
-    filtered = np.zeros(len(spectrum), complex)
-    for index in range(1, len(spectrum)):
-        filtered[index] = spectrum[index] * hold[index] * response(parameters, code, frequency[index])
-    return frequency, np.abs(filtered)
-
-
 def sfdr_dbc(frequency, amplitude, tone_bin):
     """Carrier over the largest other line, DC excluded."""
     others = np.delete(amplitude[1:], tone_bin - 1)
@@ -461,22 +439,34 @@ def sfdr_dbc(frequency, amplitude, tone_bin):
     return 20 * np.log10(amplitude[tone_bin] / others.max())
 
 
-def tone_sfdr(parameters, code, levels, samples=8192, tone_hz=20e3, bandwidth_hz=None):
-    """SFDR of a full-scale tone near tone_hz with an odd cycle count, spurs up to bandwidth_hz.
+def filter_grid(parameters, code, samples, points=400):
+    """The filter's magnitude on a log grid from the first bin of a record to the Nyquist frequency."""
+    grid = np.geomspace(CLOCK_HZ / samples, CLOCK_HZ / 2, points)
+    return grid, np.array([abs(response(parameters, code, f)) for f in grid])
 
-    The filter is evaluated only at the tone and at the bins of the in-band
-    spurs, because the spectrum there is what the row judges.
+
+def tone_spectrum(grid, shape, levels, samples, tone_hz=20e3):
+    """Output amplitudes of a full-scale tone near tone_hz with an odd cycle count.
+
+    Each line is the DAC's level spectrum times the hold's sinc and the
+    filter's magnitude, interpolated from its log grid, because a solve at
+    every bin takes far longer and the response is smooth on that grid.
     """
     cycles = int(round(tone_hz * samples / CLOCK_HZ)) | 1
-    codes = tone_codes(samples, cycles)
-    spectrum = np.fft.rfft(levels[codes]) / samples * 2
-    frequency = np.arange(len(spectrum)) * CLOCK_HZ / samples
-    last = len(spectrum) if bandwidth_hz is None else int(bandwidth_hz / CLOCK_HZ * samples) + 1
-    hold = np.abs(np.sinc(frequency[:last] / CLOCK_HZ))
-    shaped = np.abs(spectrum[:last]) * hold
-    filtered = np.array([0.0] + [shaped[index] * abs(response(parameters, code, frequency[index]))
-                                 for index in range(1, last)])
-    return sfdr_dbc(frequency[:last], filtered, cycles), frequency[:last], filtered
+    lines = np.fft.rfft(levels[tone_codes(samples, cycles)]) / samples * 2
+    frequency = np.arange(len(lines)) * CLOCK_HZ / samples
+    magnitude = np.interp(np.log(frequency[1:]), np.log(grid), np.log(shape))
+    output = np.zeros(len(lines))
+    output[1:] = np.abs(lines[1:]) * np.abs(np.sinc(frequency[1:] / CLOCK_HZ)) * np.exp(magnitude)
+    return frequency, output, cycles
+
+
+def tone_sfdr(parameters, code, levels, samples=4096, bandwidth_hz=500e3):
+    """SFDR of a full-scale tone near 20 kHz, spurs up to bandwidth_hz."""
+    grid, shape = filter_grid(parameters, code, samples)
+    frequency, output, cycles = tone_spectrum(grid, shape, levels, samples)
+    last = int(bandwidth_hz / CLOCK_HZ * samples) + 1
+    return sfdr_dbc(frequency[:last], output[:last], cycles)
 
 
 # ==============================================================================

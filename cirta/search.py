@@ -10,6 +10,47 @@ from cirta import ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TRIM_BITS = 5
+
+# ------------------------------------------------------------------------------
+# Extracted core at a trim code, driven as the DAC drives it
+# ------------------------------------------------------------------------------
+# 17.5 uA puts n1 at mid-scale, and 0.18 pF stands for the DAC's own drains
+# and wire. Gains are referred to v(n1) at 1 Hz, where no current flows into
+# the filter.
+CORE_FIXTURE = """\
+vdd    vdd     0  {{vdd}}
+vpdf   pd_core 0  0
+ibias  ibias   0  10u
+{trim}idac   0  n1  dc 17.5u ac 1
+cdac   n1 0   0.18p
+xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core vdd 0 filter_core
+cload  out 0  5p
+"""
+
+CORE_GAINS = """\
+ac dec 50 1 1meg
+let out_db    = db(v(out))
+let source_db = db(v(n1))
+meas ac source_1 find source_db at=1
+meas ac out_10k  find out_db at=10e3
+meas ac out_75k  find out_db at=75e3
+meas ac out_300k find out_db at=300e3
+let gain_10k_db     = out_10k - source_1
+let gain_75k_rel_db = out_75k - out_10k
+let atten_300k_db   = out_10k - out_300k
+print gain_10k_db gain_75k_rel_db atten_300k_db
+"""
+GAIN_FIGURES = ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]
+
+
+def core_fixture(code):
+    """Supplies, trim sources at code and the core loaded as in the circuit."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
+    trim = "".join(f"vft{bit}   ftrim{bit}  0  dc {'{vdd}' if code >> bit & 1 else '0'}\n"
+                   for bit in range(TRIM_BITS))
+    return CORE_FIXTURE.format(trim=trim)
 
 
 def response_code(folder, header, netlist):

@@ -181,8 +181,9 @@ The table lists every finding. Severity S is serious, M is minor.
        made it several times slower. ``make cpu`` holds the whole run to
        100 CPU-minutes and every run to 9.
      - The CPU table of every CI run (``make cpu``), which counts the
-       signoff runs' own work too. The whole run takes 168 CPU-minutes on
-       all 8 hardware threads (127 to 133 in earlier runs), and
+       signoff runs' own work too. The whole run takes 140 to 168
+       CPU-minutes on all 8 hardware threads (127 to 133 in earlier runs),
+       and
        the tone and wake runs stay over the cap of 9 CPU-minutes (datasheet,
        section 11), so the row cpu-budget stands in signoff/pending.
    * - R4
@@ -259,4 +260,5 @@ The table lists every finding. Severity S is serious, M is minor.
      - M
      - The replica is drawn only after the whole specification stands, with
        its units beside or interleaved with the filter's resistor row.
-     - Not built: the replica is not drawn yet (datasheet, section 1.3).
+     - Not built: the replica is not drawn yet (datasheet, section 1.3),
+       and the item stands in signoff/pending as replica-layout.

@@ -32,29 +32,6 @@ SEED             = 7
 SIZE             = (6.0, 3.2)
 
 
-def filter_grid(parameters, code, samples=SPECTRUM_SAMPLES):
-    """The model's filter on a log grid of 400 points up to the Nyquist frequency."""
-    grid = np.geomspace(model.CLOCK_HZ / samples, model.CLOCK_HZ / 2, 400)
-    return grid, np.array([abs(model.response(parameters, code, f)) for f in grid])
-
-
-def spectrum(grid, shape, levels, samples=SPECTRUM_SAMPLES):
-    """Output spectrum of a full-scale tone near 20 kHz with an odd cycle count.
-
-    The filter's magnitude is interpolated from its log grid, because a
-    direct solve at every bin takes far longer and the response is smooth
-    on that grid.
-    """
-    cycles = int(round(20e3 * samples / model.CLOCK_HZ)) | 1
-    codes = model.tone_codes(samples, cycles)
-    lines = np.fft.rfft(levels[codes]) / samples * 2
-    frequency = np.arange(len(lines)) * model.CLOCK_HZ / samples
-    magnitude = np.interp(np.log(frequency[1:]), np.log(grid), np.log(shape))
-    output = np.zeros(len(lines))
-    output[1:] = np.abs(lines[1:]) * np.abs(np.sinc(frequency[1:] / model.CLOCK_HZ)) * np.exp(magnitude)
-    return frequency, output, cycles
-
-
 def linearity_record(levels):
     rng_seeds = range(SEED, SEED + MISMATCH_DRAWS)
     worst_dnl, worst_inl, monotonic = [], [], 0
@@ -87,14 +64,15 @@ def main(argv=None):
         print(f"{corner}: {path}")
         print(f"  model code {code}, transistor search code {parameters['trim_code']}")
 
-        grid, shape = filter_grid(parameters, code)
-        frequency, output, cycles = spectrum(grid, shape, levels)
+        grid, shape = model.filter_grid(parameters, code, SPECTRUM_SAMPLES)
+        frequency, output, cycles = model.tone_spectrum(grid, shape, levels, SPECTRUM_SAMPLES)
         sfdr = model.sfdr_dbc(frequency, output, cycles)
         print(f"  spectrum: {SPECTRUM_SAMPLES} samples, {frequency[cycles] / 1e3:.3f} kHz full scale, "
               f"SFDR {sfdr:.1f} dBc to {frequency[-1] / 1e6:g} MHz")
         spread = []
         for seed in range(SEED, SEED + SFDR_DRAWS):
-            found = spectrum(grid, shape, model.mismatched_levels(levels, UNIT_SIGMA, seed))
+            found = model.tone_spectrum(grid, shape, model.mismatched_levels(levels, UNIT_SIGMA, seed),
+                                        SPECTRUM_SAMPLES)
             spread.append(model.sfdr_dbc(*found))
         print(f"  spectrum under mismatch: {SFDR_DRAWS} draws at unit sigma {UNIT_SIGMA:.0%}, "
               f"SFDR {min(spread):.1f} dBc worst, {np.median(spread):.1f} dBc median")

@@ -177,7 +177,7 @@ def test_sfdr_takes_the_largest_spur(order):
 def test_quantised_full_scale_tone_has_the_sfdr_of_eight_bits():
     parameters = ideal_parameters()
     levels = model.dac_levels(parameters)
-    sfdr, _, _ = model.tone_sfdr(parameters, 12, levels, samples=4096, bandwidth_hz=500e3)
+    sfdr = model.tone_sfdr(parameters, 12, levels)
     assert 60 < sfdr < 80
 
 
@@ -251,17 +251,10 @@ def test_garbled_or_empty_strays_fail(text):
 # Long records
 # ------------------------------------------------------------------------------
 def test_long_record_carrier_is_the_code_amplitude_through_hold_and_filter():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "scripts" / "model_records.py"
-    spec = importlib.util.spec_from_file_location("model_records", path)
-    records = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(records)
-
     parameters = ideal_parameters()
     levels = model.dac_levels(parameters)
-    grid, shape = records.filter_grid(parameters, 12, samples=8192)
-    frequency, output, cycles = records.spectrum(grid, shape, levels, samples=8192)
+    grid, shape = model.filter_grid(parameters, 12, 8192)
+    frequency, output, cycles = model.tone_spectrum(grid, shape, levels, 8192)
     tone = frequency[cycles]
     wanted = 127.5 * 1e-3 * np.sinc(tone / model.CLOCK_HZ) * abs(model.response(parameters, 12, tone))
     assert output[cycles] == pytest.approx(wanted, rel=0.005)

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -131,3 +132,28 @@ def figures(text, names):
 
 def failed_checks(text):
     return [line.strip() for line in text.splitlines() if line.startswith("FAIL")]
+
+
+# ------------------------------------------------------------------------------
+# Testbench
+# ------------------------------------------------------------------------------
+def run_bench(name, prefix, top, bench, names, combine):
+    """Run a testbench on the RTL and on the synthesised netlist, print its figures and CPU time.
+
+    Failed checks are printed per design, and combine turns the two sets of
+    figures into the testbench's own. Any failure exits non-zero.
+    """
+    try:
+        folder = work_folder(name)
+        designs = {"rtl": RTL, "netlist": synthesise(folder)}
+        results = {}
+        for design, source in designs.items():
+            text = simulate(compile_bench(folder, f"{prefix}_{design}", top, [source, bench]))
+            for line in failed_checks(text):
+                print(f"{design}: {line}")
+            results[design] = figures(text, names)
+        for figure, value in combine(results).items():
+            print(f"{figure} = {value}")
+    except BenchError as error:
+        sys.exit(f"{name}: {error}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
