@@ -181,9 +181,9 @@ The table lists every finding. Severity S is serious, M is minor.
        made it several times slower. ``make cpu`` holds the whole run to
        100 CPU-minutes and every run to 9.
      - The CPU table of every CI run (``make cpu``), which counts the
-       signoff runs' own work too. The whole run takes 140 to 168
-       CPU-minutes on all 8 hardware threads (127 to 133 in earlier runs),
-       and
+       signoff runs' own work too. The whole run takes 117 to 168
+       CPU-minutes on all 8 hardware threads in the last three clean-clone
+       runs, and
        the tone and wake runs stay over the cap of 9 CPU-minutes (datasheet,
        section 11), so the row cpu-budget stands in signoff/pending.
    * - R4
