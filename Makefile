@@ -1,15 +1,36 @@
 # ==============================================================================
 # Makefile  Build, test and sign-off of the Cirta IP
 # ==============================================================================
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG  := signoff/cirta.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS  := filter_core replica comparator bias dac
+CELLS   := $(BLOCKS) dac_register
 
-.PHONY: all logic stimulus test pytest signoff signoff-core cpu offset plots crossings mismatch release-sweep model-records clean
+# The benches start python3 and import numpy and scipy, so the pinned
+# packages come first on the path for every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
 
-all: logic stimulus
-	signoff sim $(CONFIG) tone --corner tt
+.PHONY: all setup logic stimulus layout extract test pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu offset plots \
+	crossings mismatch release-sweep model-records clean
+
+all: setup logic stimulus layout extract
+	signoff sim $(CONFIG) response --corner tt --samples 0
+
+# ------------------------------------------------------------------------------
+# Python packages, pinned
+# ------------------------------------------------------------------------------
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Calibration logic to kit cells
@@ -20,7 +41,7 @@ build/logic/cal_sar.v: rtl/cal_sar.sv scripts/synth.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic/cal_sar TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
 
-build/logic/cal_sar.spice: build/logic/cal_sar.v cirta/verilog_to_spice.py
+build/logic/cal_sar.spice: build/logic/cal_sar.v cirta/verilog_to_spice.py | setup
 	$(PYTHON) -m cirta.verilog_to_spice $< --kit $(KIT)/spice/sky130_fd_sc_hd.spice --liberty $(LIBERTY) -o $@
 
 # ------------------------------------------------------------------------------
@@ -28,60 +49,96 @@ build/logic/cal_sar.spice: build/logic/cal_sar.v cirta/verilog_to_spice.py
 # ------------------------------------------------------------------------------
 stimulus: build/bench/tone_codes.spice
 
-build/bench/tone_codes.spice: cirta/stimulus.py
+build/bench/tone_codes.spice: cirta/stimulus.py | setup
 	$(PYTHON) -m cirta.stimulus -o $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff signoff-core cpu
+test: setup pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic stimulus layout
+signoff: setup logic stimulus layout extract
 	$(PYTHON) -m cirta.timed build/cpu/cirta.log signoff run $(CONFIG)
 
-signoff-core: layout
-	$(PYTHON) -m cirta.timed build/cpu/filter_core.log signoff run signoff/filter_core.toml
+# one configuration of kind analog for each drawn block
+$(addprefix signoff-,$(BLOCKS)): signoff-%: setup layout extract
+	$(PYTHON) -m cirta.timed build/cpu/$*.log signoff run signoff/$*.toml
 
-cpu:
+cpu: setup
 	$(PYTHON) -m cirta.cpu_table build/signoff/cirta --whole build/cpu/cirta.log \
-	    --timed build/cpu/filter_core.log --pending signoff/pending
+	    --timed $(foreach block,$(BLOCKS),build/cpu/$(block).log) --pending signoff/pending
 
 # ------------------------------------------------------------------------------
-# Layout of the filter core
+# Layout of the drawn blocks
 # ------------------------------------------------------------------------------
-.PHONY: layout
+# Each block is drawn in a folder of its own, because Magic draws onto cells
+# that a folder already holds. Magic's output goes to a log, one line a block.
+layout: $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 
-layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/filter_core.tcl
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* build/layout/$*.gds build/layout/$*.lef
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
+	    > ../$*.log 2>&1 < /dev/null || { tail -20 ../$*.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { echo "layout of $*: no GDS, see build/layout/$*.log"; exit 1; }
+	@cp build/layout/$*/$*.gds build/layout/$*/$*.lef build/layout/
+	@echo "layout of $*: $$(du -k $@ | cut -f1) kB of GDS, log in build/layout/$*.log"
+
+# the DAC's script draws its input register as a second top cell
+build/layout/dac_register.gds: build/layout/dac.gds
+	@cp build/layout/dac/dac_register.gds build/layout/dac/dac_register.lef build/layout/
+
+# ------------------------------------------------------------------------------
+# Extracted blocks with their fingers merged
+# ------------------------------------------------------------------------------
+# Magic extracts every finger as a transistor, which the whole-circuit
+# transients pay for at every timepoint. signoff extracts and matches each
+# block, and the fingers of each transistor are merged into one device of
+# their total width, which the configurations name as the extracted netlist.
+extract: $(foreach cell,$(CELLS),build/extracted/$(cell).merged.spice)
+
+# each cell's own configuration, the register's being the DAC's
+config = signoff/$(if $(filter dac_register,$(1)),dac,$(1)).toml
+
+build/extracted/%.merged.spice: build/layout/%.gds cirta/merge_fingers.py | setup
+	@mkdir -p build/extracted
+	@signoff extract $$(sed -n 's/^extracted = "\$$\([a-z_]*\)"/-D \1=/p' $(call config,$*)) $(call config,$*) $* \
+	    > build/extracted/$*.log 2>&1 || { tail -20 build/extracted/$*.log; exit 1; }
+	@$(PYTHON) -m cirta.merge_fingers build/extracted/$*.spice -o $@
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
 # ------------------------------------------------------------------------------
-offset: logic
+offset: setup logic layout extract
 	signoff sim $(CONFIG) offset --corner ss_cold
 
-plots:
+# pictures of the drawn blocks, width and height in pixels
+PICTURE_filter_core := 700 1100
+PICTURE_replica     := 900 800
+PICTURE_comparator  := 640 800
+PICTURE_bias        := 1400 360
+PICTURE_dac         := 1100 760
+
+plots: setup layout
 	$(PYTHON) scripts/plots.py build/signoff/cirta -o doc
-	klayout -zz -rd gds=build/layout/filter_core.gds -rd png=doc/filter_core.png \
-	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/picture.py
+	$(foreach block,$(BLOCKS),klayout -zz -rd gds=build/layout/$(block).gds -rd png=doc/$(block).png \
+	    -rd width=$(word 1,$(PICTURE_$(block))) -rd height=$(word 2,$(PICTURE_$(block))) \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/picture.py &&) true
 
 # Each block's shortest testbenches once at every crossing of the ranges. The
 # DNL rows are mismatch rows only, so dnl runs two fixed-seed samples there.
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rlow,ff_hot_rhigh
-crossings: logic stimulus layout
-	signoff sim signoff/crossings.toml response loop offset noise settle register model wake \
+crossings: setup logic stimulus layout extract
+	signoff sim signoff/crossings.toml response loop offset noise levels settle register model wake \
 	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 	signoff sim signoff/crossings.toml dnl --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings_dnl 2>&1 \
 	    | tee build/crossings_dnl.log
 
 # Response testbench over 30 mismatch samples at the extreme CI corners
-mismatch: logic layout
+mismatch: setup logic layout extract
 	signoff sim $(CONFIG) response --corner ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch 2>&1 \
 	    | tee build/mismatch.log
 
@@ -90,7 +147,7 @@ mismatch: logic layout
 # the row wake_up unmeasured and exits 1; the figures are read from its log.
 RELEASE_NS := 0.5 2.5 62.5 125 187.5 249 252 312.5 375 437.5
 SWEEP_JOBS ?= 4
-release-sweep: logic
+release-sweep: setup logic layout extract
 	mkdir -p build/sweep
 	printf '%s\n' $(RELEASE_NS) | xargs -P $(SWEEP_JOBS) -I{} sh -c 'WAKE_RELEASE_NS={} WAKE_SEARCH_ONLY=1 \
 	    signoff sim $(CONFIG) wake --corner tt --out build/sweep/{} > build/sweep/{}.log 2>&1 || true'

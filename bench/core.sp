@@ -5,6 +5,7 @@
 * ==============================================================================
 vdd    vdd     0  {vdd}
 vpd    pd      0  0
+ven    amp_en  0  {vdd}
 ibias  ibias   0  10u
 
 * ==============================================================================
@@ -19,7 +20,7 @@ vt4    trim4   0  dc 0
 * 17.5 uA puts n1 at mid-scale, and 0.18 pF stands for the DAC's own drains and wire
 idac   0  n1  dc 17.5u ac 1
 cdac   n1 0   0.18p
-xcore  n1 out out trim0 trim1 trim2 trim3 trim4 ibias pd vdd 0 filter_core
+xcore  n1 out out trim0 trim1 trim2 trim3 trim4 ibias pd amp_en vdd 0 filter_core
 cload  out 0  5p
 
 * ==============================================================================

@@ -10,6 +10,10 @@ iref     ibias  vss    dc 10u
 vpd      pdsrc  vss    0
 rpd      pdsrc  pd     1k
 
+* gate-line filter on, as after the wake-up
+vfon     fonsrc vss    {vdd}
+rfon     fonsrc filter_on 1k
+
 * ------------------------------------------------------------------------------
 * Code bits through 1 kOhm, set by the loop below
 * ------------------------------------------------------------------------------
@@ -33,7 +37,7 @@ rm3      sm3    m3     1k
 * ------------------------------------------------------------------------------
 * DAC core and load
 * ------------------------------------------------------------------------------
-xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd ibias n1 vdd vss dac
+xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd filter_on ibias n1 vdd vss dac
 
 * l = 85.63 um gives 20.0 kOhm at tt and 0.35 V
 xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63
@@ -45,7 +49,8 @@ xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63
 * and then swings n1 and the source drains between the rails. Starting the
 * gate lines and source drains near their levels saves most of the gmin
 * stepping.
-.nodeset v(ibias)={vdd-1.2}  v(xdac.vcas)={vdd-1.2}
+.nodeset v(ibias)={vdd-1.2}  v(xdac.vcas)={vdd-1.2} v(xdac.vg)={vdd-1.2}
+.nodeset v(xdac.lpg)={vdd-0.6}
 .nodeset v(xdac.sref)={vdd-0.65} v(xdac.sp)={vdd-0.65}
 .nodeset v(xdac.ss_b0)={vdd-0.65} v(xdac.ss_b1)={vdd-0.65}
 .nodeset v(xdac.ss_b2)={vdd-0.65} v(xdac.ss_b3)={vdd-0.65}

@@ -12,6 +12,7 @@
 * ------------------------------------------------------------------------------
 vdd   vdd   0 {vdd}
 vpd   pd    0 0
+ven   amp_en 0 {vdd}
 ibias ibias 0 10u
 
 * ------------------------------------------------------------------------------
@@ -28,7 +29,7 @@ vt4   trim4 0 {b4*vdd}
 * ------------------------------------------------------------------------------
 idac  0     n1   {idac}
 cdac  n1    0    0.18p
-xdut  n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd vdd 0 filter_core
+xdut  n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd amp_en vdd 0 filter_core
 
 * voltage injection in series, current injection into the sense side
 vinj  outf  outs dc 0 ac 1

@@ -76,11 +76,14 @@ vss      vss    0      0
 iref     ibias  vss    dc 10u
 vpd      pdsrc  vss    0
 rpd      pdsrc  pd     1k
+vfon     fonsrc vss    {{vdd}}
+rfon     fonsrc filter_on 1k
 {bits}
-xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd ibias n1 vdd vss dac
+xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd filter_on ibias n1 vdd vss dac
 xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63
 
-.nodeset v(ibias)={{vdd-1.2}}  v(xdac.vcas)={{vdd-1.2}}
+.nodeset v(ibias)={{vdd-1.2}}  v(xdac.vcas)={{vdd-1.2}} v(xdac.vg)={{vdd-1.2}}
+.nodeset v(xdac.lpg)={{vdd-0.6}}
 .nodeset v(xdac.sref)={{vdd-0.65}} v(xdac.sp)={{vdd-0.65}}
 
 .control

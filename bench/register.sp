@@ -10,6 +10,10 @@ iref     ibias  vss    dc 10u
 vpd      pdsrc  vss    0
 rpd      pdsrc  pd     1k
 
+* gate-line filter on, as after the wake-up
+vfon     fonsrc vss    {vdd}
+rfon     fonsrc filter_on 1k
+
 vclk     clksrc vss    pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclk     clksrc clk    1k
 
@@ -63,7 +67,7 @@ rcode7   code_src7 code7  1k
 * ------------------------------------------------------------------------------
 xregister code0 code1 code2 code3 code4 code5 code6 code7 clk pd
 +         b0 b1 b2 b3 m0 m1 m2 m3 vdd vss dac_register
-xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd ibias n1 vdd vss dac
+xdac     b0 b1 b2 b3 m0 m1 m2 m3 pd filter_on ibias n1 vdd vss dac
 
 * l = 85.63 um gives 20.0 kOhm at tt and 0.35 V
 xrload   n1     vss    vss    sky130_fd_pr__res_high_po_1p41 l=85.63

@@ -9,9 +9,13 @@ vdd    vdd     0  {vdd}
 vhost  host    0  {vdd}
 iref   host    iref  10u
 
-* released at 1 us with a 2 ns edge
-vpd    pd_src  0  pwl(0 {vdd} 1u {vdd} 1.002u 0)
+* Released at 1 us with a 2 ns edge. The gate-line filter comes on 18.5 us
+* later, the earliest that the logic turns it on. The DC values are the
+* settled state, which the operating point after the transient takes.
+vpd    pd_src  0  dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd    pd_src  pd 1k
+vfon   fon_src 0  dc {vdd} pwl(0 0 19.5u 0 19.502u {vdd})
+rfon   fon_src filter_on 1k
 
 * ------------------------------------------------------------------------------
 * Mid-scale code through 1 kOhm each
@@ -37,7 +41,7 @@ rm3    s_m3    m3 1k
 * Bias, DAC core and loads
 * ------------------------------------------------------------------------------
 xbias  iref pd ibias_dac ibias_amp vdd 0                 bias
-xdac   b0 b1 b2 b3 m0 m1 m2 m3 pd ibias_dac n1 vdd 0   dac
+xdac   b0 b1 b2 b3 m0 m1 m2 m3 pd filter_on ibias_dac n1 vdd 0   dac
 
 * One resistor unit alone keeps n1's time constant near 10 ns, so the level
 * follows the DAC's current, not the filter.
@@ -52,14 +56,23 @@ cwire_ibamp  ibias_amp  0  30f
 * Settling to 0.3 %
 * ------------------------------------------------------------------------------
 .control
+optran 1 1 1 0 10u 0
 save n1 ibias_dac
-tran 5n 16u
-let final_v = v(n1)[length(v(n1)) - 1]
-let error   = abs(v(n1) / final_v - 1)
+tran 5n 24u
+set tranplot = $curplot
+op
+let final_v = v(n1)
+let sink_v  = v(ibias_dac)
+set opplot = $curplot
+setplot $tranplot
+let error = abs(v(n1) / {$opplot}.final_v - 1)
 meas tran last_out when error=0.003 fall=last
-meas tran sink_v find v(ibias_dac) at=16u
-let settle_us = last_out * 1e6 - 1.002
-print final_v sink_v settle_us
+meas tran end_error find error at=24u
+let final_v       = {$opplot}.final_v
+let sink_v        = {$opplot}.sink_v
+let settle_us     = last_out * 1e6 - 1.002
+let end_error_pct = end_error * 100
+print final_v sink_v settle_us end_error_pct
 shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -1,6 +1,18 @@
 # ==============================================================================
 # tone.py  20 kHz tone streamed through the whole circuit
 # ==============================================================================
+"""The tone in two runs: the analog path settles into the tone, then the
+whole circuit takes over from its state.
+
+The first run holds the bias, DAC core and filter core alone, with the
+decoder's inputs driven as the register drives them. It has no flop, so it
+needs neither the breakpoints nor the tight tolerance of the whole circuit,
+and it runs until the filter's start-up has died away. The whole circuit
+then starts awake in bypass, every node of the analog path at the first
+run's last values and every flop in the state that the register and the
+logic hold at that instant, and only the analysed period and a short lead
+are simulated on it.
+"""
 
 import os
 import sys
@@ -11,19 +23,74 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cirta import ngspice  # noqa: E402
-from cirta.measure import code_fundamental, harmonics, read_wrdata, thd_db  # noqa: E402
+from cirta.measure import code_fundamental, harmonics, read_final_voltages, read_wrdata, thd_db  # noqa: E402
 from cirta.search import KIT_CELLS, response_code, run_bench  # noqa: E402
 from cirta.stimulus import CLOCK_HZ, bit_sources, tone_codes  # noqa: E402
 
 TONE_HZ    = 20e3
 PEDESTAL   = 170
 TRIM_BITS  = 5
-RELEASE_S  = 0.13e-6
-# The filter's slowest mode decays with about 6.8 us, so 55 us after release
-# the start-up lies about 80 dB below the tone in each analysed harmonic.
-START_S    = 56e-6
+PERIOD     = 1 / CLOCK_HZ
+# The filter's slowest mode decays with about 6.8 us, so 52 us into the tone
+# its start-up lies about 80 dB below the tone in each analysed harmonic.
+# The hand-over falls mid-period, between the register's edges, and 5.75 us
+# before the analysed period, so that what the first run does not share with
+# the whole circuit (the register's own edges) has died away.
+HANDOVER_S = 104.5 * PERIOD
+START_S    = 112 * PERIOD
 PERIOD_S   = 1 / TONE_HZ
 STOP_S     = START_S + PERIOD_S
+REGISTER_S = 0.3e-9
+
+# code bits on the DAC core's inputs, least significant first
+DAC_INPUTS = ["b0", "b1", "b2", "b3", "m0", "m1", "m2", "m3"]
+# nets of the first run that the whole circuit takes over: the analog blocks'
+# nodes, and the nets between them with their names in the fixture or the IP
+BLOCKS   = ("xbias.", "xdac.", "xcore.")
+FIXTURE  = {"vdac": "vdac", "out": "out", "iref": "iref"}
+INTERNAL = {"ibias_dac", "ibias_amp"}
+
+# cal_sar at the end of its sequence in bypass: search over, ready, both
+# enables on, its own clock gated off
+LOGIC_DONE = {"state0": 0, "state1": 1, "phase0": 0, "phase1": 0, "phase2": 0,
+              "bit_index0": 0, "bit_index1": 0, "bit_index2": 0,
+              "trim_rep0": 0, "trim_rep1": 0, "trim_rep2": 0, "trim_rep3": 0, "trim_rep4": 0,
+              "rep_reset": 1, "cmp_clk": 0, "rep_off": 1, "ready": 1, "amp_enable": 1, "dac_filter": 1,
+              "sync_first": 1, "run_n": 1}
+
+START = """\
+* tone_start  analog path settled into the tone
+.include "{header}"
+.include "{netlist}"
+{cells}
+vdd    vdd     0  {{vdd}}
+vhost  host    0  {{vdd}}
+iref   host    iref  10u
+vpd    pd_src  0  0
+rpd    pd_src  pd 1k
+vfon   fon_src 0  {{vdd}}
+rfon   fon_src dac_filter 1k
+ven    en_src  0  {{vdd}}
+ren    en_src  amp_enable 1k
+{trim}
+* decoder inputs switching as the register's outputs do, through kit
+* buffers for the flops' output edges
+{codes}
+{inputs}
+xbias  iref pd ibias_dac ibias_amp vdd 0                                   bias
+xdac   b0 b1 b2 b3 m0 m1 m2 m3 pd dac_filter ibias_dac vdac vdd 0          dac
+xcore  vdac out out trim0 trim1 trim2 trim3 trim4 ibias_amp pd amp_enable vdd 0  filter_core
+cwire_ibdac  ibias_dac  0  30f
+cwire_ibamp  ibias_amp  0  30f
+cload  out 0 5p
+.option klu
+.control
+tran 100n {handover} {keep}
+set filetype=ascii
+write tone_start.raw
+.endc
+.end
+"""
 
 CIRCUIT = """\
 * tone  20 kHz tone streamed from codes through the whole circuit
@@ -37,47 +104,94 @@ CIRCUIT = """\
 * the fixture's timestep aid.
 .option klu trtol=1
 
-vclk   clk_src   0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
-
-* pd resets the logic through the operating point and falls between edges
-vpd    pd_src    0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+* clock edges at 0.25 us and every period after, the hand-over mid-period
+vclk   clk_src   0 pulse(0 {{vdd}} 0.25u 1n 1n 249n 500n)
+vpd    pd_src    0 0
 
 * Search bypassed, its code on the trim pins
 {trim}
-* Tone codes
+* Tone codes from the hand-over on
 {codes}
+* State at the hand-over
+{state}
 .control
 save v(out) v(vdac)
 tran 100n {stop} {record}
+rusage all
 wrdata tone.txt v(out) v(vdac)
 .endc
 .end
 """
 
 
-def trim_sources(code, level="{vdd}"):
+def trim_sources(code, level="{vdd}", node="trim_src"):
     """DC sources for the bypass and trim pins of the fixture."""
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
     lines = [f"vbyp   byp_src   0 {level}"]
-    lines += [f"vtrim{bit} trim_src{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(TRIM_BITS - 1, -1, -1)]
+    lines += [f"vtrim{bit} {node}{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(TRIM_BITS - 1, -1, -1)]
     return "\n".join(lines) + "\n"
+
+
+def analog_state(found):
+    """.ic lines of the whole circuit from the first run's node voltages."""
+    lines = []
+    for node, value in sorted(found.items()):
+        if node in FIXTURE:
+            path = FIXTURE[node]
+        elif node in INTERNAL or node.startswith(BLOCKS):
+            path = f"xdut.{node}"
+        else:
+            continue
+        lines.append(f".ic v({path})={value:.9g}")
+    if not any(line.startswith(".ic v(xdut.xdac.") for line in lines):
+        raise ngspice.SimulationError("the first run left no node of the DAC core")
+    return lines
+
+
+def flop_state(netlist, code, vdd):
+    """.ic lines of the register holding code and of the logic at the end of its sequence."""
+    register = {name: code >> bit & 1 for bit, name in enumerate(DAC_INPUTS)}
+    return (ngspice.flop_nodesets(netlist, "dac_register", "xdut.xregister", register, vdd, card=".ic",
+                                  schematic=ROOT / "spice/dac_register.spice", library=KIT_CELLS)
+            + ngspice.flop_nodesets(netlist, "cal_sar", "xdut.xsar", LOGIC_DONE, vdd, card=".ic"))
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     trim = response_code(folder, header, netlist)
 
-    samples = int(round(STOP_S * CLOCK_HZ)) + 2
+    samples = int(round(STOP_S / PERIOD)) + 2
     codes = tone_codes(samples, TONE_HZ)
+    first = int(round(HANDOVER_S / PERIOD - 0.5))
+
+    # analog path into the tone, code n on the decoder from (n + 1) T
+    trim_lines = "".join(f"vtr{bit} ts{bit} 0 {'{vdd}' if trim >> bit & 1 else 0}\nrtr{bit} ts{bit} trim{bit} 1k\n"
+                         for bit in range(TRIM_BITS))
+    inputs = "".join(f"rdec{bit} dec_src{bit} dec_in{bit} 1k\n"
+                     f"xdec{bit} dec_in{bit} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1\n"
+                     for bit, name in enumerate(DAC_INPUTS))
+    deck = START.format(header=header, netlist=netlist, cells="", trim=trim_lines,
+                        codes=bit_sources(codes[:first + 1], first_code=int(codes[0]), node="dec_src",
+                                          delay_s=PERIOD + REGISTER_S),
+                        inputs=inputs, handover=f"{HANDOVER_S:.9g}", keep=f"{HANDOVER_S - 0.2e-6:.9g}")
+    deck = deck.replace(".control", ngspice.kit_cells(deck, netlist, KIT_CELLS) + ".control", 1)
+    ngspice.run(deck, folder, "tone_start", minutes=10)
+    state = analog_state(read_final_voltages(folder / "tone_start.raw"))
+    state += flop_state(netlist, int(codes[first - 1]), vdd).strip().split("\n")
+
+    # whole circuit from the hand-over, code n + first presented from n T
     deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, trim=trim_sources(trim),
-                          codes=bit_sources(codes, first_code=int(codes[0])), release=f"{RELEASE_S:.6g}",
-                          release_end=f"{RELEASE_S + 2e-9:.6g}", record=f"{START_S - 1e-6:.6g}", stop=f"{STOP_S:.6g}")
+                          codes=bit_sources(codes[first:], first_code=int(codes[first]), delay_s=0.0),
+                          state="\n".join(state), record=f"{START_S - HANDOVER_S - 1e-6:.6g}",
+                          stop=f"{STOP_S - HANDOVER_S:.6g}")
     fixture = (ROOT / "bench/fixture.spice").read_text()
     deck = deck.replace(".control", ngspice.kit_cells(fixture, netlist, KIT_CELLS) + ".control", 1)
     ngspice.run(deck, folder, "tone", minutes=30)
     time, (out, vdac) = read_wrdata(folder / "tone.txt", 2)
+    time = time + HANDOVER_S
 
     # The source voltage of one LSB is the DC current of one unit times R1,
     # which the mean of v(vdac) gives, because no DC current flows into the
@@ -85,8 +199,8 @@ def main():
     output = harmonics(time, out, TONE_HZ, START_S, 1)
     node = harmonics(time, vdac, TONE_HZ, START_S, 1)
     window = (time >= START_S) & (time <= STOP_S)
-    first = int(round(START_S * CLOCK_HZ))
-    period = codes[first:first + int(round(PERIOD_S * CLOCK_HZ))].astype(float)
+    begin = int(round(START_S * CLOCK_HZ))
+    period = codes[begin:begin + int(round(PERIOD_S * CLOCK_HZ))].astype(float)
     lsb_source = float(np.mean(vdac[window])) / (PEDESTAL + float(np.mean(period)))
     code_amplitude = code_fundamental(period, TONE_HZ, CLOCK_HZ)
 

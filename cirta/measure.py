@@ -46,6 +46,58 @@ def read_wrdata(path, vectors):
     return time[keep], [table[keep, 2 * index + 1] for index in range(vectors)]
 
 
+def read_final_voltages(path):
+    """{node: voltage} at the last point of an ngspice ASCII rawfile.
+
+    Node names lose their v( ) wrapping and are lower case; currents and the
+    scale are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            start = number + 1
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path} has no variable list")
+    try:
+        variables, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} gives no variable or point count") from None
+    if header.get("Flags") != "real" or points < 1:
+        raise MeasureError(f"{path} holds no real points")
+    names = []
+    for line in lines[start:start + variables]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise MeasureError(f"{path}: unparsed variable line {line!r}")
+        names.append((words[1].lower(), words[2]))
+    if lines[start + variables].strip() != "Values:":
+        raise MeasureError(f"{path}: no values after the variable list")
+    values = " ".join(lines[start + variables + 1:]).split()
+    if len(values) != points * (variables + 1):
+        raise MeasureError(f"{path}: {len(values)} values, {points * (variables + 1)} expected")
+    try:
+        last = [float(word) for word in values[-variables:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if values[-variables - 1] != str(points - 1):
+        raise MeasureError(f"{path}: the last point is not numbered {points - 1}")
+    found = {}
+    for (name, kind), value in zip(names, last):
+        if kind == "voltage":
+            found[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+    if not found:
+        raise MeasureError(f"{path} holds no node voltage")
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------------------

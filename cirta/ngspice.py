@@ -59,24 +59,44 @@ def _devices(body):
     return found
 
 
-def flop_nodesets(netlist, block, instance, levels, vdd):
-    """Nodesets that put flops of one block in a chosen state.
+def _bodies(path):
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    return {match[1].lower(): (match[2].split(), match[3])
+            for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text)}
+
+
+def flop_nodesets(netlist, block, instance, levels, vdd, card=".nodeset", schematic=None, library=None):
+    """Nodesets, or with card ".ic" initial conditions, that put flops of one block in a chosen state.
 
     levels maps the net that a flop's Q drives, inside the subcircuit block,
     to 0 or 1. Each flop gets its Q net, the storage node that drives Q
     through an inverter, and the node before that, so that Newton starts in
     the wanted state. instance is the block's path, such as xdut.xdac.
+
+    A block that the netlist holds as a flat extraction has no flop
+    instances. Its flops are then read from its schematic and the kit's
+    library, and their nodes carry the flat names of the extraction, the
+    instance and the cell's node joined by an underscore.
     """
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
-    bodies = {match[1].lower(): (match[2].split(), match[3])
-              for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text)}
+    bodies = _bodies(netlist)
     if block.lower() not in bodies:
         raise SimulationError(f"the netlist has no .subckt {block}")
+    flat = not re.search(r"(?im)\ssky130_fd_sc_hd__df\w*\s*$", bodies[block.lower()][1])
+    if flat:
+        if schematic is None or library is None:
+            raise SimulationError(f"{block} is flat in the netlist, and no schematic was given for its flops")
+        ports = bodies[block.lower()][0]
+        bodies = {**_bodies(library), **_bodies(schematic)}
+        if block.lower() not in bodies:
+            raise SimulationError(f"the schematic has no .subckt {block}")
+        bodies[block.lower()] = (ports, bodies[block.lower()][1])
     lines, found = [], set()
     for row in bodies[block.lower()][1].split("\n"):
         words = row.split()
         if not words or not re.fullmatch(r"(?i)sky130_fd_sc_hd__df\w*", words[-1]):
             continue
+        if words[-1].lower() not in bodies:
+            raise SimulationError(f"no definition of {words[-1]}")
         ports, body = bodies[words[-1].lower()]
         net = dict(zip(ports, words[1:-1])).get("Q", "").lower()
         if net not in levels:
@@ -87,16 +107,51 @@ def flop_nodesets(netlist, block, instance, levels, vdd):
         if len(storage) != 1 or len(before) != 1:
             raise SimulationError(f"{words[-1]} has no single storage node before Q")
         level = levels[net]
-        path = f"{instance}.{words[0]}".lower()
+        if flat:
+            inner = [f"{instance}.{words[0]}_{node.rstrip('#')}".lower() for node in (storage.pop(), before.pop())]
+        else:
+            inner = [f"{instance}.{words[0]}.{node}".lower() for node in (storage.pop(), before.pop())]
         # a port's node carries the name of the level above, so it is left out
         if net not in (port.lower() for port in bodies[block.lower()][0]):
-            lines.append(f".nodeset v({instance}.{net})={level * vdd:.4g}")
-        lines += [f".nodeset v({path}.{storage.pop()})={(1 - level) * vdd:.4g}",
-                  f".nodeset v({path}.{before.pop()})={level * vdd:.4g}"]
+            lines.append(f"{card} v({instance}.{net})={level * vdd:.4g}")
+        lines += [f"{card} v({inner[0]})={(1 - level) * vdd:.4g}",
+                  f"{card} v({inner[1]})={level * vdd:.4g}"]
         found.add(net)
     if missing := sorted(set(levels) - found):
         raise SimulationError(f"no flop of {block} drives {', '.join(missing)}")
     return "\n".join(lines) + "\n"
+
+
+def inner_nets(netlist, block):
+    """(ports, inner nets) of one subcircuit of netlist, the inner ones sorted.
+
+    Nets are read from its transistor and subcircuit lines (the nodes before
+    the model or cell name and its parameters) and from its two-node
+    elements. Any other element is refused, so that no net is missed.
+    """
+    bodies = _bodies(netlist)
+    if block.lower() not in bodies:
+        raise SimulationError(f"the netlist has no .subckt {block}")
+    ports, body = bodies[block.lower()]
+    nets = set()
+    for row in body.split("\n"):
+        words = row.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        if kind in "CRDLV":
+            nets.update(words[1:3])
+        elif kind == "M":
+            nets.update(words[1:5])
+        elif kind == "X":
+            end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            if end < 3:
+                raise SimulationError(f"{block}: unparsed line {row!r}")
+            nets.update(words[1:end - 1])
+        else:
+            raise SimulationError(f"{block}: element {words[0]} of an unread kind")
+    lower = [port.lower() for port in ports]
+    return lower, sorted({net.lower() for net in nets} - set(lower) - {"0"})
 
 
 def figures(text):

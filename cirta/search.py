@@ -21,10 +21,11 @@ TRIM_BITS = 5
 CORE_FIXTURE = """\
 vdd    vdd     0  {{vdd}}
 vpdf   pd_core 0  0
+venf   en_core 0  {{vdd}}
 ibias  ibias   0  10u
 {trim}idac   0  n1  dc 17.5u ac 1
 cdac   n1 0   0.18p
-xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core vdd 0 filter_core
+xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core en_core vdd 0 filter_core
 cload  out 0  5p
 """
 

@@ -20,12 +20,14 @@ def tone_codes(samples, tone_hz=20e3, level_dbfs=-1.0, clock_hz=CLOCK_HZ):
     return np.clip(codes, 0, 2 ** BITS - 1)
 
 
-def bit_sources(codes, clock_hz=CLOCK_HZ, first_code=128, node="code_src", level="{vdd}"):
-    """One PWL source a bit, changing half a period after each rising clock edge.
+def bit_sources(codes, clock_hz=CLOCK_HZ, first_code=128, node="code_src", level="{vdd}", delay_s=None):
+    """One PWL source a bit, code n presented from n T + delay_s.
 
-    Code n is presented from (n + 0.5) T, so the register takes it at (n + 1) T.
+    The default delay of half a period presents code n from (n + 0.5) T, so
+    the register takes it at (n + 1) T.
     """
     period = 1 / clock_hz
+    delay = period / 2 if delay_s is None else delay_s
     lines = []
     for bit in range(BITS):
         state = (first_code >> bit) & 1
@@ -33,7 +35,7 @@ def bit_sources(codes, clock_hz=CLOCK_HZ, first_code=128, node="code_src", level
         for index, code in enumerate(codes):
             value = (int(code) >> bit) & 1
             if value != state:
-                start = (index + 0.5) * period
+                start = index * period + delay
                 points += [(start, state), (start + EDGE_S, value)]
                 state = value
         text = " ".join(f"{time:.9g} {level if value else 0}" for time, value in points)

@@ -12,8 +12,11 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan added two cases on
 the calibration logic (R1 and R2). The first build was then read block by
 block, with the sign-off report of a clean-clone run, and its findings are
-R3 to R11. Each finding below holds the failing case, its severity, the fix
-that the design carries, and the test or run that covers it. Where the cover
+R3 to R11. The third review read a clean-clone run of the finished
+specification and the plan's sections on the rest of the IP drawn and the
+wide passband, and its findings are R12 to R14. Each finding below holds
+the failing case, its severity, the fix that the design carries, and the
+test or run that covers it. Where the cover
 is not built yet, the table says so and the item stands in signoff/pending.
 
 2 Findings
@@ -181,11 +184,9 @@ The table lists every finding. Severity S is serious, M is minor.
        made it several times slower. ``make cpu`` holds the whole run to
        100 CPU-minutes and every run to 9.
      - The CPU table of every CI run (``make cpu``), which counts the
-       signoff runs' own work too. The whole run takes 117 to 168
-       CPU-minutes on all 8 hardware threads in the last three clean-clone
-       runs, and
-       the tone and wake runs stay over the cap of 9 CPU-minutes (datasheet,
-       section 11), so the row cpu-budget stands in signoff/pending.
+       signoff runs' own work too (datasheet, section 11). The row
+       cpu-budget stands in signoff/pending while the whole run or one run
+       misses its budget (R13).
    * - R4
      - .noise of the whole circuit needed gmin stepping, which lost the
        flops' state, so the noise row had no figure.
@@ -208,9 +209,13 @@ The table lists every finding. Severity S is serious, M is minor.
      - About 0.2 to 0.5 us after release the output rises to about 0.5 V
        for under 1 us.
      - M
-     - Explained in the datasheet (section 5). Two small changes were tried
-       and did not remove it (failure 5.10).
-     - spike_peak_v and spike_at_us of the wake testbench at every corner.
+     - Two small changes were tried and did not remove it (failure 5.10).
+       The third attempt keeps 84 of the output source's 86 fingers off
+       until amp_enable rises at the end of the logic's bias wait and then
+       brings their gate down over about a microsecond, while two fingers
+       keep the loop closed (failure 2.15).
+     - spike_peak_v and spike_at_us of the wake testbench at every corner
+       (datasheet, sections 4 and 5).
    * - R7
      - The amplifier's DC gain fell to 46 dB at 0.15 V in at ff_hot.
      - S
@@ -223,11 +228,14 @@ The table lists every finding. Severity S is serious, M is minor.
      - The bias block's flicker noise, carried by the DAC's gate line, gave
        about 87 uVrms at the output.
      - S
-     - The bias block's lower devices are 32 x 16 um (failure 3.6). A
-       low-pass on the DAC's gate line (2 MOhm and 100 pF, bypassed until
-       ready) would give 71 uVrms at tt in a noise run and was not built,
-       because it would not meet the stretch limit either.
-     - The noise testbench's bias share at every corner.
+     - The bias block's lower devices are 32 x 16 um (failure 3.6), and
+       the DAC's unit and pedestal gates sit behind a gate-line filter of
+       about 100 MOhm in weak inversion, bypassed in power-down and until
+       dac_filter rises at the end of the logic's sequence (failures 4.11
+       and 5.15).
+     - The noise testbench's bias share at every corner, and the stretch
+       row output_noise, which stays missed (signoff/pending,
+       noise-stretch).
    * - R9
      - More amplifier current buys little noise while the mirror load sets
        it.
@@ -245,8 +253,11 @@ The table lists every finding. Severity S is serious, M is minor.
        outputs, and the register testbench compares the levels through the
        register with operating points of the core.
      - Rows dnl and monotonic (30 samples), the project's row
-       register_level_error (0.1 LSB) at every corner, and the planted fault
-       swapped_register_bits, which must fail that row.
+       register_level_error (0.1 LSB) at every corner and at the three hot
+       crossings, where the gate-line filter brought it from 0.104 to 0.144
+       LSB down to 0.031 to 0.038 LSB (failure 4.9, doc/crossings.rst), and
+       the planted fault swapped_register_bits, drawn in the schematic and
+       the register's layout alike, which must fail that row.
    * - R11
      - The amplifier's closed-loop error is 2/A, 1 % at 46 dB (0.42 dB at
        75 kHz), which the replica does not see.
@@ -258,7 +269,43 @@ The table lists every finding. Severity S is serious, M is minor.
        filter's, so its 0.6 % budget against the filter rests on unit and
        orientation alone.
      - M
-     - The replica is drawn only after the whole specification stands, with
-       its units beside or interleaved with the filter's resistor row.
-     - Not built: the replica is not drawn yet (datasheet, section 1.3),
-       and the item stands in signoff/pending as replica-layout.
+     - The replica is drawn (layout/replica.tcl) with its units in one row
+       of the filter's unit, generator and orientation, along the edge
+       that faces the core's resistor row in the floor plan.
+     - The replica's own row replica_time in signoff/replica.toml at every
+       corner on its extraction (R14), rows gain_75k and gain_75k_spread
+       of signoff/cirta.toml on the extracted blocks, and the planted
+       layout fault replica_unit_missing_row, which LVS must catch.
+   * - R12
+     - With bottom-plate switches for the wide passband's three-quarter
+       sections, the floating plates leave capacitance on the nodes that
+       the replica does not track, and at ss, 1.62 V, 85 C the wide 300 kHz
+       gain reaches -1.61 dB against -1.5 dB.
+     - S
+     - Node-side switches for every three-quarter section, the amplifier's
+       bias raised in the wide mode, and a wide error budget (plan,
+       section 10).
+     - Not built: the wide passband is later work, with its rows and the
+       five crossings of its response.
+   * - R13
+     - The CPU table summed to 100.5 against its own 100, and with the
+       measured tone, wake and small testbenches it came to about 145, with
+       every drawn block adding to each whole-circuit run.
+     - S
+     - The budget stands with its miss listed, the CPU of each run is
+       listed before and after the blocks are drawn, the drawn blocks are
+       simulated with their fingers merged into devices of their total
+       width, and the tone starts the whole circuit from the analog path's
+       state at its first sample of interest (failure 5.16).
+     - The CPU table of every CI run (datasheet, section 11), and one whole
+       run pinned to 2 cores, recorded there with its wall time.
+   * - R14
+     - The replica's own row compared it with 320 kOhm x C(12), but its
+       fixed capacitor is half a bank step small on purpose, so it read
+       1.16 % short at tt against a window of 1 %.
+     - M
+     - The row is referred to the design value C x (0.72 + 0.0232 x
+       11.5) x ln(19/7) x 320 kOhm, with the resistor and capacitor from
+       unit runs at the same corner, within the 0.6 % of the error budget.
+     - Row replica_time of signoff/replica.toml at every corner (datasheet,
+       section 4).

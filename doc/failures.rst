@@ -97,6 +97,24 @@ named. A limit that is still missed says so and stands in signoff/pending.
    was the amplifier's input capacitance and the stray on n3, which the
    fixed part of C3 did not allow for.
 
+2.15 Output spike at wake-up, third attempt
+   The earlier notes (5.10) left a jump of the output to 0.41 to 0.51 V
+   within 0.3 us of release at every corner, because the output source and
+   the tail share one gate line and the source came up before the cascode
+   bias of the mirror load. The logic now raises amp_enable at the end of
+   its bias wait, 6 periods after its first gated edge. Holding the whole
+   output source off until then moved the spike to the enable (0.27 V at
+   4.1 us after release, tt, schematic): with the source off the loop was
+   open, the first stage drove d2 low, and nothing sank the source's
+   current when it came on. Two of the 86 source fingers now stay on and
+   keep the loop closed through the wait, and the other 84 take their gate
+   from the bias line through two long switches that bring it down over
+   about a microsecond, which the loop follows. The wake testbench gives
+   a peak of 0.123 V at ss_cold and 0.086 V at ff_hot about 0.1 us after
+   release (extracted core, ``signoff sim`` of the wake testbench), and
+   the settling times 45.9 and 40.7 us. A peak of 0.18 V at tt came from a
+   first cut with 8 fingers on.
+
 3 Replica, comparator and bias
 ------------------------------
 
@@ -141,6 +159,43 @@ named. A limit that is still missed says so and stands in signoff/pending.
 3.8 Power-down leakage of 50 nA from the bias block's inverter
    A minimum-size inverter for the sink switches leaked at ff_hot. It is
    0.42/1 now.
+
+3.9 Replica row failed with the replica and tap capacitors interleaved by unit
+   The first drawn array joined the top plates on metal5 lines across every
+   gap between rows, which put 200 fF of wiring on vrep. Wiring does not
+   follow the MIM's corner shift of about 13 %, and the replica's own row
+   read -0.64 and +0.74 % against its limit of 0.6 %. The top plates are now
+   joined by columns on metal4 with buses between the tiers and a short
+   vrep route (80 fF), so the replica and tap capacitors interleave by
+   columns of four units rather than by unit.
+
+3.10 Replica row failed with the old fixed capacitor
+   Two 30 um plates and an 18.62 um plate shift about 2 % less at the
+   capacitor corners than the 8.36 um bank unit, because of the MIM's edge
+   term, and the row read -0.99 and +1.06 %. The fixed part is now 28 bank
+   units and a 6.22 um trim piece.
+
+3.11 Replica 4.65 % fast at tt after drawing
+   The extracted strays on vrep came to about 0.45 pF against the 0.087 pF
+   that the schematic allowed for. One fixed unit was removed and the trim
+   piece resized, which gives +0.004 % at tt, -0.344 % at ss_cold and
+   +0.395 % at ff_hot (signoff/replica.toml). The search then finds codes
+   12, 4 and 25 at the CI corners, against 12, 4 and 24 before. Without its
+   layout key the schematic replica runs 3.5 % fast, so the schematic and
+   its layout are sized together.
+
+3.12 Comparator offset from unbalanced wiring
+   A single ABBA row with dp above and dn below the tail line raised the
+   systematic offset from 1.05 mV (schematic) to 1.51 mV, and to 4.74 mV
+   after the wire totals were evened. The latch moves about 10 mV per fF of
+   unbalanced coupling to the tail and vss. The input pair is now a cross
+   quad with dummies and the whole core an exact mirror image with dp and
+   dn exchanged, and both gate lines run on metal2 (1.19, 0.69 and 1.78 mV
+   at tt, ss_cold and ff_hot, signoff/comparator.toml).
+
+3.13 Bias stacks too far from a tap
+   The middle of the 16 um fingers lay more than 15 um from a tap (Magic's
+   rule LU.2). The substrate ring now also crosses the gap between the rows.
 
 4 DAC
 -----
@@ -200,6 +255,62 @@ named. A limit that is still missed says so and stands in signoff/pending.
    The largest difference is at the 0 to 255 step, 480 ns after the edge,
    most likely the gate line's settling. The row register_level_error
    (0.1 LSB) is met with 16 to 29 % margin.
+
+4.9 Register levels 0.104 to 0.144 LSB off at the hot crossings
+   At the 0 to 255 step the switching sources' drains kick the cascode line
+   by about 3 mV for some 30 ns, and its 20 kOhm resistor passes that charge
+   to the reference line, whose 40 pF on the diode's 1/gm recover with
+   about 0.4 us, so the level read 480 ns after the edge was still 0.2 mV
+   low at ff_hot_rhigh. The unit and pedestal gates now sit on vg, which
+   follows the reference line through the gate-line filter (4.11), so the
+   reference line's recovery no longer reaches the sources. The register
+   testbench gives 0.027, 0.018 and 0.022 LSB at ss_hot_low, ff_hot_low and
+   ff_hot_rhigh (schematic DAC, ``signoff sim signoff/crossings.toml
+   register``).
+
+4.10 Gate-line filter released too early in bypass
+   Released at ready, which in bypass comes at the end of the bias wait
+   (3.5 to 4 us after release), vg froze 0.9 mV away from its settled level
+   at ff_hot, because the reference line was still settling, and the DAC's
+   current stayed 0.59 % low for milliseconds. The logic now raises
+   dac_filter at the end of the search's periods in both modes, 18.5 to
+   19 us after release, and the settle testbench gives 0.015 to 0.028 %
+   from the settled operating point after the filter has come on.
+
+4.11 Resistor of the gate-line filter
+   The noise of the bias path falls only where the filter's own resistor
+   is large: with the 28 pF of the source gates, 1 MOhm gave 94 uVrms at
+   the output and 100 MOhm 71.8 uVrms at tt (ideal resistors in a scaled
+   noise run). An NMOS of 0.42/20 with its gate on vdd gives only 0.4 to
+   0.6 MOhm, and a PMOS with its gate on vss from 14 MOhm at ff_hot to over
+   1 GOhm at ss_cold, where the simulator's junction gmin of about 1 pA
+   would move vg by millivolts. The resistor is now an NMOS of 0.5/20 in
+   weak inversion whose gate sits one weak-inversion Vgs above the
+   reference line, set by a diode of W/L 5 on one unit's current, so its
+   resistance follows kT/q and that current (near 100 MOhm). An NMOS of
+   0.42/20 has no valid model at the ss corner, and the operating point
+   failed there, so the devices are 0.5 um wide.
+
+4.12 DAC layout
+   LVS split all 19 source-drain nets where a via's centre fell half a grid
+   step off the 5 nm grid, so Magic drew the contact without a cut. Every
+   via centre is now snapped. A fill cell overlapped the next slice's tap,
+   two metal2 tracks ended too close to pd's riser, the register's rails
+   were not in its top cell, and unequal channel widths had moved the
+   paired columns 2.75 um off their mirror positions. Each was fixed in the
+   script.
+
+4.13 Whole-circuit runs nine times slower with the DAC extracted
+   Magic extracts 1,413 transistors from the drawn DAC, one a unit finger,
+   against 264 devices of the schematic. The register testbench took
+   120 s against 14 s and a DNL sample 156 s against 17 s at tt. The
+   drawn blocks are now simulated from their extraction with the fingers
+   of each transistor merged into one device of their total width
+   (cirta.merge_fingers, section 5.16), which signoff matches against the
+   schematic. The kit's corner shift follows a device's whole width, so
+   the merged DAC's full-scale current is -0.80 and -0.45 % off its design
+   value at ss_cold and ff_hot, where a finger-by-finger run gives -0.63
+   and -0.63 % (signoff/dac.toml, row dac_fullscale).
 
 5 Whole circuit and testbenches
 -------------------------------
@@ -326,6 +437,67 @@ named. A limit that is still missed says so and stands in signoff/pending.
    testbench printed 12.8 and 15.5 mV from one side of the window. The
    window now runs from 3.7 to 9.3 us in 14 steps, and the testbench prints
    no figure unless it saw both decisions (1.15 and 0.65 mV there).
+
+5.15 Output noise over the stretch limit, third attempt
+   The stretch row output_noise (60 uVrms) was missed at 86.5 uVrms at tt,
+   with the bias path's flicker noise, carried by the DAC's gate line, the
+   second largest share (46.2 uV). The DAC's gate-line filter (4.11) cuts
+   that share to about 1 uV and gives 72.3, 63.9 and 78.6 uVrms at tt,
+   ss_cold and ff_hot (noise testbench, schematic DAC). What is left is the
+   ladder's 47 to 53 uV and the amplifier's 33 to 50 uV, so the row stays
+   out of reach in this architecture, as the notes 2.10 and 2.13 found,
+   and stands in signoff/pending as noise-stretch with its best figure.
+   The testbench's own CPU time was printed by a shell command between
+   ngspice's lines, which cut a figure in half once, so the noise
+   testbench now takes its CPU time from its child processes only.
+
+5.16 CPU budget, fourth attempt
+   A tone run at tt on the circuit of the last clean-clone run (extracted
+   core) took 869 CPU-s for 106 us: 35,129 timepoints (166 a clock period,
+   30,840 accepted), 3.9 Newton iterations a timepoint, 10,027 equations,
+   and 75 % of the analysis time in loading the devices. Of its 1,846
+   transistors the logic holds 1,036 (56 %), the register 214 (12 %), the
+   DAC core 257 (14 %) and the extracted core 297 (16 %), and every one is
+   evaluated at every timepoint, although the logic is still once its
+   sequence has ended. Two techniques were built. The drawn blocks are
+   simulated from their extraction with the fingers of each transistor
+   merged into one device of their total width (never m), which signoff
+   matches against the schematic: the core's 302 fingers become 42
+   devices and the DAC's 1,412 become 264. The tone now runs in two
+   parts: the analog path alone, without flops and at default tolerances,
+   streams the first 104.5 periods, and the whole circuit starts from its
+   node voltages, with the register and the logic set to their state at
+   that instant, for 5.75 us and the analysed period. At tt this took 482
+   CPU-s against 1,015 for a full 106 us record of the same netlist, and
+   read THD -58.34 against -58.75 dBc, with harmonics 2 to 5 within 4 dB
+   of the full record's at -60 to -79 dBc. Both records are periodic to
+   2.4 uV rms in their analysed period, so the difference is not a
+   start-up left over. A local run of the whole test with the blocks drawn
+   then took 112.0 CPU-minutes, with the wake runs at 13.1 to 14.7
+   CPU-minutes each. The wake now runs in two parts the other way round:
+   the whole circuit from power-down until 22 us after release, 3 us after
+   ready, when the logic's clock is gated off, and then the analog path
+   alone from the state of its 171 inner nodes and the nets between its
+   blocks, with the code and the trim code as levels, until the end of the
+   record. On the same netlists it read 43.605, 46.044 and 40.618 us at tt,
+   ss_cold and ff_hot against 43.611, 46.050 and 40.623 us for the whole
+   circuit over the full record, with the two records within 7.5 uV of
+   each other after the hand-over, and took 273 to 323 CPU-s a run against
+   786 to 882. The whole run's figures are in the datasheet's CPU section.
+   The tone stays over the cap of 9 CPU-minutes a run, so the miss stands
+   in signoff/pending as cpu-budget.
+
+5.17 Wake-up time at ss_cold of 46.1 us on the extracted core
+   The schematic core settled in 41.8 us at ss_cold and the extracted core
+   in 46.1 us. The output rings at the filter's complex pole, with peaks
+   6.7 us apart at ss_cold, and the settling time is the last time the
+   output leaves the band of 1 LSB, so it moves in steps of one half
+   period of the ringing. On the extracted core the peak 45.3 us after
+   release reads 1.03 LSB (wake testbench, current design), just outside
+   the band, where the schematic core's peak stayed inside it. The small
+   change in the ringing comes from the strays of the extracted core at
+   code 4, where the off bank bits' bottom plates leave more stray on n1
+   and n3 than the fixed parts absorbed at code 12 (note 6.4).
 
 6 Layout of the filter core
 ---------------------------

@@ -440,7 +440,7 @@ vwire m4 $channel_n1  $y_n1   [lindex [lindex $c1 1] 0]  $channel_width
 # left for gate, source, drain and body; fingers are joined by a metal1 gate
 # bar and by metal2 source and drain bars under the device.
 set rising {}
-set amp_nets {vdd vss ibias pdb pd vbc degb tail d1 d2 s3 s4 deg3 deg4 outf cz inp inn}
+set amp_nets {vdd vss ibias pdb pd vbc degb tail d1 d2 s3 s4 deg3 deg4 outf cz inp inn g7 amp_enable enb}
 set amp_x0     52.0
 set track_y0   72.0
 set amp_pitch  2.4
@@ -452,7 +452,7 @@ foreach net $amp_nets {
     set span($net) {}
     incr index
 }
-foreach net {outf ibias pd vdd} {lappend span($net) [expr {$amp_x0 + 0.5}]}
+foreach net {outf ibias pd amp_enable vdd} {lappend span($net) [expr {$amp_x0 + 0.5}]}
 
 proc cell_bbox {cell layers} {
     load $cell -silent
@@ -614,6 +614,8 @@ fet amp_mi1  sky130_fd_pr__nfet_01v8     0.5 0.15 1  pdb  pd  vss  vss
 fet amp_mp2  sky130_fd_pr__nfet_01v8     2   0.15 1  d2   pd  vss  vss
 fet amp_mp3  sky130_fd_pr__nfet_01v8     2   0.15 1  d1   pd  vss  vss
 fet amp_mp4  sky130_fd_pr__nfet_01v8     1   0.15 1  vbc  pd  vss  vss
+fet amp_me1  sky130_fd_pr__nfet_01v8     0.5 0.15 1  enb  amp_enable vss vss
+fet amp_mgn  sky130_fd_pr__nfet_01v8     0.5 8    1  g7   amp_enable ibias vss
 fet amp_dn1  sky130_fd_pr__nfet_01v8_lvt 40  1    2  vss  vss vss  vss
 fet amp_m3c1 sky130_fd_pr__nfet_01v8_lvt 160 1    8  d1   vbc s3   vss
 fet amp_m4c1 sky130_fd_pr__nfet_01v8_lvt 160 1    8  d2   vbc s4   vss
@@ -661,6 +663,9 @@ fet amp_m9   sky130_fd_pr__pfet_01v8     40  1    4  ibias ibias vdd  vdd
 fet amp_m8   sky130_fd_pr__pfet_01v8     10  1    1  vbc   ibias vdd  vdd
 fet amp_mi2  sky130_fd_pr__pfet_01v8     1   0.15 1  pdb   pd    vdd  vdd
 fet amp_mp1  sky130_fd_pr__pfet_01v8     2   0.15 1  ibias pdb   vdd  vdd
+fet amp_me2  sky130_fd_pr__pfet_01v8     1   0.15 1  enb   amp_enable vdd vdd
+fet amp_mgp  sky130_fd_pr__pfet_01v8     0.5 8    1  g7    enb   ibias vdd
+fet amp_mgu  sky130_fd_pr__pfet_01v8     1   0.15 1  g7    amp_enable vdd vdd
 fet amp_m5   sky130_fd_pr__pfet_01v8     240 1    24 tail  ibias vdd  vdd
 fet amp_dp1  sky130_fd_pr__pfet_01v8_lvt 40  3    2  vdd   vdd   vdd  vdd
 fet amp_m11  sky130_fd_pr__pfet_01v8_lvt 40  3    2  d1    inn   tail vdd
@@ -668,7 +673,8 @@ fet amp_m21  sky130_fd_pr__pfet_01v8_lvt 40  3    2  d2    inp   tail vdd
 fet amp_m22  sky130_fd_pr__pfet_01v8_lvt 40  3    2  d2    inp   tail vdd
 fet amp_m12  sky130_fd_pr__pfet_01v8_lvt 40  3    2  d1    inn   tail vdd
 fet amp_dp2  sky130_fd_pr__pfet_01v8_lvt 40  3    2  vdd   vdd   vdd  vdd
-fet amp_m7   sky130_fd_pr__pfet_01v8     860 1    86 outf  ibias vdd  vdd
+fet amp_m7a  sky130_fd_pr__pfet_01v8     20  1    2  outf  ibias vdd  vdd
+fet amp_m7   sky130_fd_pr__pfet_01v8     840 1    84 outf  g7    vdd  vdd
 amp_resistor amp_rz  20    1 d2   cz
 amp_resistor amp_rs3 11    1 deg3 vss
 amp_resistor amp_rs4 11    1 deg4 vss
@@ -699,7 +705,7 @@ load filter_core -silent
 label_port n1   m4 $channel_n1  [expr {$y_n1 + 5.0}]
 label_port outs m4 $channel_out [expr {$y_outs + 5.0}]
 label_port vss  m4 $vss_x       [expr {$ybottom + 5.0}]
-foreach net {outf ibias pd vdd} {
+foreach net {outf ibias pd amp_enable vdd} {
     label_port $net m4 [expr {$amp_x0 + 0.5}] $track($net)
 }
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -711,6 +717,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # ------------------------------------------------------------------------------
 load filter_core
 select top cell
-writeall force
+save filter_core
 gds write filter_core.gds
+lef write filter_core.lef
 quit -noprompt

@@ -1,9 +1,12 @@
 # ==============================================================================
-# picture.py  PNG of the drawn filter core
+# picture.py  PNG of a drawn block
 # ==============================================================================
 # klayout -zz -rd gds=build/layout/filter_core.gds -rd png=doc/filter_core.png
-#         -rd lyp=$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/picture.py
+#         -rd lyp=$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+#         [-rd width=700 -rd height=1100] -r layout/picture.py
 import pya
+
+size = (int(globals().get("width", 700)), int(globals().get("height", 1100)))
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
@@ -22,4 +25,4 @@ while not layers.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 700, 1100)
+view.save_image(png, *size)

@@ -12,7 +12,9 @@ module cal_sar (
     output logic       rep_reset,
     output logic       cmp_clk,
     output logic       rep_off,
-    output logic       ready
+    output logic       ready,
+    output logic       amp_enable,
+    output logic       dac_filter
 );
 
     // -------------------------------------------------------------------------
@@ -47,11 +49,12 @@ module cal_sar (
     // Clock gate
     // -------------------------------------------------------------------------
     // The kit's latch-based gate keeps the search clock still in power-down
-    // and once ready is set, and passes only whole pulses. Both enable terms
-    // change just after a rising edge, while the gate's latch is closed.
+    // and once the sequence has ended, and passes only whole pulses. Both
+    // enable terms change just after a rising edge, while the gate's latch
+    // is closed.
     logic gclk, clock_enable;
 
-    assign clock_enable = run_n & ~ready;
+    assign clock_enable = run_n & ~dac_filter;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (clk),
@@ -73,6 +76,13 @@ module cal_sar (
     // or the pins in bypass, in one step
     assign trim_filter = !ready ? CODE_HOLD : cal_bypass ? trim_in : trim_rep;
 
+    // In bypass, ready rises after the wait and the sequence then runs its
+    // search periods with the replica off, so that the DAC's gate-line filter
+    // comes on at the same edge in both modes
+    logic silent;
+
+    assign silent = ready & ~dac_filter;
+
     always_ff @(posedge gclk or negedge run_n) begin
         if (!run_n) begin
             state       <= WAITING;
@@ -83,18 +93,20 @@ module cal_sar (
             cmp_clk     <= 1'b0;
             rep_off     <= 1'b1;
             ready       <= 1'b0;
+            amp_enable  <= 1'b0;
+            dac_filter  <= 1'b0;
         end else begin
             unique case (state)
                 WAITING: begin
                     rep_off <= 1'b0;
                     if (phase == 3'(WAIT_PERIODS - 1)) begin
-                        phase <= '0;
+                        phase      <= '0;
+                        state      <= SEARCHING;
+                        amp_enable <= 1'b1;
                         if (cal_bypass) begin
-                            state       <= DONE;
-                            rep_off     <= 1'b1;
-                            ready       <= 1'b1;
+                            rep_off <= 1'b1;
+                            ready   <= 1'b1;
                         end else begin
-                            state    <= SEARCHING;
                             trim_rep <= 5'b10000;
                         end
                     end else begin
@@ -105,21 +117,25 @@ module cal_sar (
                 SEARCHING: begin
                     phase <= phase + 3'd1;
                     unique case (phase)
-                        3'd0:                       rep_reset <= 1'b0;
-                        3'(CHARGE_PERIODS):         cmp_clk   <= 1'b1;
+                        3'd0:                       rep_reset <= silent;
+                        3'(CHARGE_PERIODS):         cmp_clk   <= ~silent;
                         3'(BIT_PERIODS - 1): begin
                             phase     <= '0;
                             cmp_clk   <= 1'b0;
                             rep_reset <= 1'b1;
                             if (bit_index == 3'd0) begin
-                                state       <= DONE;
-                                trim_rep    <= cmp_fast ? trim_rep : trim_rep & ~trial_bit;
-                                rep_off     <= 1'b1;
-                                ready       <= 1'b1;
+                                state      <= DONE;
+                                dac_filter <= 1'b1;
+                                if (!silent) begin
+                                    trim_rep <= cmp_fast ? trim_rep : trim_rep & ~trial_bit;
+                                    rep_off  <= 1'b1;
+                                    ready    <= 1'b1;
+                                end
                             end else begin
                                 bit_index <= bit_index - 3'd1;
-                                trim_rep  <= (cmp_fast ? trim_rep : trim_rep & ~trial_bit)
-                                           | (trial_bit >> 1);
+                                if (!silent)
+                                    trim_rep <= (cmp_fast ? trim_rep : trim_rep & ~trial_bit)
+                                              | (trial_bit >> 1);
                             end
                         end
                         default: ;

@@ -46,12 +46,4 @@ xmpp  pdb       pd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.122 a
 xmsd  ibias_dac pdb   sink_dac vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmsa  ibias_amp pdb   sink_amp vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-* estimates for the gate line and the two long output routes
-cwire_iref       iref       vss  20f
-cwire_ibias_dac  ibias_dac  vss  50f
-cwire_ibias_amp  ibias_amp  vss  50f
-
 .ends bias

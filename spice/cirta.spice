@@ -15,12 +15,12 @@ xbias     iref pd ibias_dac ibias_amp vdd vss                  bias
 * ------------------------------------------------------------------------------
 xregister code0 code1 code2 code3 code4 code5 code6 code7 clk pd
 +         b0 b1 b2 b3 m0 m1 m2 m3 vdd vss                       dac_register
-xdac      b0 b1 b2 b3 m0 m1 m2 m3 pd ibias_dac vdac vdd vss     dac
+xdac      b0 b1 b2 b3 m0 m1 m2 m3 pd dac_filter ibias_dac vdac vdd vss dac
 
 * ------------------------------------------------------------------------------
 * Filter, output and feedback sense tied at the pin
 * ------------------------------------------------------------------------------
-xcore     vdac out out trim0 trim1 trim2 trim3 trim4 ibias_amp pd vdd vss
+xcore     vdac out out trim0 trim1 trim2 trim3 trim4 ibias_amp pd amp_enable vdd vss
 +                                                               filter_core
 
 * ------------------------------------------------------------------------------
@@ -36,7 +36,8 @@ xcmp      vrep vtap cmp_clk cmp_fast vdd vss                    comparator
 xsar      clk pd cal_bypass trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp_fast
 +         trim4 trim3 trim2 trim1 trim0
 +         trim_rep4 trim_rep3 trim_rep2 trim_rep1 trim_rep0
-+         rep_reset cmp_clk rep_off ready vdd vss               cal_sar
++         rep_reset cmp_clk rep_off ready amp_enable dac_filter vdd vss
++                                                               cal_sar
 
 * ------------------------------------------------------------------------------
 * Wire loads between blocks (estimates)

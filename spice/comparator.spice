@@ -40,12 +40,4 @@ xbp   op    vss  vss  vdd  vdd  reset   sky130_fd_sc_hd__inv_1
 xsr1  reset outb vss  vss  vdd  vdd  out   sky130_fd_sc_hd__nor2_1
 xsr2  set   out  vss  vss  vdd  vdd  outb  sky130_fd_sc_hd__nor2_1
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-* estimates for the short latch nets
-cwire_on    on    vss  2f
-cwire_op    op    vss  2f
-cwire_out   out   vss  3f
-
 .ends comparator

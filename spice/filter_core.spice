@@ -1,7 +1,7 @@
 * ==============================================================================
 * filter_core.spice  Third-order single-amplifier lowpass with trimmed capacitors
 * ==============================================================================
-.subckt filter_core n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd vdd vss
+.subckt filter_core n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd amp_enable vdd vss
 
 * ------------------------------------------------------------------------------
 * Ladder resistors
@@ -41,7 +41,7 @@ xb3   n3   trim0 trim1 trim2 trim3 trim4 vss trim_bank_c3
 * ------------------------------------------------------------------------------
 * Amplifier and gain of two
 * ------------------------------------------------------------------------------
-xamp  n3   fb   outf ibias pd vdd vss opamp
+xamp  n3   fb   outf ibias pd amp_enable vdd vss opamp
 
 * four units in parallel on each side, drawn in common centroid for the ratio
 xrf1  outs fb   vss sky130_fd_pr__res_high_po_1p41 l=85.63

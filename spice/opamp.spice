@@ -1,7 +1,7 @@
 * ==============================================================================
 * opamp.spice  Two-stage Miller amplifier of the filter
 * ==============================================================================
-.subckt opamp inp inn outf ibias pd vdd vss
+.subckt opamp inp inn outf ibias pd en vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias mirror
@@ -11,8 +11,11 @@ xm9  ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=7.25
 * tail of 60 uA, which with 215 uA below and 12.5 uA of bias makes 288 uA
 xm5  tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=240 l=1   nf=24 ad=36.25  as=36.25  pd=257.25 ps=257.25
 * 215 uA source, so about 50 uA is left in xm6 with 160 uA into Rf and Rg at
-* 1.3 V, which holds the second stage's gain at the top of the range
-xm7  outf  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=860 l=1   nf=86 ad=126.1  as=126.1  pd=895.23 ps=895.23
+* 1.3 V, which holds the second stage's gain at the top of the range. Two
+* of its 86 fingers are always on and keep the loop closed through the
+* logic's bias wait, the rest come on at its end (see below).
+xm7a outf  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=20  l=1   nf=2  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xm7  outf  g7    vdd  vdd  sky130_fd_pr__pfet_01v8     w=840 l=1   nf=84 ad=121.8  as=121.8  pd=873.6  ps=873.6
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -77,4 +80,20 @@ xmp1 ibias pdb   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15       ad=0.5
 xmp2 d2    pd    vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmp3 d1    pd    vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmp4 vbc   pd    vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ------------------------------------------------------------------------------
+* Output source enable
+* ------------------------------------------------------------------------------
+* Most of the output source is held off until en rises at the end of the
+* logic's bias wait. Released with the tail, the whole source came up about
+* 0.2 us after pd fell, before the cascode bias of the load, and with
+* nothing to sink it the output jumped to 0.5 V. Switched fully off instead,
+* the open loop drove d2 low during the wait and the output jumped at en.
+* The long switches bring the gate down over about a microsecond, which the
+* loop follows, and load the bias line with a few microamps meanwhile.
+xme1 enb   en    vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+xme2 enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmgn g7    en    ibias vss sky130_fd_pr__nfet_01v8     w=0.5 l=8          ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmgp g7    enb   ibias vdd sky130_fd_pr__pfet_01v8     w=0.5 l=8          ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmgu g7    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 .ends opamp

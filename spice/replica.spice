@@ -44,13 +44,41 @@ xmpd  vrep  pd         vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * ------------------------------------------------------------------------------
 * Fixed replica capacitor
 * ------------------------------------------------------------------------------
-* 4.34 pF, which is 0.7084 x 6.25 pF less 0.087 pF of parasitics on vrep
-* (poly body, comparator gate, switches, header). xcf3 was tuned in simulation
-* so that the threshold crossing at tt matches an ideal 320 kOhm and
-* 6.25 pF x (0.7084 + 0.0232 code) within 0.1 %
-xcf1  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf3  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=18.62 l=18.62
+* 28 bank units and a trim piece, 4.14 pF of MIM, which is 0.7084 x 6.25 pF
+* less about 0.29 pF of strays on vrep at code 12 in the extracted layout
+* (wiring, bottom plates of the off bits, resistor body, comparator gate,
+* switches and header). Units of the bank's size let the fixed part interleave
+* with the tap in one array. xcft was sized on the extracted layout so that
+* the threshold crossing at code 12 meets its design value at tt.
+xcf1   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf2   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf3   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf4   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf5   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf6   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf7   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf8   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf9   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf10  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf11  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf12  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf13  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf14  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf15  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf16  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf17  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf18  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf19  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf20  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf21  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf22  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf23  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf24  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf25  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf26  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf27  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcf28  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xcft   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
 
 * ------------------------------------------------------------------------------
 * Trim bank, 145 fF units
@@ -125,17 +153,48 @@ xd19  d18   vss   vss  sky130_fd_pr__res_high_po_1p41 l=85.63
 * ------------------------------------------------------------------------------
 * Tap capacitor
 * ------------------------------------------------------------------------------
-* matches vrep at the tt code, so comparator kickback is common mode
-xct1  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xct2  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xct3  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xct4  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-* estimates for the routing of each node to the comparator and switches
-cwire_vrep  vrep  vss  10f
-cwire_vtap  vtap  vss  10f
+* 42 units, equal to vrep at the tt code, so comparator kickback is common mode
+xct1   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct2   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct3   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct4   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct5   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct6   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct7   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct8   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct9   vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct10  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct11  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct12  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct13  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct14  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct15  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct16  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct17  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct18  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct19  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct20  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct21  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct22  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct23  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct24  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct25  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct26  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct27  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct28  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct29  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct30  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct31  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct32  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct33  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct34  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct35  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct36  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct37  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct38  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct39  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct40  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct41  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xct42  vtap  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 
 .ends replica

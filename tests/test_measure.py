@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from cirta.measure import MeasureError, code_fundamental, harmonics, read_wrdata, settle_time, thd_db
+from cirta.measure import (MeasureError, code_fundamental, harmonics, read_final_voltages, read_wrdata,
+                           settle_time, thd_db)
 
 TONE = 20e3
 
@@ -151,3 +152,78 @@ def test_code_fundamental_needs_one_whole_period():
     codes[5] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
         code_fundamental(codes, 20e3, 2e6)
+
+
+# ------------------------------------------------------------------------------
+# Final state of an ASCII rawfile
+# ------------------------------------------------------------------------------
+# The layout of ngspice 45's ASCII rawfile (filetype=ascii, write), three points
+# of a ramp into an RC of 1 us time constant: v(b) at 1 us is exp(-1).
+RAW = """Title: * ramp into an RC
+Date: Fri Dec 25 04:31:55  2026
+Command: ngspice-45
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\tv(xdac.vg)\tvoltage
+\t3\ti(v1)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t0.000000000000000e+00
+
+ 1\t5.000000000000000e-07
+\t5.000000000000000e-01
+\t1.065306597126334e-01
+\t-3.934693402873666e-04
+
+ 2\t1.000000000000000e-06
+\t1.000000000000000e+00
+\t3.678794411714423e-01
+\t-6.321205588285577e-04
+"""
+
+
+def test_final_voltages_are_read(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW)
+    found = read_final_voltages(path)
+    assert found == {"a": 1.0, "xdac.vg": pytest.approx(math.exp(-1), rel=1e-12)}
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_final_voltages(tmp_path / "none.raw")
+
+
+def test_short_rawfile_fails(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW[:RAW.rindex(" 2\t")])
+    with pytest.raises(MeasureError, match="values"):
+        read_final_voltages(path)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW.replace("3.678794411714423e-01", "nan-ish"))
+    with pytest.raises(MeasureError, match="not a number"):
+        read_final_voltages(path)
+
+
+def test_garbled_variable_line_fails(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW.replace("\t2\tv(xdac.vg)\tvoltage", "\t2\tv(xdac.vg)"))
+    with pytest.raises(MeasureError, match="unparsed variable line"):
+        read_final_voltages(path)
+
+
+def test_binary_or_complex_rawfile_fails(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW.replace("Flags: real", "Flags: complex"))
+    with pytest.raises(MeasureError, match="no real points"):
+        read_final_voltages(path)

@@ -3,7 +3,7 @@
 # ==============================================================================
 import pytest
 
-from cirta.ngspice import SimulationError, figures, flop_nodesets, kit_cells
+from cirta.ngspice import SimulationError, figures, flop_nodesets, inner_nets, kit_cells
 
 def test_figures_take_plain_names_only():
     assert figures("trim_code = 12\nv(out) = 3\nx = -1.5e-3\nnoise = fast\n") == {"trim_code": 12.0, "x": -1.5e-3}
@@ -59,3 +59,63 @@ def test_flop_nodesets_fail_on_an_unknown_net(tmp_path):
     netlist.write_text(FLOP_NETLIST)
     with pytest.raises(SimulationError, match="q7"):
         flop_nodesets(netlist, "block", "xdut.xb", {"q7": 1}, 1.8)
+
+
+FLAT_NETLIST = """\
+.subckt block d clk out vdd vss
+X0 xff0_s1 xff0_s0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends block
+"""
+
+
+def test_flop_nodesets_of_a_flat_extraction_take_the_schematic(tmp_path):
+    netlist, schematic, library = tmp_path / "cells.spice", tmp_path / "block.spice", tmp_path / "kit.spice"
+    netlist.write_text(FLAT_NETLIST)
+    schematic.write_text(FLOP_NETLIST.split(".subckt block")[0].split("* flop")[0] + ".subckt block"
+                         + FLOP_NETLIST.split(".subckt block")[1])
+    library.write_text(FLOP_NETLIST.split(".subckt block")[0])
+    lines = flop_nodesets(netlist, "block", "xdut.xb", {"q0": 0}, 1.8, card=".ic",
+                          schematic=schematic, library=library).split("\n")
+    assert ".ic v(xdut.xb.xff0_s1)=1.8" in lines and ".ic v(xdut.xb.xff0_s0)=0" in lines
+    assert ".ic v(xdut.xb.q0)=0" in lines
+
+
+def test_flop_nodesets_of_a_flat_extraction_need_the_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_NETLIST)
+    with pytest.raises(SimulationError, match="flat"):
+        flop_nodesets(netlist, "block", "xdut.xb", {"q0": 1}, 1.8)
+
+
+BLOCK = """\
+.subckt blk a b vdd vss
+X0 n1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 vdd n1 N2 vdd sky130_fd_pr__pfet_01v8
++ w=2 l=0.15
+Cw0 n2 b 1f
+R1 b n3 1k
+Xr n3 vss vss sky130_fd_pr__res_high_po_1p41 l=85
+.ends
+"""
+
+
+def test_inner_nets_of_a_block(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(BLOCK)
+    ports, inner = inner_nets(path, "blk")
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert inner == ["n1", "n2", "n3"]
+
+
+def test_inner_nets_refuse_an_unread_element(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(BLOCK.replace("R1 b n3 1k", "E1 b n3 a 0 2"))
+    with pytest.raises(SimulationError, match="unread kind"):
+        inner_nets(path, "blk")
+
+
+def test_inner_nets_of_a_missing_block_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(BLOCK)
+    with pytest.raises(SimulationError, match="no .subckt other"):
+        inner_nets(path, "other")

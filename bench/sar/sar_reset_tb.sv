@@ -26,6 +26,8 @@ module sar_reset_tb;
     wire        cmp_clk     [0:1];
     wire        rep_off     [0:1];
     wire        ready       [0:1];
+    wire        amp_enable  [0:1];
+    wire        dac_filter  [0:1];
 
     cal_sar running (
         .clk        (clk_running),
@@ -38,7 +40,9 @@ module sar_reset_tb;
         .rep_reset  (rep_reset[0]),
         .cmp_clk    (cmp_clk[0]),
         .rep_off    (rep_off[0]),
-        .ready      (ready[0])
+        .ready      (ready[0]),
+        .amp_enable (amp_enable[0]),
+        .dac_filter (dac_filter[0])
     );
 
     cal_sar late (
@@ -52,7 +56,9 @@ module sar_reset_tb;
         .rep_reset  (rep_reset[1]),
         .cmp_clk    (cmp_clk[1]),
         .rep_off    (rep_off[1]),
-        .ready      (ready[1])
+        .ready      (ready[1]),
+        .amp_enable (amp_enable[1]),
+        .dac_filter (dac_filter[1])
     );
 
     // -------------------------------------------------------------------------
@@ -76,20 +82,20 @@ module sar_reset_tb;
     bit     checking = 1'b0;
 
     task automatic check_outputs;
-        logic [14:0] outputs;
+        logic [16:0] outputs;
         string       names [0:1];
         names[0] = "running clock";
         names[1] = "late clock";
         for (int unit = 0; unit < 2; unit++) begin
             outputs = {trim_filter[unit], trim_rep[unit], rep_reset[unit], cmp_clk[unit],
-                       rep_off[unit], ready[unit]};
-            for (int position = 0; position < 15; position++) begin
+                       rep_off[unit], ready[unit], amp_enable[unit], dac_filter[unit]};
+            for (int position = 0; position < 17; position++) begin
                 if (outputs[position] === 1'bx || outputs[position] === 1'bz) begin
                     unknowns++;
                     if (unknowns <= SHOWN)
-                        $display("FAIL %0d ps, %s: trim_filter %b trim_rep %b rep_reset %b cmp_clk %b rep_off %b ready %b",
+                        $display("FAIL %0d ps, %s: trim_filter %b trim_rep %b rep_reset %b cmp_clk %b rep_off %b ready %b amp_enable %b dac_filter %b",
                                  $time, names[unit], trim_filter[unit], trim_rep[unit], rep_reset[unit],
-                                 cmp_clk[unit], rep_off[unit], ready[unit]);
+                                 cmp_clk[unit], rep_off[unit], ready[unit], amp_enable[unit], dac_filter[unit]);
                     break;
                 end
             end

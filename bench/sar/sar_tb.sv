@@ -41,7 +41,7 @@ module sar_tb;
     logic       clk, pd, cal_bypass, cmp_fast;
     logic [4:0] trim_in;
     wire  [4:0] trim_filter, trim_rep;
-    wire        rep_reset, cmp_clk, rep_off, ready;
+    wire        rep_reset, cmp_clk, rep_off, ready, amp_enable, dac_filter;
 
     cal_sar dut (
         .clk        (clk),
@@ -54,7 +54,9 @@ module sar_tb;
         .rep_reset  (rep_reset),
         .cmp_clk    (cmp_clk),
         .rep_off    (rep_off),
-        .ready      (ready)
+        .ready      (ready),
+        .amp_enable (amp_enable),
+        .dac_filter (dac_filter)
     );
 
     initial begin
@@ -104,6 +106,8 @@ module sar_tb;
     logic       sample_compare [0:TRACE_LENGTH-1];
     logic       sample_off     [0:TRACE_LENGTH-1];
     logic       sample_ready   [0:TRACE_LENGTH-1];
+    logic       sample_amp     [0:TRACE_LENGTH-1];
+    logic       sample_dac     [0:TRACE_LENGTH-1];
     logic [4:0] sample_rep     [0:TRACE_LENGTH-1];
     logic [4:0] sample_filter  [0:TRACE_LENGTH-1];
 
@@ -138,6 +142,8 @@ module sar_tb;
                 sample_compare[step] = cmp_clk;
                 sample_off[step]     = rep_off;
                 sample_ready[step]   = ready;
+                sample_amp[step]     = amp_enable;
+                sample_dac[step]     = dac_filter;
                 sample_rep[step]     = trim_rep;
                 sample_filter[step]  = trim_filter;
             end
@@ -206,6 +212,8 @@ module sar_tb;
         if (rep_reset !== 1'b1)        fail($sformatf("%s: rep_reset %b", when, rep_reset));
         if (rep_off !== 1'b1)          fail($sformatf("%s: rep_off %b", when, rep_off));
         if (cmp_clk !== 1'b0)          fail($sformatf("%s: cmp_clk %b", when, cmp_clk));
+        if (amp_enable !== 1'b0)       fail($sformatf("%s: amp_enable %b", when, amp_enable));
+        if (dac_filter !== 1'b0)       fail($sformatf("%s: dac_filter %b", when, dac_filter));
     endtask
 
     longint powerdown_time = 0;
@@ -239,12 +247,16 @@ module sar_tb;
         model_result = code;
     endtask
 
-    // Outputs expected in the period after rising edge step (x: not checked)
+    // Outputs expected in the period after rising edge step (x: not checked).
+    // The amplifier's enable and the DAC's filter follow the same edges in
+    // both modes.
     task automatic expected_period(input int step, input bit bypass, input logic [4:0] pins,
                                    output logic reset, output logic compare, output logic off,
                                    output logic done, output logic [4:0] rep,
-                                   output logic [4:0] filter);
+                                   output logic [4:0] filter, output logic amp, output logic dac);
         int position, index;
+        amp     = step >= SEARCH_START;
+        dac     = step >= READY_EDGE;
         done    = bypass ? step >= SEARCH_START : step >= READY_EDGE;
         filter  = !done ? CODE_HOLD : bypass ? pins : model_result;
         reset   = 1'b1;
@@ -283,7 +295,7 @@ module sar_tb;
 
     task automatic check_search(input bit bypass, input logic [4:0] pins);
         int         ready_step, shift, last_step;
-        logic       reset, compare, off, done;
+        logic       reset, compare, off, done, amp, dac;
         logic [4:0] rep, filter;
         longint     charge;
 
@@ -308,14 +320,14 @@ module sar_tb;
         end
         if (ready_rises != 1) fail($sformatf("ready rose %0d times", ready_rises));
 
-        // Period by period against the model
-        last_step = ready_step + HELD_PERIODS;
+        // Period by period against the model, until the sequence has ended
+        last_step = READY_EDGE + shift + HELD_PERIODS;
         for (int step = 1; step <= last_step; step++) begin
             if (!sampled[step]) begin
                 fail($sformatf("no sample after edge %0d", step));
                 continue;
             end
-            expected_period(step - shift, bypass, pins, reset, compare, off, done, rep, filter);
+            expected_period(step - shift, bypass, pins, reset, compare, off, done, rep, filter, amp, dac);
             if (sample_reset[step] !== reset)
                 fail($sformatf("period %0d: rep_reset %b, expected %b", step, sample_reset[step], reset));
             if (sample_compare[step] !== compare)
@@ -324,6 +336,10 @@ module sar_tb;
                 fail($sformatf("period %0d: rep_off %b, expected %b", step, sample_off[step], off));
             if (sample_ready[step] !== done)
                 fail($sformatf("period %0d: ready %b, expected %b", step, sample_ready[step], done));
+            if (sample_amp[step] !== amp)
+                fail($sformatf("period %0d: amp_enable %b, expected %b", step, sample_amp[step], amp));
+            if (sample_dac[step] !== dac)
+                fail($sformatf("period %0d: dac_filter %b, expected %b", step, sample_dac[step], dac));
             if (rep !== 5'bx && sample_rep[step] !== rep)
                 fail($sformatf("period %0d: trim_rep %0d, expected %0d", step, sample_rep[step], rep));
             if (sample_filter[step] !== filter)
@@ -412,7 +428,7 @@ module sar_tb;
         threshold = 1'b0;
         enter_powerdown(1'b1, pins);
         release_at(offset);
-        repeat (SEARCH_START + HELD_PERIODS + 2) @(negedge clk);
+        repeat (READY_EDGE + HELD_PERIODS + 2) @(negedge clk);
         recording = 1'b0;
         check_search(1'b1, pins);
 

@@ -1,0 +1,64 @@
+# ==============================================================================
+# test_analog_path.py  Code levels and read-back of the analog path
+# ==============================================================================
+import pytest
+
+from cirta import analog_path
+from cirta.ngspice import SimulationError
+
+SUPPLY = 1.8
+
+
+def held(code, trim, suffix=""):
+    """Printed figures of an operating point that holds code and trim."""
+    found = {f"line_t{index}{suffix}": SUPPLY if index <= code >> 4 else 0.0 for index in range(1, 16)}
+    for net, level in analog_path.code_levels(code, trim).items():
+        found[f"line_{net}{suffix}"] = SUPPLY * level
+    return found
+
+
+def test_code_levels_follow_the_bits():
+    levels = analog_path.code_levels(0b10010110, 0b01100)
+    assert [levels[net] for net in analog_path.DAC_BITS] == [0, 1, 1, 0, 1, 0, 0, 1]
+    assert [levels[f"trim{bit}"] for bit in range(5)] == [0, 0, 1, 1, 0]
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(ValueError):
+        analog_path.code_levels(256, 0)
+    with pytest.raises(ValueError):
+        analog_path.code_levels(0, 32)
+
+
+def test_netlist_drives_every_input_once():
+    text = analog_path.netlist(255, 0)
+    for net in analog_path.code_levels(0, 0):
+        assert f"v{net:<6} s_{net:<6} 0 " in text
+        assert f"r{net:<6} s_{net:<6} {net} 1k" in text
+    assert text.count("{vdd}") == 3 + 8
+
+
+@pytest.mark.parametrize("code, trim", [(0, 0), (128, 12), (255, 31), (17, 4)])
+def test_a_held_code_passes(code, trim):
+    analog_path.check_readback(held(code, trim, "_x"), code, trim, SUPPLY, "_x")
+
+
+def test_a_wrong_bit_fails():
+    found = held(128, 12)
+    found["line_b0"] = SUPPLY
+    with pytest.raises(SimulationError, match="holds code 129"):
+        analog_path.check_readback(found, 128, 12, SUPPLY)
+
+
+def test_a_wrong_segment_fails():
+    found = held(128, 12)
+    found["line_t9"] = SUPPLY
+    with pytest.raises(SimulationError, match="9 segments"):
+        analog_path.check_readback(found, 128, 12, SUPPLY)
+
+
+def test_a_missing_line_fails():
+    found = held(128, 12)
+    del found["line_trim3"]
+    with pytest.raises(SimulationError, match="printed no line_trim3"):
+        analog_path.check_readback(found, 128, 12, SUPPLY)

@@ -75,15 +75,16 @@ requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the logic to kit cells, writes the testbench stimulus and runs the tone testbench at tt |
-| `make layout` | Draws the filter core with layout/filter_core.tcl in Magic and writes build/layout/filter_core.gds |
-| `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on signoff/filter_core.toml, then the CPU table |
+| `make` | Sets up the pinned Python packages in build/venv, synthesises the logic to kit cells, writes the testbench stimulus, draws every block, extracts and merges each one, then runs the response testbench at tt |
+| `make layout` | Draws the filter core, replica, comparator, bias and DAC (with its register) from layout/*.tcl in Magic, into build/layout/, one line a block, Magic's output in build/layout/NAME.log |
+| `make extract` | Extracts each drawn block with `signoff extract` and merges each transistor's fingers into one device of their total width (build/extracted/NAME.merged.spice), which the configurations simulate |
+| `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on the configuration of each drawn block, then the CPU table |
 | `make crossings` | Outside CI: each block's shortest testbenches at the five crossings (signoff/crossings.toml) |
 | `make mismatch` | Outside CI: the response testbench over 30 mismatch samples at ss_cold and ff_hot |
 | `make release-sweep` | Outside CI: the wake testbench's search with pd released at ten instants of one clock period |
 | `make model-records` | Outside CI: the model's long records from the model testbench's parameters of the last sign-off run |
-| `make plots` | The PNG plots of doc/ from the last sign-off run |
+| `make plots` | The PNG plots of doc/ from the last sign-off run, and a picture of each drawn block |
 
-`bash .ci/run` installs what it needs into build/venv and runs `make test`
-from a clean tree. `make offset` runs the comparator offset testbench at
+`bash .ci/run` checks for the tools above, runs `make` from a clean tree
+and then `make test`. `make offset` runs the comparator offset testbench at
 ss_cold alone.
