@@ -78,7 +78,7 @@ cpu: setup
 # that a folder already holds. Magic's output goes to a log, one line a block.
 layout: $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$* build/layout/$*.gds build/layout/$*.lef
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \

@@ -195,7 +195,11 @@ upper row.
 ~~~~~~~~~~~~~~
 
 Every analog block is drawn, DRC and LVS clean, with a LEF written by
-Magic (build/layout/NAME.lef). Assembling the top cell is later work. The
+Magic (build/layout/NAME.lef). Each block has a script of its own,
+layout/NAME.tcl, which places the kit's generated devices and kit cells and
+wires them by hand; the five scripts share the drawing helpers of
+layout/draw.tcl (rectangles, vias, wires, port labels, one generated device
+a cell, and a transistor placed by its diffusion strips). Assembling the top cell is later work. The
 blocks are meant to be placed as the sketch below shows: the DAC against
 n1 of the core, the replica's resistor row facing the core's resistor row
 so that the two abut, the comparator next to the replica, the bias block
@@ -308,17 +312,25 @@ The IP is specified over the conditions below. One LSB at the output is
    * - Output load
      - 5 pF
    * - Output swing
-     - 0.4 to 1.0 V (DAC node 0.2 to 0.5 V)
+     - 0.4 to 1.0 V (DAC node 0.2 to 0.5 V) with iref of 10 uA and R1 at
+       its nominal value; it scales with R1's corner (section 4)
 
 4 Results
 ---------
 
 Every figure below names its source and the run that made it. The
 sources are the model (cirta/model.py with parameters from block
-simulations), the schematic (kit transistors, resistors and capacitors,
-kit standard cells for the logic, estimated wire loads), and the extracted
-layout of the filter core (capacitance only), with the other blocks of the
-same simulation on their schematics. The runs are listed first.
+simulations), the extracted blocks, and the schematic. Every analog block
+(filter_core, replica, comparator, bias, dac and dac_register) is simulated
+from the extraction of its drawn layout (capacitance only, fingers merged
+into devices of their total width), and "extracted blocks" below means
+that every block that the testbench holds is extracted. The logic cal_sar
+is simulated from its synthesised netlist of kit cells and the testbenches'
+own kit buffers from the kit's netlists; where a testbench holds them, the
+source says "logic netlist", and signoff marks the row as met on the
+schematic. The nets between the blocks carry the estimated wire loads of
+spice/cirta.spice, because the top cell is not assembled. The runs are
+listed first.
 
 .. list-table::
    :header-rows: 1
@@ -327,15 +339,15 @@ same simulation on their schematics. The runs are listed first.
    * - Run
      - What ran
    * - CI
-     - ``bash .ci/run`` on a clean clone of commit f735ee7 with an empty
-       HOME and the locked limits beside it: pytest, then ``signoff run``
-       on signoff/cirta.toml and signoff/filter_core.toml, then the CPU
-       table
+     - ``bash .ci/run`` on a clean clone of commit eff506f with an empty
+       HOME and the locked limits beside it: ``make``, pytest, then
+       ``signoff run`` on signoff/cirta.toml and on the configuration of
+       each drawn block, then the CPU table
    * - records
      - ``make model-records`` on the model testbench's parameter files of
        the CI run (section 6.3)
    * - crossings
-     - ``make crossings`` and the model testbench at the five crossings,
+     - ``make crossings``, ``make mismatch`` and ``make release-sweep``,
        recorded in doc/crossings.rst
 
 The rows of the specification are given below at each CI corner, with
@@ -356,146 +368,146 @@ is met except the stretch row output_noise.
    * - gain_10k
      - 5.5 to 6.5 dB
      - 5.945 dB
-     -
-     -
-     - extracted layout
+     - 
+     - 
+     - extracted blocks
      - response, CI
    * - gain_75k
      - -1.5 to +1.0 dB
-     - -0.476 dB
-     - -0.562 dB
-     - -0.407 dB
-     - extracted layout
+     - -0.463 dB
+     - -0.553 dB
+     - -0.586 dB
+     - extracted blocks
      - response, CI
    * - atten_300k
      - at least 32 dB
-     - 38.92 dB
-     - 38.98 dB
-     - 39.01 dB
-     - extracted layout
+     - 38.93 dB
+     - 38.97 dB
+     - 39.49 dB
+     - extracted blocks
      - response, CI
    * - gain_75k_spread
      - at most 0.25 dB sigma
-     - 0.042 dB, 30 samples
-     -
-     -
-     - extracted layout
+     - 0.036 dB, 30 samples
+     - 
+     - 
+     - extracted blocks
      - response, CI
    * - tone_thd
      - at most -40 dBc
-     - -58.90 dBc
-     - -58.83 dBc
-     - -58.75 dBc
-     - extracted layout
+     - -58.34 dBc
+     - -59.01 dBc
+     - -56.83 dBc
+     - extracted blocks, logic netlist
      - tone, CI
    * - wake_up
      - at most 70 us
-     - 43.71 us
-     - 46.08 us
-     - 35.87 us
-     - extracted layout
+     - 43.61 us
+     - 46.04 us
+     - 40.62 us
+     - extracted blocks, logic netlist
      - wake, CI
    * - dnl
      - at most 0.6 LSB
-     - 0.247 LSB, worst of 30 samples
-     -
-     -
-     - schematic
+     - 0.212 LSB, worst of 30 samples
+     - 
+     - 
+     - extracted blocks
      - dnl, CI
    * - monotonic
      - step at least 0 LSB
-     - 0.783 LSB, smallest of 30 samples
-     -
-     -
-     - schematic
+     - 0.850 LSB, smallest of 30 samples
+     - 
+     - 
+     - extracted blocks
      - dnl, CI
    * - active_power
      - at most 1.1 mW
-     - 0.580 mW
-     -
-     -
-     - extracted layout
+     - 0.581 mW
+     - 
+     - 
+     - extracted blocks, logic netlist
      - power, CI
    * - powerdown_current
      - at most 2 uA
-     -
-     -
-     - 0.252 uA, clock running
-     - extracted layout
+     - 
+     - 
+     - 0.291 uA, clock running
+     - extracted blocks, logic netlist
      - power, CI
    * - loop_phase_margin
      - at least 60 deg
-     - 73.3 deg
-     - 77.3 deg
-     - 68.9 deg
-     - extracted layout
+     - 74.8 deg
+     - 78.3 deg
+     - 70.8 deg
+     - extracted blocks
      - loop, CI
    * - model_agreement
      - at most 0.3 dB
      - 0.042 dB
      - 0.043 dB
-     - 0.045 dB
-     - model against extracted layout
+     - 0.241 dB
+     - model against extracted blocks
      - model, CI
    * - sar_failures
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - RTL and synthesised netlist
      - sarbench, CI
    * - sar_cases
      - at least 32
      - 32
-     -
-     -
+     - 
+     - 
      - RTL and synthesised netlist
      - sarbench, CI
    * - sar_reset
      - 0 unknown outputs
      - 0
-     -
-     -
+     - 
+     - 
      - RTL and synthesised netlist
      - sarreset, CI
    * - flow_violations
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - stock flow layout
      - flow, CI
    * - flow_setup_slack
      - at least 0 ns
-     - 297.6 ns
-     -
-     -
+     - 297.8 ns
+     - 
+     - 
      - stock flow layout, slow and fast
      - flow, CI
    * - flow_hold_slack
      - at least 0 ns
-     - 0.212 ns
-     -
-     -
+     - 0.207 ns
+     - 
+     - 
      - stock flow layout, slow and fast
      - flow, CI
    * - flow_derate
      - at least 5 %
      - 5 %
-     -
-     -
+     - 
+     - 
      - stock flow timing
      - flow, CI
    * - output_noise (stretch)
      - at most 60 uVrms
-     - 86.5 uVrms
-     - 81.2 uVrms
-     - 89.7 uVrms
-     - extracted layout, estimate from .noise
+     - 72.2 uVrms
+     - 63.7 uVrms
+     - 78.1 uVrms
+     - extracted blocks, estimate from .noise
      - noise, CI
    * - sfdr (stretch)
      - at least 50 dBc
-     - 69.62 dBc
+     - 69.61 dBc
      - 69.70 dBc
      - 69.61 dBc
      - model
@@ -517,39 +529,93 @@ They are given below in the same way.
      - Testbench, run
    * - comparator_offset
      - within 3 mV
-     - 0.94 mV
-     - 0.60 mV
-     - 1.26 mV
-     - schematic
+     - 1.10 mV
+     - 0.62 mV
+     - 1.49 mV
+     - extracted blocks
      - offset, CI
    * - amp_dc_gain
      - at least 60 dB at 0.15 and 0.65 V in
      - 70.4 dB
-     - 72.6 dB
-     - 65.1 dB
-     - extracted layout
+     - 72.7 dB
+     - 64.1 dB
+     - extracted blocks
      - loop, CI
    * - register_level_error
      - at most 0.1 LSB
-     - 0.072 LSB
-     - 0.071 LSB
-     - 0.084 LSB
-     - schematic
+     - 0.029 LSB
+     - 0.027 LSB
+     - 0.024 LSB
+     - extracted blocks
      - register, CI
    * - dac_bias_settle
      - at most 10 us
-     - 3.82 us
-     - 4.06 us
-     - 3.64 us
-     - schematic
+     - 4.46 us
+     - 4.70 us
+     - 4.25 us
+     - extracted blocks
      - settle, CI
    * - wake_trim_error
      - at most 1 code
      - 0
      - 0
      - 0
-     - extracted layout
+     - extracted blocks, logic netlist
      - wake, CI
+   * - level_tracking
+     - within 1 %
+     - 0.11 %
+     - -0.11 %
+     - 0.32 %
+     - extracted blocks
+     - levels, CI
+
+Each drawn block is judged on its own by its configuration (kind analog)
+in the same CI run, with DRC in the kit's KLayout deck and Magic's full
+rules, LVS, its LEF, its extraction and one row at every corner, given
+below. All five ended SIGNOFF PASS, and the planted layout faults of the
+filter core and the replica were caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 22 14 14 14
+
+   * - Row
+     - Block
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core_gain_10k
+     - filter_core
+     - 5.5 to 6.5 dB
+     - 5.948 dB
+     - 5.948 dB
+     - 5.946 dB
+   * - replica_time
+     - replica
+     - within 0.6 % of its design value
+     - +0.07 %
+     - -0.29 %
+     - +0.47 %
+   * - comparator_offset
+     - comparator
+     - within 3 mV
+     - 1.10 mV
+     - 0.62 mV
+     - 1.49 mV
+   * - bias_sink_error
+     - bias
+     - within 3 %
+     - -0.14 %
+     - -0.51 %
+     - +0.26 %
+   * - dac_fullscale
+     - dac
+     - within 2 % of 255 x iref / 170
+     - -0.59 %
+     - -0.80 %
+     - -0.45 %
 
 The figures below are printed by the same runs and carry no row.
 
@@ -565,12 +631,12 @@ The figures below are printed by the same runs and carry no row.
    * - Trim code found by the replica search
      - 12
      - 4
-     - 24
+     - 25
      - response, CI
    * - Trim code found by the logic in the whole circuit
      - 12
      - 4
-     - 24
+     - 25
      - wake, CI
    * - Trim code that the model predicts
      - 12
@@ -582,49 +648,117 @@ The figures below are printed by the same runs and carry no row.
      - 5.76 dB
      - 5.78 dB
      - tone, CI
-   * - THD of v(vdac), the DAC node
-     - -63.6 dBc
-     - -63.6 dBc
-     - -63.6 dBc
+   * - Harmonics 2 and 3 of the tone at the output
+     - -73.8, -60.2 dBc
+     - -74.3, -61.4 dBc
+     - -66.8, -58.4 dBc
      - tone, CI
-   * - Output spike after release, peak (time after release)
-     - 0.454 V (0.25 us)
-     - 0.507 V (0.31 us)
-     - 0.409 V (0.20 us)
+   * - THD of v(vdac), the DAC node
+     - -64.1 dBc
+     - -63.8 dBc
+     - -64.2 dBc
+     - tone, CI
+   * - Output after release, peak (time after release)
+     - 0.104 V (0.08 us)
+     - 0.123 V (0.10 us)
+     - 0.086 V (0.06 us)
      - wake, CI
    * - Crossover of the amplifier loop
-     - 4.88 MHz
-     - 5.49 MHz
-     - 4.55 MHz
+     - 4.58 MHz
+     - 5.11 MHz
+     - 4.25 MHz
      - loop, CI
    * - Output noise of the ladder, Rf and Rg, amplifier, DAC and bias
-     - 51.4, 18.0, 41.8, 25.1, 46.2 uVrms
-     - 47.2, 16.6, 32.8, 23.5, 49.6 uVrms
-     - 53.2, 18.7, 50.0, 24.7, 41.9 uVrms
+     - 51.4, 18.0, 41.9, 22.0, 1.2 uVrms
+     - 47.2, 16.6, 32.8, 21.7, 1.6 uVrms
+     - 52.9, 18.6, 50.0, 21.4, 1.1 uVrms
      - noise, CI
    * - Largest INL over the 30 samples
-     - 0.49 LSB
+     - 0.37 LSB
      -
      -
      - dnl, CI
 
-The THD of every corner sits at the floor that the quantised -1 dBFS codes
-give through an ideal filter (-59.6 dBc). The noise figures are estimates
-from .noise at code 128, and the stretch limit of 60 uVrms is out of reach
-as the core stands, because the ladder, Rf and Rg and the amplifier alone
-give about 69 uVrms at tt (section 7).
+The THD at tt and ss_cold sits at the floor that the quantised -1 dBFS
+codes give through an ideal filter (-59.6 dBc). At ff_hot it reads
+-56.8 dBc, from a third harmonic of -58.4 dBc at the output where the DAC
+node reads -64.2 dBc in all, so it arises in the filter, where the
+amplifier's DC gain is lowest (64.1 dB); the row holds with 16.8 dB to
+spare. The noise figures are estimates from .noise at code 128, and the
+stretch limit of 60 uVrms is out of reach in this architecture, because
+the ladder, Rf and Rg and the amplifier alone give 57 to 75 uVrms over the
+CI corners (section 7).
 
-The drawn filter core is judged on its own by ``signoff run
-signoff/filter_core.toml`` (kind analog) in the same CI run. It ended
-SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's
-full rules, an LVS match, core_gain_10k of 5.945 to 5.948 dB at the three
-corners on the extracted netlist, and the planted layout fault caught by
-LVS. The drawn core is 647.5 x 1202 um. Its extraction puts 0.23 pF from
-n2 to ground, within the budget of 0.5 pF, and 0.74 pF on n3 at code 12,
-over that budget because the bottom plates of the off bank bits count
-there. The fixed part of C3 is reduced by it and by the amplifier's input.
-The sign-off of signoff/cirta.toml in the same run ended SIGNOFF PASS too,
-with the three planted faults of that configuration caught.
+At ff_hot the search on the drawn replica and comparator ends at code 25,
+one above the code that the model predicts from its ideal replica, and
+model_agreement reads 0.24 dB there against 0.3 dB; at the other corners
+the codes agree and the model is within 0.043 dB.
+
+The output levels at codes 0, 128 and 255 are given below (levels, CI, on
+the extracted blocks at the code that the search finds). The design values
+follow from 170 pedestal units and code units of iref / 170 each into R1
+of 20 kOhm, and the filter's DC gain of 2: 0.400, 0.701 and 1.000 V. The
+offset is the output at code 0 against 0.4 V, and the gain error the span
+from code 0 to 255 against 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Code 0
+     - Code 128
+     - Code 255
+     - LSB
+     - Offset
+     - Gain error
+     - Tracking
+   * - tt
+     - 0.3966 V
+     - 0.6955 V
+     - 0.9921 V
+     - 2.335 mV
+     - -3.5 mV (-0.86 %)
+     - -0.75 %
+     - +0.11 %
+   * - ss_cold
+     - 0.4337 V
+     - 0.7600 V
+     - 1.0835 V
+     - 2.548 mV
+     - +33.7 mV (+8.42 %)
+     - +8.31 %
+     - -0.11 %
+   * - ff_hot
+     - 0.3526 V
+     - 0.6191 V
+     - 0.8835 V
+     - 2.082 mV
+     - -47.4 mV (-11.84 %)
+     - -11.52 %
+     - +0.32 %
+
+Offset and gain error have one cause. The DAC's currents are set by iref,
+which the host supplies as a fixed 10 uA, and are within 0.8 % of their
+design value at every corner (dac_fullscale of signoff/dac.toml), while R1
+is a res_high_po resistor, whose sheet resistance follows the resistor
+corner and its temperature coefficient: about +9 % at ss_cold (resistors
+high, -40 C) and -11 % at ff_hot (resistors low, 85 C). Every level is
+iref times R1 times a ratio of unit counts, so the offset and the gain
+error are the same fraction to within the tracking error, the gain error
+less the offset error (row level_tracking, within 1 %), which the code
+units against the pedestal and the amplifier's offset leave. At ss_cold
+the top code reaches 1.08 V, above the nominal swing of 0.4 to 1.0 V.
+
+A host that needs the nominal levels makes iref from a reference voltage
+across a resistor of the same res_high_po kind, iref = Vref / Rref, on the
+same die and at the same temperature. The levels are then 2 x (R1 / Rref) x
+Vref x (170 + code) / 170, which depends on the ratio of two resistors of
+one kind and not on their corner: from a 1.2 V reference, Rref is 120 kOhm,
+six units of the filter's 20 kOhm unit, for 10 uA at every corner. A host
+that keeps a fixed iref gets the levels of the table and sets its laser
+bias for them; the filter's response and the trim code do not depend on
+them.
 
 5 Calibration and wake-up
 -------------------------
@@ -648,10 +782,13 @@ The sequence is given below in clock periods after pd falls.
    * - Bias, replica and divider tap settle
      - 6
      - 4 us
+   * - amp_enable rises, the amplifier's output source comes on
+     - at the last edge of the wait
+     - 4 us
    * - Five bits, each 1 reset, 4 charge and 1 compare
      - 30
      - 19 us
-   * - Filter takes the code, ready rises
+   * - Filter takes the code, ready and dac_filter rise
      - at the last edge
      - 19 us
 
@@ -659,20 +796,62 @@ The replica is switched on at the first edge of the gated clock, so it has
 6 periods before the first charge. The comparator output cmp_fast is high
 when the replica is above the threshold at the compare edge, so its RC is
 too small and the trial bit stays set. With cal_bypass high, the filter
-takes trim_in once the bias wait is over. A sweep of the release instant
-over one clock period at tt ended with ready high and code 12 at all ten
-instants (doc/crossings.rst), and the SAR testbench releases pd at every
-phase of the clock (section 8).
+takes trim_in once the bias wait is over and ready rises there, while the
+logic runs the five bits' periods with the replica held off, so that
+dac_filter rises at the same edge in both modes. A sweep of the release
+instant over one clock period at tt ended with ready high and code 12 at
+all ten instants (doc/crossings.rst), and the SAR testbench releases pd at
+every phase of the clock and checks when amp_enable and dac_filter rise
+(section 8).
 
-The output shows a spike after release, about 0.4 to 0.5 V at its peak 0.2
-to 0.3 us after release and gone within 1 us. The amplifier's output
-source and its tail share one gate line, which comes down first, while the
-cascode bias of the mirror load, fed by 2.5 uA, takes about 1 us to come
-up. Until then the first stage cannot pull the output stage's gate up, so
-nothing sinks the source's current. The spike ends about 18 us before
-ready and 35 us before the output settles. Two small changes were tried
-and did not remove it (doc/failures.rst, 5.10), so a user who needs a
-quiet output at wake-up must hold the laser bias off until ready.
+amp_enable keeps 84 of the amplifier output source's 86 fingers off until
+the bias wait has ended, so the first stage's cascode bias is up before the
+output stage can source its full current. The output after release peaks
+at 0.104 V at tt, 0.123 V at ss_cold and 0.086 V at ff_hot, within
+0.1 us of release (wake, CI), against 0.41 to 0.51 V before (doc/failures.rst,
+5.10 and 2.15). dac_filter closes the DAC's gate-line filter once the
+search has ended, so the sources' gates follow the reference line as it
+comes up and the filter's slow pole does not lengthen the wake-up. The
+settling time and the output at mid-scale at each corner are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Settling within 1 LSB
+     - Output at code 128
+     - Peak after release
+   * - tt
+     - 12
+     - 43.61 us
+     - 0.6956 V
+     - 0.104 V at 0.08 us
+   * - ss_cold
+     - 4
+     - 46.04 us
+     - 0.7602 V
+     - 0.123 V at 0.10 us
+   * - ff_hot
+     - 25
+     - 40.62 us
+     - 0.6189 V
+     - 0.086 V at 0.06 us
+
+The figures come from the wake testbench of the CI run, on the extracted
+blocks and the logic's netlist. The whole circuit runs until 22 us after
+release, 3 us after ready, and the analog path alone from its state then
+(section 9); on the same netlists a run of the whole circuit over the full
+record gave settling times within 0.006 us of these (doc/failures.rst,
+5.16). The settling time is the last time that the output leaves the band
+of 1 LSB around its final value, so it moves in steps of half a period of
+the filter's ringing (doc/failures.rst, 5.17).
+
+The output stays below 0.13 V until amp_enable rises, apart from a pulse
+of under 0.2 us at release, then rises with the amplifier, overshoots its
+final level by 66 to 72 mV 13 to 19 us after release and rings down
+at the filter's complex pole (wake, local run of the same circuit). A user
+who needs a quiet output holds the laser bias off until ready.
 
 6 Model
 -------
@@ -709,8 +888,7 @@ noise.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model testbench (bench/model.py) takes every parameter from
-simulations at the corner that it runs, through the extracted core and
-the schematics of the other blocks.
+simulations at the corner that it runs, through the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -742,9 +920,11 @@ after calibration) and sfdr_dbc (a full-scale tone of 4096 samples near
 6.3 Agreement and long records
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model testbench's figures are given below at each CI corner. The
-model's code equals the transistors' search at every CI corner, and its
-75 kHz gain agrees within 0.045 dB.
+The model testbench's figures are given below at each CI corner (model,
+CI). The model's code equals the transistors' search at tt and ss_cold,
+where its 75 kHz gain agrees within 0.043 dB. At ff_hot the search on the
+drawn replica and comparator ends at code 25, one above the model's 24,
+and the agreement is 0.24 dB there.
 
 .. list-table::
    :header-rows: 1
@@ -756,37 +936,35 @@ model's code equals the transistors' search at every CI corner, and its
    * - Trim code, transistors and model
      - 12, 12
      - 4, 4
-     - 24, 24
+     - 25, 24
    * - 75 kHz gain re 10 kHz, transistors
-     - -0.476 dB
-     - -0.562 dB
-     - -0.407 dB
+     - -0.463 dB
+     - -0.553 dB
+     - -0.586 dB
    * - 75 kHz gain re 10 kHz, model
-     - -0.435 dB
-     - -0.520 dB
-     - -0.362 dB
+     - -0.421 dB
+     - -0.510 dB
+     - -0.345 dB
    * - gain_75k_error_db
      - 0.042 dB
      - 0.043 dB
-     - 0.045 dB
+     - 0.241 dB
    * - 10 kHz gain, model
      - 5.945 dB
      - 5.944 dB
      - 5.945 dB
    * - 300 kHz attenuation, model
      - 38.88 dB
-     - 38.95 dB
-     - 38.95 dB
+     - 38.94 dB
+     - 38.96 dB
 
-At the five crossings the agreement is 0.047 to 0.059 dB where the codes
-agree, and 0.24 dB at ff_hot_low, where the transistors' search ends one
-code above the model's (doc/crossings.rst). The model's replica has an
-ideal header and comparator, so a code boundary that lies within a few
-millivolts of the threshold can fall either way.
+The model's replica has an ideal header and comparator, so a code
+boundary that lies within a few millivolts of the threshold can fall
+either way; the crossings are given in doc/crossings.rst.
 
 The records below are too long for CI and come from ``make
 model-records`` (scripts/model_records.py) on the parameters of the CI
-run. Unit mismatch is drawn with the plan's budget of 2 % sigma a unit
+run of commit eff506f. Unit mismatch is drawn with the plan's budget of 2 % sigma a unit
 source and comparator offset with its budget of 5 mV sigma, both with
 fixed seeds, because a corner run holds no mismatch of its own.
 
@@ -809,11 +987,11 @@ fixed seeds, because a corner run holds no mismatch of its own.
    * - Largest DNL over 1000 unit mismatch draws (median of the draws)
      - 0.46 LSB (0.20)
      - 0.55 LSB (0.23)
-     - 0.52 LSB (0.24)
+     - 0.51 LSB (0.24)
    * - Largest INL over the same draws (median)
      - 0.64 LSB (0.27)
      - 0.63 LSB (0.28)
-     - 0.66 LSB (0.29)
+     - 0.65 LSB (0.29)
    * - Monotonic draws
      - 1000 of 1000
      - 1000 of 1000
@@ -823,17 +1001,17 @@ fixed seeds, because a corner run holds no mismatch of its own.
      - 3 to 5
      - 23 to 26
    * - 75 kHz gain over the same offsets, mean and sigma
-     - -0.464 dB, 0.087 dB
-     - -0.523 dB, 0.078 dB
-     - -0.420 dB, 0.091 dB
+     - -0.451 dB, 0.087 dB
+     - -0.513 dB, 0.078 dB
+     - -0.404 dB, 0.091 dB
    * - 75 kHz gain over the same offsets, range
-     - -0.67 to -0.24 dB
-     - -0.83 to -0.24 dB
-     - -0.78 to -0.20 dB
+     - -0.66 to -0.22 dB
+     - -0.82 to -0.24 dB
+     - -0.77 to -0.19 dB
    * - Resistors' thermal noise, 1 to 150 kHz
      - 54.6 uVrms
      - 50.2 uVrms
-     - 56.5 uVrms
+     - 56.6 uVrms
 
 The SFDR of a 20 kHz full-scale tone holds the stretch limit of 50 dBc in
 every draw, and the DAC's linearity under mismatch stays inside the DNL
@@ -869,32 +1047,33 @@ first.
      - model, CI parameters
    * - Comparator offset, random 5 mV sigma and systematic 3 mV
      - 0.07 dB sigma, 0.04 dB
-     - 0.078 to 0.091 dB sigma over 1000 offsets; systematic offset 0.60
-       to 1.26 mV
+     - 0.078 to 0.091 dB sigma over 1000 offsets; systematic offset 0.62
+       to 1.49 mV
      - model, records; offset, CI
    * - Replica against filter, Rf/Rg mismatch
      - 0.03 and 0.06 dB sigma
-     - 0.042 dB sigma at tt and ss_cold, 0.099 dB at ff_hot where the
-       search splits between two codes, all mismatch included
-     - response, CI and make mismatch
+     - 0.036 dB sigma at tt, 0.142 dB at ss_cold where the search splits
+       between two codes, 0.038 dB at ff_hot, all mismatch included
+     - response, CI and crossings
    * - Amplifier GBW and DC gain
      - under 0.1 dB and 0.08 dB
-     - DC gain 65.1 to 72.6 dB over the input range; the model takes the
-       amplifier's measured A(jw) and agrees within 0.045 dB
+     - DC gain 64.1 to 72.7 dB over the input range; the model takes the
+       amplifier's measured A(jw) and agrees within 0.043 dB where its code
+       is the transistors' own
      - loop and model, CI
    * - Code step at a supply change, ff at 85 C
      - up to 0.2 dB
-     - code 24 at 1.98 V and 25 at 1.62 V
+     - code 25 at 1.98 V and at 1.62 V (doc/crossings.rst)
      - response, CI and crossings
    * - Untrimmed parasitics of n2 and n3
      - up to 0.3 dB
      - the fixed parts absorb the strays at code 12, and the gain is
-       -0.41 to -0.56 dB at the CI corners
+       -0.46 to -0.59 dB at the CI corners
      - response, CI
    * - All sources
      - -1.5 to +1.0 dB
-     - -0.407 to -0.562 dB at the CI corners, -0.38 to -0.60 dB at the
-       crossings
+     - -0.463 to -0.586 dB at the CI corners; the crossings in
+       doc/crossings.rst
      - response, CI and crossings
 
 The noise budget is given below at tt, integrated from 1 to 150 kHz. The
@@ -921,26 +1100,29 @@ together (54.5 uVrms).
      -
    * - Amplifier
      - about 7 nV/rtHz needed
-     - 41.8 uVrms (about 18 nV/rtHz)
+     - 41.9 uVrms (about 18 nV/rtHz)
      - not modelled
    * - DAC sources
      -
-     - 25.1 uVrms
+     - 22.0 uVrms
      - not modelled
    * - Bias, through the DAC's gate line
      - to be cut at its source
-     - 46.2 uVrms
+     - 1.2 uVrms, behind the gate-line filter
      - not modelled
    * - Total
      - 60 uVrms (stretch)
-     - 86.5 uVrms
+     - 72.2 uVrms
      -
 
-The amplifier and the bias path miss their shares. The bias block's lower
-devices were made 32 x 16 um, which halved its share, and a low-pass on
-the DAC's gate line would reach about 71 uVrms at tt and was not built
-(doc/failures.rst, 2.10, 2.13 and 3.6). The stretch row is printed as
-missed.
+The amplifier misses its share. The bias block's lower devices were made
+32 x 16 um, which halved the bias path's share, and the DAC's gate-line
+filter, the third attempt on the row, cut it from 46.2 to 1.2 uVrms, so
+the total fell from 86.5 to 72.2 uVrms at tt (63.7 at ss_cold and 78.1 at
+ff_hot). What is left is the resistors' 54.5 uV and the amplifier's 33 to
+50 uV, so the row is out of reach in this architecture (doc/failures.rst,
+2.10, 2.13, 3.6 and 5.15). The stretch row is printed as missed and stands
+in signoff/pending as noise-stretch.
 
 
 8 Calibration logic
@@ -975,7 +1157,9 @@ models and a unit delay a cell. It covers the cases below.
 
 It checks that each charge lasts exactly 4 periods, the code at each
 compare, the final trim_rep and trim_filter, that trim_filter holds 31
-until ready and then changes once, rep_off, and the power-down values
+until ready and then changes once, rep_off, that amp_enable rises at
+the end of the bias wait and dac_filter at the end of the five bits'
+periods in both modes, and the power-down values
 10 ns after pd is asserted and at every period while it is held. Both runs
 end with failures = 0 and cases = 32.
 
@@ -1007,10 +1191,10 @@ installed and is not run. bench/flow.py reads the results below.
      - 0
      - the router's last violation count, its DRC report and the antenna check
    * - setup_slack_ns
-     - 297.6
+     - 297.8
      - the final step, each corner reported alone after the parasitics
    * - hold_slack_ns
-     - 0.212
+     - 0.207
      - the same report, on the synchroniser's second flop
    * - derate_pct
      - 5
@@ -1024,10 +1208,18 @@ Every row of the specification is judged by ``signoff run
 signoff/cirta.toml`` (kind models) at the corners tt, ss_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low), and with 30 fixed-seed mismatch samples at
-tt where a row asks for them. The filter core takes its extracted netlist
-there, with capacitance only. signoff/filter_core.toml (kind analog)
-judges the drawn core's DRC (the kit's KLayout deck and Magic's full
-rules), LVS, extraction and row core_gain_10k. Whole-circuit testbenches
+tt where a row asks for them. Every analog block (filter_core, replica,
+comparator, bias, dac and dac_register) takes its extracted netlist there,
+with capacitance only and the fingers of each transistor merged into one
+device of their total width (``make extract``, cirta/merge_fingers.py). The
+logic, cal_sar, takes its synthesised netlist of kit cells, and the
+testbenches' own kit buffers take the kit's netlists, so signoff marks the
+rows whose benches hold them (tone_thd, wake_up, active_power,
+powerdown_current, wake_trim_error and comparator_offset) as met on the
+schematic. Each drawn block has a configuration of its own (kind analog),
+which judges its DRC (the kit's KLayout deck and Magic's full rules), LVS,
+LEF, extraction and one row on that block alone at every corner; they are
+listed in section 1.5. Whole-circuit testbenches
 include spice/cirta.spice and bench/fixture.spice, which feeds clock and
 pins through 1 kOhm and a kit clock buffer from a host supply of its own.
 The testbenches are listed below.
@@ -1045,13 +1237,24 @@ The testbenches are listed below.
        the found code with an AC current into n1
      - trim_code, gain_10k_db, gain_75k_rel_db, atten_300k_db
    * - tone
-     - the response search, then cirta with that code on the trim pins,
-       20 kHz at -1 dBFS streamed from codes, one period analysed from 56 us
+     - the response search, then the analog path alone with the decoder's
+       inputs switching as the register drives them for the first 52.25 us
+       of the 20 kHz tone at -1 dBFS, then cirta with that code on the trim
+       pins from the analog path's node voltages and the register's and
+       logic's flops in their state, one period analysed from 56 us
      - thd_db, vdac_thd_db, harmonics 2 to 5, gain_20k_db
    * - wake
      - the response search, then cirta released from power-down at code 128
-       with the logic running the search
-     - settle_us, trim_code, trim_error_codes, spike_peak_v
+       with the logic running the search, for 22 us, then the analog path
+       alone from its node voltages with the code and trim code as levels,
+       to 70 us after release
+     - settle_us, trim_code, trim_error_codes, spike_peak_v,
+       handover_step_mv
+   * - levels
+     - the response search, then operating points of the analog path at
+       codes 0, 128 and 255 with every decoder line and level read back
+     - out_code0_v, out_code128_v, out_code255_v, offset_mv,
+       gain_error_pct, tracking_error_pct
    * - model
      - block simulations, then the model (section 6)
      - gain_75k_error_db, sfdr_dbc, model_code
@@ -1109,7 +1312,9 @@ most.
 
 Planted faults check that the sign-off catches a designer's slip. Each is
 a patch in tests/faults/ that signoff applies to a copy of the project,
-and each must fail the check named below.
+rebuilding the layout and extraction where the patch touches them, and
+each must fail the check named below. No design was changed so that a
+fault gets caught.
 
 .. list-table::
    :header-rows: 1
@@ -1121,14 +1326,20 @@ and each must fail the check named below.
      - one Rg unit wired to outs in the layout script
      - LVS of signoff/filter_core.toml
    * - swapped_register_bits
-     - register bits 2 and 3 swapped
-     - row register_level_error
+     - register bits 2 and 3 swapped, in the schematic and the drawn
+       register alike
+     - row register_level_error of signoff/cirta.toml
    * - replica_unit_missing
-     - the replica's resistor string one unit short (15 of 16)
-     - row model_agreement
+     - the replica's resistor string one unit short (15 of 16), in the
+       schematic and the layout alike
+     - row model_agreement of signoff/cirta.toml
    * - sar_charge_five_periods
      - the search charges the replica for 5 periods instead of 4
-     - row sar_failures
+     - row sar_failures of signoff/cirta.toml
+   * - replica_unit_missing_row
+     - the drawn replica's vrep riser climbs to the top pad of the first
+       charge unit, which shorts that unit
+     - LVS of signoff/replica.toml
 
 Runs outside CI are recorded in doc/crossings.rst: each block's shortest
 testbenches, the model testbench among them, at the five crossings of the
@@ -1143,9 +1354,9 @@ model-records`` (section 6.3).
 --------
 
 The plots are drawn by ``make plots`` from the run folders of the CI run
-and by ``make model-records`` from its model parameters. The filter's
-response at the three corners, from v(n1) at 1 Hz to the output on the
-extracted core, is shown below.
+(commit eff506f) and by ``make model-records`` from its model parameters.
+The filter's response at the three corners, from v(n1) at 1 Hz to the
+output on the extracted blocks, is shown below.
 
 .. image:: response.png
 
@@ -1155,7 +1366,9 @@ period from 56 us, is shown below.
 .. image:: tone.png
 
 The output after release from power-down at mid-scale code, with the
-logic running the search, is shown below at the three corners.
+logic running the search, is shown below at the three corners: the whole
+circuit until 22 us after release (24.1 us on the axis), then the analog
+path from its state.
 
 .. image:: wake.png
 
@@ -1164,49 +1377,79 @@ below.
 
 .. image:: linearity.png
 
-The model's long record is shown in section 6.3 and the drawn core in
-section 1.2.
+The model's long record is shown in section 6.3 and the drawn blocks in
+sections 1.1 to 1.4.
 
 
 11 CPU time
 -----------
 
-The CPU time of every simulation of the CI run is given below, as each
+The CPU time of every simulation of a CI run is given below, as each
 testbench prints it from its own child processes, with signoff's own work
-(netlists, extraction, faults, checks) as other and the drawn core's whole
-run as filter_core (``make cpu``). The run used all 8 hardware threads of
-the machine for 26.8 minutes of wall time.
+(netlists, extraction, faults, checks) as other, and each drawn block's
+whole run under its name (``make cpu``). Three runs are listed: the last
+clean-clone run before the blocks were drawn (commit f735ee7, filter core
+extracted finger by finger, other blocks on their schematics, whole-circuit
+runs over their full records), a local run of ``make test`` with every
+block drawn and extracted, the fingers merged and the tone in two parts,
+and the clean-clone run of commit eff506f, where the wake runs in two
+parts too. All three used the 8 cores of the machine.
 
 ::
 
-    bench         runs   CPU min  longest min
-    dnl             30     11.35         0.53
-    filter_core      1      0.99         0.99
-    flow             1      1.79         1.79
-    loop             3      0.23         0.08
-    model            3      0.72         0.27
-    noise            3      0.86         0.32
-    offset           3      1.33         0.49
-    other            1      2.95         2.95
-    power            2     16.14         8.23
-    register         3      1.02         0.44
-    response        33      6.63         0.27
-    sarbench         1      0.03         0.03
-    sarreset         1      0.03         0.03
-    settle           3      0.30         0.11
-    tone             3     67.83        23.92
-    wake             3     55.38        18.88
-    all             94    167.57
+    bench       f735ee7            local, blocks drawn      eff506f
+                runs  CPU  long    runs  CPU  long          runs  CPU  long
+    bias           -     -     -      1   0.17  0.17           1   0.17  0.17
+    comparator     -     -     -      1   1.44  1.44           1   1.74  1.74
+    dac            -     -     -      1   0.84  0.84           1   0.80  0.80
+    dnl           30 11.35  0.53     30   8.44  0.33          30   9.49  0.39
+    filter_core    1  0.99  0.99      1   0.71  0.71           1   0.91  0.91
+    flow           1  1.79  1.79      1   1.61  1.61           1   1.78  1.78
+    levels         -     -     -      -     -     -            3   0.89  0.35
+    loop           3  0.23  0.08      3   0.04  0.02           3   0.05  0.02
+    model          3  0.72  0.27      3   0.60  0.22           3   0.69  0.26
+    noise          3  0.86  0.32      3   0.72  0.25           3   0.81  0.29
+    offset         3  1.33  0.49      3   1.29  0.47           3   1.34  0.51
+    other          1  2.95  2.95      1   3.27  3.27           1   3.75  3.75
+    power          2 16.14  8.23      2  14.15  7.11           2  14.61  7.50
+    register       3  1.02  0.44      3   1.44  0.59           3   1.06  0.45
+    replica        -     -     -      1   0.44  0.44           1   0.55  0.55
+    response      33  6.63  0.27     33   5.60  0.20          33   6.22  0.26
+    sarbench       1  0.03  0.03      1   0.03  0.03           1   0.04  0.04
+    sarreset       1  0.03  0.03      1   0.03  0.03           1   0.04  0.04
+    settle         3  0.30  0.11      3   0.64  0.27           3   0.56  0.20
+    tone           3 67.83 23.92      3  29.61 10.27           3  31.36 10.94
+    wake           3 55.38 18.88      3  40.93 14.72           3  20.07  7.24
+    all           94 167.57          98 111.98               101 96.91
 
-The run misses the plan's budget of 100 CPU-minutes and its cap of 9 a
-run, so the item stands in signoff/pending as cpu-budget. The model, the
-Icarus testbenches and the flow add 2.6 CPU-minutes. The tone and wake run
-the whole circuit with the extracted core, where the kit's flops need
-trtol = 1 and breakpoints after each clock edge, and the filter needs
-about 56 us to settle before the tone's analysed period (doc/failures.rst,
-5.9 and 5.12). Earlier clean-clone runs of the same circuits took 127 to
-133 CPU-minutes with the tone at 16.6 to 19 CPU-minutes a run, so about a
-quarter of this figure comes from the load of sharing hardware threads.
-One whole run was pinned to 2 cores earlier (commit 03cfb64) and took 65
-minutes of wall time and 131.8 CPU-minutes for the cirta part, so the
-whole CI run on 2 cores takes about 70 minutes, within CI's 120.
+The clean-clone run of commit eff506f took 96.9 CPU-minutes and 17.8
+minutes of wall time, within the plan's budget of 100 CPU-minutes and the
+aim of 30 minutes. Every run but the tone's stays under the cap of 9
+CPU-minutes; the three tone runs took 9.9 to 10.9, so the item stands in
+signoff/pending as cpu-budget. Alone on an idle machine a tone run at tt
+took 8.0 CPU-minutes (482 CPU-s); the rest is the load of eight runs
+side by side. The model, the Icarus testbenches and the flow add 2.5
+CPU-minutes.
+
+Drawing and extracting the blocks made the whole-circuit runs slower:
+with Magic's extraction finger by finger, a whole-circuit run on the
+extracted DAC took about nine times as long as on its schematic
+(doc/failures.rst, 4.13), because its 1,412 fingers each became a device.
+Merging the fingers of each transistor into one device of its total width
+(never m, whose copies would share one mismatch draw) left 264 devices in
+the DAC and 42 in the core, and signoff's LVS matches each merged netlist
+against its schematic. The tone and wake then run their whole circuit
+only where the logic or the register acts: the tone from the analog path's
+state 3.75 us before its analysed period, and the wake until 3 us after
+ready (doc/failures.rst, 5.16). The tone fell from 67.8 to 31.4
+CPU-minutes and the wake from 55.4 to 20.1 over the three runs.
+
+One whole clean-clone run of commit eff506f was pinned to 2 cores
+(``taskset -c 0,1 bash .ci/run``, with an empty HOME), while the runs
+outside CI of doc/crossings.rst used the other six cores of the machine.
+It ended SIGNOFF PASS on every configuration, took 46.4 minutes of wall
+time, under the 100 minutes that keep CI's limit of 120 on a 2-core
+machine, and 88.7 CPU-minutes by its CPU table: tone 31.45 (longest
+10.63), wake 16.43 (5.91), power 13.02 (7.29), dnl 8.48, response 5.99,
+other 3.29, and 10.03 for the rest. Its tone runs took 10.4 to 10.6
+CPU-minutes, over the cap of 9 as on 8 cores.

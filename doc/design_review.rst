@@ -66,8 +66,10 @@ The table lists every finding. Severity S is serious, M is minor.
      - The offset bench drives the comparator from the replica and divider
        and finds the flip point by bisection of the compare instant. The
        project's row comparator_offset (within 3 mV) runs it at every
-       corner (0.64 mV at ss_cold, 0.90 at tt and 1.32 at ff_hot in the
-       sign-off run), and ``make offset`` runs it at ss_cold alone. Rows
+       corner on the drawn replica and comparator (0.62 mV at ss_cold, 1.10
+       at tt and 1.49 at ff_hot in the sign-off run), as does the
+       comparator's own configuration, and ``make offset`` runs it at
+       ss_cold alone. Rows
        gain_75k and gain_75k_spread.
    * - M1
      - Keeping the largest fast code truncates. The RC error is 0 to -1 step
@@ -81,7 +83,9 @@ The table lists every finding. Severity S is serious, M is minor.
        (12, 4 and 24 at tt, ss_cold and ff_hot). The model testbench
        predicts the code from its block runs and prints it beside the
        transistors' (model_code and trim_code), and row model_agreement
-       judges the gain at the model's code.
+       judges the gain at the model's code. On the drawn replica and
+       comparator the search ends at 25 at ff_hot, one above the model's
+       24, and model_agreement reads 0.24 dB there against 0.3 dB.
    * - M2
      - The replica carries parasitics that the filter barely sees (poly body
        to substrate, comparator gate, switches), 2 to 4 % of its RC, and the
@@ -105,10 +109,11 @@ The table lists every finding. Severity S is serious, M is minor.
      - M
      - Rf = Rg = 5 kOhm and an amplifier input noise of 5 nV/rtHz, for about
        59 uV, with the stretch row marked marginal.
-     - The noise testbench and stretch row output_noise (86.5 uVrms at tt,
-       missed). The ladder, Rf and Rg and the amplifier alone give 69 uVrms,
-       so the budget of 59 uV does not hold with the amplifier's input noise
-       at 16 nV/rtHz (failures 2.10 and 2.13, R4, R8 and R9).
+     - The noise testbench and stretch row output_noise (72.2 uVrms at tt,
+       63.7 to 78.1 over the CI corners, missed). The ladder, Rf and Rg and
+       the amplifier alone give 69 uVrms at tt, so the budget of 59 uV does
+       not hold with the amplifier's input noise at 16 nV/rtHz (failures
+       2.10, 2.13 and 5.15, R4, R8 and R9, signoff/pending noise-stretch).
    * - M5
      - Capacitance on one node costs more than a common RC error (2 % on C3
        is -0.47 dB at 75 kHz, stray from n2 to ground -0.34 dB per pF).
@@ -214,8 +219,9 @@ The table lists every finding. Severity S is serious, M is minor.
        until amp_enable rises at the end of the logic's bias wait and then
        brings their gate down over about a microsecond, while two fingers
        keep the loop closed (failure 2.15).
-     - spike_peak_v and spike_at_us of the wake testbench at every corner
-       (datasheet, sections 4 and 5).
+     - spike_peak_v and spike_at_us of the wake testbench at every corner:
+       0.086 to 0.123 V within 0.1 us of release, against 0.41 to 0.51 V
+       before (datasheet, sections 4 and 5).
    * - R7
      - The amplifier's DC gain fell to 46 dB at 0.15 V in at ff_hot.
      - S
@@ -276,6 +282,19 @@ The table lists every finding. Severity S is serious, M is minor.
        corner on its extraction (R14), rows gain_75k and gain_75k_spread
        of signoff/cirta.toml on the extracted blocks, and the planted
        layout fault replica_unit_missing_row, which LVS must catch.
+   * - R-lev
+     - The DAC's output levels move with the resistor corner, because iref
+       comes from the host and R1 is res_high_po: mid-scale settles at
+       0.70, 0.77 and 0.62 V at tt, ss_cold and ff_hot.
+     - M
+     - No change to the circuit: offset and gain error share the one cause,
+       iref times R1, so the datasheet gives the levels at codes 0, 128 and
+       255 at each corner and tells the host to make iref from a reference
+       voltage over a res_high_po resistor of the same kind, which tracks
+       R1.
+     - The levels testbench at every corner (datasheet, section 4) and the
+       project's row level_tracking (gain error less offset error within
+       1 %), which holds the two errors to one scale.
    * - R12
      - With bottom-plate switches for the wide passband's three-quarter
        sections, the floating plates leave capacitance on the nodes that
@@ -297,8 +316,13 @@ The table lists every finding. Severity S is serious, M is minor.
        simulated with their fingers merged into devices of their total
        width, and the tone starts the whole circuit from the analog path's
        state at its first sample of interest (failure 5.16).
-     - The CPU table of every CI run (datasheet, section 11), and one whole
-       run pinned to 2 cores, recorded there with its wall time.
+     - The CPU table of every CI run (datasheet, section 11), which lists
+       the runs before and after the blocks were drawn: 167.6 CPU-minutes
+       before, 112.0 with the blocks drawn and the tone in two parts, and
+       96.9 with the wake in two parts too, where only the tone runs stay
+       over the cap of 9 a run (signoff/pending, cpu-budget). One whole
+       run pinned to 2 cores is recorded there: 46.4 minutes of wall time
+       and 88.7 CPU-minutes, SIGNOFF PASS.
    * - R14
      - The replica's own row compared it with 320 kOhm x C(12), but its
        fixed capacitor is half a bank step small on purpose, so it read

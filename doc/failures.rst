@@ -113,7 +113,9 @@ named. A limit that is still missed says so and stands in signoff/pending.
    a peak of 0.123 V at ss_cold and 0.086 V at ff_hot about 0.1 us after
    release (extracted core, ``signoff sim`` of the wake testbench), and
    the settling times 45.9 and 40.7 us. A peak of 0.18 V at tt came from a
-   first cut with 8 fingers on.
+   first cut with 8 fingers on. The CI run of commit eff506f, with every
+   block extracted, gives 0.104, 0.123 and 0.086 V at tt, ss_cold and
+   ff_hot, 0.06 to 0.10 us after release.
 
 3 Replica, comparator and bias
 ------------------------------
@@ -182,7 +184,9 @@ named. A limit that is still missed says so and stands in signoff/pending.
    +0.395 % at ff_hot (signoff/replica.toml). The search then finds codes
    12, 4 and 25 at the CI corners, against 12, 4 and 24 before. Without its
    layout key the schematic replica runs 3.5 % fast, so the schematic and
-   its layout are sized together.
+   its layout are sized together. The CI run of commit eff506f, with the
+   merged extraction and the comparator as finally drawn on vrep and vtap,
+   reads +0.07, -0.29 and +0.47 %.
 
 3.12 Comparator offset from unbalanced wiring
    A single ABBA row with dp above and dn below the tail line raised the
@@ -191,11 +195,25 @@ named. A limit that is still missed says so and stands in signoff/pending.
    unbalanced coupling to the tail and vss. The input pair is now a cross
    quad with dummies and the whole core an exact mirror image with dp and
    dn exchanged, and both gate lines run on metal2 (1.19, 0.69 and 1.78 mV
-   at tt, ss_cold and ff_hot, signoff/comparator.toml).
+   at tt, ss_cold and ff_hot, signoff/comparator.toml, and 1.10, 0.62 and
+   1.49 mV in the CI run of commit eff506f with the merged extraction).
 
 3.13 Bias stacks too far from a tap
    The middle of the 16 um fingers lay more than 15 um from a tap (Magic's
    rule LU.2). The substrate ring now also crosses the gap between the rows.
+
+3.14 Replica row missed at the crossing ff_cold_high
+   The replica's own row (within 0.6 % of its design value) read +0.63 % at
+   ff_cold_high and +0.50 % at ss_cold_rlow, the two crossings with the
+   passives low, where the MIM unit is smallest and the strays on vrep that
+   do not follow its corner (wiring, the header's drain, the comparator's
+   gate) weigh most (doc/crossings.rst). The whole circuit's rows hold
+   there, gain_75k at -0.485 and -0.706 dB. Over the CI corners and the
+   crossings the row spans -0.45 to +0.63 %, 1.08 % in all, so a fixed
+   part about 0.09 % smaller (a trim piece some 5 fF smaller) would centre
+   it within +-0.54 %. That change moves every trim code's boundary and
+   was not made in this build; the miss stands in signoff/pending as
+   crossings-replica-time.
 
 4 DAC
 -----
@@ -266,7 +284,8 @@ named. A limit that is still missed says so and stands in signoff/pending.
    reference line's recovery no longer reaches the sources. The register
    testbench gives 0.027, 0.018 and 0.022 LSB at ss_hot_low, ff_hot_low and
    ff_hot_rhigh (schematic DAC, ``signoff sim signoff/crossings.toml
-   register``).
+   register``), and 0.038, 0.031 and 0.038 LSB with the drawn DAC and
+   register extracted (``make crossings``, doc/crossings.rst).
 
 4.10 Gate-line filter released too early in bypass
    Released at ready, which in bypass comes at the end of the bias wait

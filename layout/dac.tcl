@@ -11,17 +11,7 @@ set grid 200
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc internal {value} {
-    global grid
-    return [expr {int(round($value * $grid))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # the grid point nearest a value, so that contacts keep their full size
 proc on_grid {value} {
@@ -29,18 +19,13 @@ proc on_grid {value} {
     return [expr {round($value * $grid) / double($grid)}]
 }
 
+# squares centred on the grid here, in place of draw.tcl's
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
     set x [on_grid $x]
     set y [on_grid $y]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
-
-# via stacks, cut layer with its metal pads
-proc via1 {x y} {square m1 $x $y 0.38; square m2 $x $y 0.38; square via1 $x $y 0.26}
-proc via2 {x y} {square m2 $x $y 0.40; square m3 $x $y 0.40; square via2 $x $y 0.28}
-proc via3 {x y} {square m3 $x $y 0.50; square m4 $x $y 0.50; square via3 $x $y 0.32}
-proc mcon {x y} {square li $x $y 0.17; square m1 $x $y 0.29; square mcon $x $y 0.17}
 
 # narrow via1 for strips and pins closer than the stacks above allow
 proc slim_via {x y} {
@@ -56,42 +41,6 @@ proc slim_via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     square via2 $x $y 0.28
-}
-
-# wires by center line
-proc hwire {layer y x1 x2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc label_port {name layer x y} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    label $name c $layer
-    port make
-}
-
-# one generated device in a cell of its own
-proc device {cell generator parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    set merged [dict merge [sky130::${generator}_defaults] $parameters]
-    sky130::${generator}_draw $merged
-    save $cell
-}
-
-proc cell_bbox {cell layers} {
-    load $cell -silent
-    select top cell
-    select area $layers
-    set values [select bbox]
-    select clear
-    set result {}
-    foreach value $values {lappend result [expr {$value / 200.0}]}
-    return $result
 }
 
 # Contact strips and gate pads of a generated transistor of nf fingers, in

@@ -10,69 +10,13 @@ set grid 200
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc internal {value} {
-    global grid
-    return [expr {int(round($value * $grid))}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# via stacks, cut layer with its metal pads
-proc via1 {x y} {square m1 $x $y 0.38; square m2 $x $y 0.38; square via1 $x $y 0.26}
-proc via2 {x y} {square m2 $x $y 0.40; square m3 $x $y 0.40; square via2 $x $y 0.28}
-proc via3 {x y} {square m3 $x $y 0.50; square m4 $x $y 0.50; square via3 $x $y 0.32}
 proc via4 {x y} {square m4 $x $y 1.18; square m5 $x $y 1.42; square via4 $x $y 1.18}
-proc mcon {x y} {square li $x $y 0.17; square m1 $x $y 0.29; square mcon $x $y 0.17}
-
-# wires by center line
-proc hwire {layer y x1 x2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc label_port {name layer x y} {
-    box [internal $x] [internal $y] [internal $x] [internal $y]
-    label $name c $layer
-    port make
-}
-
-# one generated device in a cell of its own
-proc device {cell generator parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    set merged [dict merge [sky130::${generator}_defaults] $parameters]
-    sky130::${generator}_draw $merged
-    save $cell
-}
 
 proc place {cell x y} {
     load replica -silent
     getcell $cell child 0 0 parent [internal $x] [internal $y]
-}
-
-proc cell_bbox {cell layers} {
-    load $cell -silent
-    select top cell
-    select area $layers
-    set values [select bbox]
-    select clear
-    set result {}
-    foreach value $values {lappend result [expr {$value / 200.0}]}
-    return $result
 }
 
 # ------------------------------------------------------------------------------

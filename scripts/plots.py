@@ -7,6 +7,7 @@ testbenches leave in their run folders, and write them as small PNG files.
 Every file it writes is generated, and the datasheet names the run."""
 
 import argparse
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -22,6 +23,15 @@ from cirta.measure import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE    = (6.0, 3.2)
+BENCH   = Path(__file__).resolve().parents[1] / "bench"
+
+
+def bench_module(name):
+    """A testbench script as a module, for the hand-over instants of its two runs."""
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCH / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def response(spec, out):
@@ -37,7 +47,9 @@ def response(spec, out):
 
 
 def tone(spec, out):
+    # the whole circuit's record starts at the hand-over from the analog path
     time, (value, _) = read_wrdata(spec / "tone" / "tt" / "tone.txt", 2)
+    time = time + bench_module("tone").HANDOVER_S
     periods, points, start = 1, 2048, 56e-6
     if time[0] > start or time[-1] < start + periods / 20e3 * (1 - 1e-9):
         raise ValueError("the tone record does not cover its analysed period")
@@ -57,8 +69,13 @@ def tone(spec, out):
 
 def wake(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
+    handover = bench_module("wake").HANDOVER_S
     for corner in CORNERS:
+        # the whole circuit to the hand-over, then the analog path alone
         time, (value, *_) = read_wrdata(spec / "wake" / corner / "wake.txt", 8)
+        rest_time, (rest, _) = read_wrdata(spec / "wake" / corner / "wake_rest.txt", 2)
+        time = np.concatenate([time, rest_time[1:] + handover])
+        value = np.concatenate([value, rest[1:]])
         axes.plot(time * 1e6, value, label=corner)
     axes.set(xlabel="Time (us), pd released at 2.13 us", ylabel="out (V)")
     axes.grid(True, alpha=0.3)

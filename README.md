@@ -27,40 +27,49 @@ figure.
  iref, pd ---> bias ---> dac, opamp
  clk, pd ---> cal_sar ---> trim[4:0] ---> the three banks
                       ---> trim_rep[4:0], rep_reset, cmp_clk, rep_off ---> replica ---> comparator ---> cmp_fast
+                      ---> amp_enable ---> opamp,  dac_filter ---> dac
 ```
 
 ## 2 Results
 
 The table gives the worst figure of each row of the specification over the
 corners that it names (tt, ss_cold and ff_hot), from `signoff run` in the
-clean-clone CI run of commit f735ee7. The filter core is simulated from the
-extraction of its drawn layout and the other blocks from their schematics.
-Section 4 of the datasheet gives every corner, the source of each figure
-and the project's own rows.
+clean-clone CI run of commit eff506f. Every analog block (filter core,
+replica, comparator, bias, DAC and its register) is simulated from the
+extraction of its drawn layout, with each transistor's fingers merged into
+one device of their total width. The logic is simulated from its
+synthesised netlist of kit cells, so the rows of the whole-circuit
+testbenches (tone_thd, wake_up, active_power, powerdown_current) come from
+extracted analog blocks with the logic's netlist. Section 4 of the
+datasheet gives every corner, the source of each figure, the project's own
+rows and the rows of each drawn block's own configuration.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | gain_10k | 5.5 to 6.5 dB | 5.945 dB | tt | met |
-| gain_75k | -1.5 to +1.0 dB | -0.562 dB | ss_cold | met |
-| atten_300k | at least 32 dB | 38.92 dB | tt | met |
-| gain_75k_spread | at most 0.25 dB sigma | 0.042 dB | tt, 30 samples | met |
-| tone_thd | at most -40 dBc | -58.75 dBc | ff_hot | met |
-| wake_up | at most 70 us | 46.08 us | ss_cold | met |
-| dnl | at most 0.6 LSB | 0.247 LSB | tt, 30 samples | met |
-| monotonic | step at least 0 LSB | 0.783 LSB | tt, 30 samples | met |
-| active_power | at most 1.1 mW | 0.580 mW | tt | met |
-| powerdown_current | at most 2 uA | 0.252 uA | ff_hot | met |
-| loop_phase_margin | at least 60 deg | 68.9 deg | ff_hot | met |
-| model_agreement | at most 0.3 dB | 0.045 dB | ff_hot | met |
+| gain_75k | -1.5 to +1.0 dB | -0.586 dB | ff_hot | met |
+| atten_300k | at least 32 dB | 38.93 dB | tt | met |
+| gain_75k_spread | at most 0.25 dB sigma | 0.036 dB | tt, 30 samples | met |
+| tone_thd | at most -40 dBc | -56.83 dBc | ff_hot | met |
+| wake_up | at most 70 us | 46.04 us | ss_cold | met |
+| dnl | at most 0.6 LSB | 0.212 LSB | tt, 30 samples | met |
+| monotonic | step at least 0 LSB | 0.850 LSB | tt, 30 samples | met |
+| active_power | at most 1.1 mW | 0.581 mW | tt | met |
+| powerdown_current | at most 2 uA | 0.291 uA | ff_hot | met |
+| loop_phase_margin | at least 60 deg | 70.8 deg | ff_hot | met |
+| model_agreement | at most 0.3 dB | 0.241 dB | ff_hot | met |
 | sar_failures, sar_cases, sar_reset | 0, at least 32, 0 | 0, 32, 0 | Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 297.6 ns, 0.212 ns, 5 % | slow and fast | met |
-| output_noise (stretch) | at most 60 uVrms | 89.7 uVrms | ff_hot | missed |
-| sfdr (stretch) | at least 50 dBc | 69.61 dBc | ff_hot | met |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 297.8 ns, 0.207 ns, 5 % | slow and fast | met |
+| output_noise (stretch) | at most 60 uVrms | 78.1 uVrms | ff_hot | missed |
+| sfdr (stretch) | at least 50 dBc | 69.61 dBc | tt | met |
 
-`signoff run` ended SIGNOFF PASS on both configurations in that run. The
-plan's own CPU budget of 100 CPU-minutes is missed (167.6 CPU-minutes on
-all 8 hardware threads) and stands in signoff/pending with the other open
-items of the project.
+`signoff run` ended SIGNOFF PASS on signoff/cirta.toml and on the
+configurations of the five drawn blocks in that run. The run took 96.9
+CPU-minutes, within the plan's budget of 100, and 17.8 minutes of wall
+time on 8 cores; the same run pinned to 2 cores took 46.4 minutes. The tone runs take 9.9 to 10.9 CPU-minutes each against
+the plan's cap of 9 a run, which stands in signoff/pending with the other
+open items of the project. The output levels scale with R1's resistor
+corner, because iref comes from the host (datasheet, section 4).
 
 ## 3 Tools and set-up
 
@@ -76,7 +85,7 @@ requirements.txt.
 | Command | What it does |
 |---|---|
 | `make` | Sets up the pinned Python packages in build/venv, synthesises the logic to kit cells, writes the testbench stimulus, draws every block, extracts and merges each one, then runs the response testbench at tt |
-| `make layout` | Draws the filter core, replica, comparator, bias and DAC (with its register) from layout/*.tcl in Magic, into build/layout/, one line a block, Magic's output in build/layout/NAME.log |
+| `make layout` | Draws the filter core, replica, comparator, bias and DAC (with its register) from their scripts layout/NAME.tcl, which share the drawing helpers of layout/draw.tcl, in Magic, into build/layout/, one line a block, Magic's output in build/layout/NAME.log |
 | `make extract` | Extracts each drawn block with `signoff extract` and merges each transistor's fingers into one device of their total width (build/extracted/NAME.merged.spice), which the configurations simulate |
 | `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on the configuration of each drawn block, then the CPU table |
 | `make crossings` | Outside CI: each block's shortest testbenches at the five crossings (signoff/crossings.toml) |
