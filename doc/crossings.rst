@@ -143,22 +143,27 @@ ff_hot_rhigh  0.4707     0.8265       1.1796       +17.66     +18.15          +0
 
 The rows of the drawn blocks' own configurations ran at the crossings
 too, each with ``signoff sim`` on a copy of its configuration with the
-five corners added, not kept, on the same tree. replica_time misses its
-0.6 % at ff_cold_high, where the passives are low and the replica's strays
-that do not follow the MIM's corner weigh most (doc/failures.rst, 3.14);
-the whole circuit's rows hold there. The miss stands in signoff/pending as
-crossings-replica-time.
+five corners added, not kept, on the same tree. replica_time first missed
+its 0.6 % at ff_cold_high (+0.63 %), where the passives are low and the
+replica's strays that do not follow the MIM's corner weigh most, so its
+trim piece was made 6.02 um square instead of 6.22 um (doc/failures.rst,
+3.14). Both figures are given; the other rows do not depend on the change,
+and the response search's codes above are unchanged by it at all five
+crossings and the three CI corners.
 
-============  ===================  =================  ===================  ==================
-corner        replica_time %       cmp_offset_mv      bias_sink_error %    dac_fullscale %
-              (within 0.6)         (within 3)         (within 3)           (within 2)
-============  ===================  =================  ===================  ==================
-ss_hot_low    -0.45                0.87               -0.33                -0.75
-ff_cold_high  +0.63 (missed)       1.30               +0.08                -0.35
-ff_hot_low    +0.35                1.10               -0.23                -0.49
-ss_cold_rlow  +0.50                0.72               -0.51                -0.79
-ff_hot_rhigh  -0.32                1.26               +0.26                -0.46
-============  ===================  =================  ===================  ==================
+============  ==================  ===================  =================  ===================  ==================
+corner        replica_time %,     replica_time %,      cmp_offset_mv      bias_sink_error %    dac_fullscale %
+              6.22 um piece       6.02 um piece        (within 3)         (within 3)           (within 2)
+============  ==================  ===================  =================  ===================  ==================
+ss_hot_low    -0.45               -0.53                0.87               -0.33                -0.75
+ff_cold_high  +0.63 (missed)      +0.55                1.30               +0.08                -0.35
+ff_hot_low    +0.35               +0.27                1.10               -0.23                -0.49
+ss_cold_rlow  +0.50               +0.42                0.72               -0.51                -0.79
+ff_hot_rhigh  -0.32               -0.40                1.26               +0.26                -0.46
+============  ==================  ===================  =================  ===================  ==================
+
+The figures of this section above the last table ran with the 6.22 um
+piece.
 
 2 Mismatch at the extreme CI corners
 ------------------------------------

@@ -156,7 +156,7 @@ The replica (layout/replica.tcl, 257.5 x 228 um) holds its 16 charge and
 same generator in the same orientation with a dummy at each end, along the
 cell's top edge, which faces the core's resistor row in the floor plan of
 section 1.5. Its capacitors are built of the 145 fF bank unit: the fixed
-part of 28 units and a 6.22 um trim piece, the bank and the tap capacitor
+part of 28 units and a 6.02 um trim piece, the bank and the tap capacitor
 of 42 units lie in one array with a dummy ring, fixed and tap interleaved
 by columns of four units. The comparator (layout/comparator.tcl) has its
 input pair in a cross quad with dummies, and its whole core is an exact

@@ -175,7 +175,7 @@ named. A limit that is still missed says so and stands in signoff/pending.
    Two 30 um plates and an 18.62 um plate shift about 2 % less at the
    capacitor corners than the 8.36 um bank unit, because of the MIM's edge
    term, and the row read -0.99 and +1.06 %. The fixed part is now 28 bank
-   units and a 6.22 um trim piece.
+   units and a trim piece (6.22 um then, 6.02 um since note 3.14).
 
 3.11 Replica 4.65 % fast at tt after drawing
    The extracted strays on vrep came to about 0.45 pF against the 0.087 pF
@@ -186,7 +186,8 @@ named. A limit that is still missed says so and stands in signoff/pending.
    layout key the schematic replica runs 3.5 % fast, so the schematic and
    its layout are sized together. The CI run of commit eff506f, with the
    merged extraction and the comparator as finally drawn on vrep and vtap,
-   reads +0.07, -0.29 and +0.47 %.
+   reads +0.07, -0.29 and +0.47 %, and the trim piece of note 3.14 moves
+   that to -0.01, -0.37 and +0.39 %.
 
 3.12 Comparator offset from unbalanced wiring
    A single ABBA row with dp above and dn below the tail line raised the
@@ -207,13 +208,14 @@ named. A limit that is still missed says so and stands in signoff/pending.
    ff_cold_high and +0.50 % at ss_cold_rlow, the two crossings with the
    passives low, where the MIM unit is smallest and the strays on vrep that
    do not follow its corner (wiring, the header's drain, the comparator's
-   gate) weigh most (doc/crossings.rst). The whole circuit's rows hold
+   gate) weigh most (doc/crossings.rst). The whole circuit's rows held
    there, gain_75k at -0.485 and -0.706 dB. Over the CI corners and the
-   crossings the row spans -0.45 to +0.63 %, 1.08 % in all, so a fixed
-   part about 0.09 % smaller (a trim piece some 5 fF smaller) would centre
-   it within +-0.54 %. That change moves every trim code's boundary and
-   was not made in this build; the miss stands in signoff/pending as
-   crossings-replica-time.
+   crossings the row spanned -0.45 to +0.63 %, 1.08 % in all, so the trim
+   piece of the fixed part was made 6.02 um square instead of 6.22 um,
+   about 5 fF less. The row now reads -0.53 to +0.55 % over the three CI
+   corners and the five crossings (``signoff sim`` of signoff/replica.toml
+   with the crossings added, not kept), and the response search finds the
+   same code as before at all eight.
 
 4 DAC
 -----

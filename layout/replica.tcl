@@ -151,7 +151,7 @@ load replica -silent
 # the tiers, and their bottom plate, joined by a metal4 strip at the right edge
 # that runs away from that gap, to the ring or to the bit's track. Dummies sit
 # at the outer end of a column, beyond the reach of its top strip.
-set trim_w 6.22
+set trim_w 6.02
 set plan {
     TxTFTFTTFTFTFT
     TFTFTFTTFTFTFT

@@ -49,7 +49,8 @@ xmpd  vrep  pd         vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * (wiring, bottom plates of the off bits, resistor body, comparator gate,
 * switches and header). Units of the bank's size let the fixed part interleave
 * with the tap in one array. xcft was sized on the extracted layout so that
-* the threshold crossing at code 12 meets its design value at tt.
+* the threshold time's error against its design value is centred over the
+* CI corners and the crossings (-0.53 to +0.55 %).
 xcf1   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 xcf2   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 xcf3   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
@@ -78,7 +79,7 @@ xcf25  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 xcf26  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 xcf27  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 xcf28  vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-xcft   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22
+xcft   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=6.02 l=6.02
 
 * ------------------------------------------------------------------------------
 * Trim bank, 145 fF units
