@@ -147,9 +147,12 @@ five corners added, not kept, on the same tree. replica_time first missed
 its 0.6 % at ff_cold_high (+0.63 %), where the passives are low and the
 replica's strays that do not follow the MIM's corner weigh most, so its
 trim piece was made 6.02 um square instead of 6.22 um (doc/failures.rst,
-3.14). Both figures are given; the other rows do not depend on the change,
-and the response search's codes above are unchanged by it at all five
-crossings and the three CI corners.
+3.14). Both figures are given. The bias and DAC rows do not depend on the
+change; the comparator's offset, whose testbench takes the replica as its
+source, ran with the 6.22 um piece only. The response search's codes above
+are unchanged by it at all five crossings and the three CI corners, and
+the wake testbench at ff_cold_high, rerun with the new piece, gave the
+same code, 29, and settling time, 35.17 us.
 
 ============  ==================  ===================  =================  ===================  ==================
 corner        replica_time %,     replica_time %,      cmp_offset_mv      bias_sink_error %    dac_fullscale %
@@ -170,18 +173,21 @@ piece.
 
 ``make mismatch`` ran the response testbench over 30 fixed-seed mismatch
 samples at ss_cold and ff_hot, on the working tree of commit eff506f with
-every analog block extracted. Row gain_75k_spread (at most 0.25 dB sigma)
-holds at both.
+every analog block extracted, and its command ran again once the
+replica's trim piece was made smaller (commit eb81e3f). Row
+gain_75k_spread (at most 0.25 dB sigma) holds at both.
 
-========  ==========  ====================  ===============  ====================
-corner    trim_code   gain_75k_rel_db       sigma            atten_300k_db
-========  ==========  ====================  ===============  ====================
-ss_cold   3 or 4      -0.657 to -0.242      0.142 dB         38.17 to 39.02
-ff_hot    25          -0.698 to -0.526      0.038 dB         39.42 to 39.53
-========  ==========  ====================  ===============  ====================
+========  ============  ==========  ====================  ===============  ====================
+corner    trim piece    trim_code   gain_75k_rel_db       sigma            atten_300k_db
+========  ============  ==========  ====================  ===============  ====================
+ss_cold   6.22 um       3 or 4      -0.657 to -0.242      0.142 dB         38.17 to 39.02
+ss_cold   6.02 um       3 or 4      -0.657 to -0.242      0.127 dB         38.17 to 39.02
+ff_hot    6.22 um       25          -0.698 to -0.526      0.038 dB         39.42 to 39.53
+ff_hot    6.02 um       25          -0.698 to -0.526      0.038 dB         39.42 to 39.53
+========  ============  ==========  ====================  ===============  ====================
 
 At ss_cold the search splits between codes 3 and 4, which spreads the
-gain there to 0.142 dB sigma, inside the row. Before the blocks were drawn
+gain there to 0.127 dB sigma with the present trim piece, inside the row. Before the blocks were drawn
 the split lay at ff_hot (codes 24 and 25, 0.099 dB, commit 03cfb64).
 
 3 Release sweep

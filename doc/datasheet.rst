@@ -343,6 +343,16 @@ listed first.
        HOME and the locked limits beside it: ``make``, pytest, then
        ``signoff run`` on signoff/cirta.toml and on the configuration of
        each drawn block, then the CPU table
+   * - CI, trim piece
+     - the same on a clean clone of commit eb81e3f, where the replica's trim
+       piece is 6.02 um instead of 6.22 um (doc/failures.rst, 3.14), pinned
+       to 6 cores. Every configuration ended SIGNOFF PASS, and the CPU table
+       failed on a rule that was changed after it (doc/failures.rst, 5.18).
+       The change moves replica_time, comparator_offset, whose testbench
+       takes the replica as its source, and active_power, powerdown_current
+       and the THD at ss_cold in their fourth digit; every other figure of
+       the two runs is the same, trim codes and mismatch samples included.
+       The rows that moved are given from this run
    * - records
      - ``make model-records`` on the model testbench's parameter files of
        the CI run (section 6.3)
@@ -529,11 +539,11 @@ They are given below in the same way.
      - Testbench, run
    * - comparator_offset
      - within 3 mV
-     - 1.10 mV
-     - 0.62 mV
-     - 1.49 mV
+     - 1.07 mV
+     - 0.60 mV
+     - 1.60 mV
      - extracted blocks
-     - offset, CI
+     - offset, CI, trim piece
    * - amp_dc_gain
      - at least 60 dB at 0.15 and 0.65 V in
      - 70.4 dB
@@ -573,7 +583,8 @@ They are given below in the same way.
 Each drawn block is judged on its own by its configuration (kind analog)
 in the same CI run, with DRC in the kit's KLayout deck and Magic's full
 rules, LVS, its LEF, its extraction and one row at every corner, given
-below. All five ended SIGNOFF PASS, and the planted layout faults of the
+below, the replica's and comparator's from the CI run with the present
+trim piece. All five ended SIGNOFF PASS in both runs, and the planted layout faults of the
 filter core and the replica were caught by LVS.
 
 .. list-table::
@@ -595,15 +606,15 @@ filter core and the replica were caught by LVS.
    * - replica_time
      - replica
      - within 0.6 % of its design value
-     - +0.07 %
-     - -0.29 %
-     - +0.47 %
+     - -0.01 %
+     - -0.37 %
+     - +0.39 %
    * - comparator_offset
      - comparator
      - within 3 mV
-     - 1.10 mV
-     - 0.62 mV
-     - 1.49 mV
+     - 1.06 mV
+     - 0.60 mV
+     - 1.59 mV
    * - bias_sink_error
      - bias
      - within 3 %
@@ -1047,12 +1058,12 @@ first.
      - model, CI parameters
    * - Comparator offset, random 5 mV sigma and systematic 3 mV
      - 0.07 dB sigma, 0.04 dB
-     - 0.078 to 0.091 dB sigma over 1000 offsets; systematic offset 0.62
-       to 1.49 mV
+     - 0.078 to 0.091 dB sigma over 1000 offsets; systematic offset 0.60
+       to 1.60 mV
      - model, records; offset, CI
    * - Replica against filter, Rf/Rg mismatch
      - 0.03 and 0.06 dB sigma
-     - 0.036 dB sigma at tt, 0.142 dB at ss_cold where the search splits
+     - 0.036 dB sigma at tt, 0.127 dB at ss_cold where the search splits
        between two codes, 0.038 dB at ff_hot, all mismatch included
      - response, CI and crossings
    * - Amplifier GBW and DC gain
@@ -1453,3 +1464,12 @@ machine, and 88.7 CPU-minutes by its CPU table: tone 31.45 (longest
 10.63), wake 16.43 (5.91), power 13.02 (7.29), dnl 8.48, response 5.99,
 other 3.29, and 10.03 for the rest. Its tone runs took 10.4 to 10.6
 CPU-minutes, over the cap of 9 as on 8 cores.
+
+CPU time on this machine moves with its load. The clean-clone run of
+commit eb81e3f (the smaller trim piece, same circuits otherwise), pinned
+to 6 cores while two more simulations ran on the other two, took 71.6
+CPU-minutes and 17.1 minutes of wall time, with tone 22.69 (longest 7.71),
+wake 12.80 (4.41) and power 10.33 (5.27), so every run met the cap there.
+The row cpu-budget stands while recorded runs miss it, and ``make cpu``
+reports a run that meets both the budget and the cap while the row stands
+without failing it (doc/failures.rst, 5.18).

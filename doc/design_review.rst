@@ -66,8 +66,8 @@ The table lists every finding. Severity S is serious, M is minor.
      - The offset bench drives the comparator from the replica and divider
        and finds the flip point by bisection of the compare instant. The
        project's row comparator_offset (within 3 mV) runs it at every
-       corner on the drawn replica and comparator (0.62 mV at ss_cold, 1.10
-       at tt and 1.49 at ff_hot in the sign-off run), as does the
+       corner on the drawn replica and comparator (0.60 mV at ss_cold, 1.07
+       at tt and 1.60 at ff_hot in the sign-off run), as does the
        comparator's own configuration, and ``make offset`` runs it at
        ss_cold alone. Rows
        gain_75k and gain_75k_spread.
@@ -191,7 +191,7 @@ The table lists every finding. Severity S is serious, M is minor.
      - The CPU table of every CI run (``make cpu``), which counts the
        signoff runs' own work too (datasheet, section 11). The row
        cpu-budget stands in signoff/pending while the whole run or one run
-       misses its budget (R13).
+       misses its budget in a recorded run (R13).
    * - R4
      - .noise of the whole circuit needed gmin stepping, which lost the
        flops' state, so the noise row had no figure.

@@ -196,8 +196,8 @@ named. A limit that is still missed says so and stands in signoff/pending.
    unbalanced coupling to the tail and vss. The input pair is now a cross
    quad with dummies and the whole core an exact mirror image with dp and
    dn exchanged, and both gate lines run on metal2 (1.19, 0.69 and 1.78 mV
-   at tt, ss_cold and ff_hot, signoff/comparator.toml, and 1.10, 0.62 and
-   1.49 mV in the CI run of commit eff506f with the merged extraction).
+   at tt, ss_cold and ff_hot, signoff/comparator.toml, and 1.06, 0.60 and
+   1.59 mV in the CI run of commit eb81e3f with the merged extraction).
 
 3.13 Bias stacks too far from a tap
    The middle of the 16 um fingers lay more than 15 um from a tap (Magic's
@@ -519,6 +519,20 @@ named. A limit that is still missed says so and stands in signoff/pending.
    change in the ringing comes from the strays of the extracted core at
    code 4, where the off bank bits' bottom plates leave more stray on n1
    and n3 than the fixed parts absorbed at code 12 (note 6.4).
+
+5.18 CPU gate that followed the machine's load
+   The CPU table failed a run that met the budget while the row cpu-budget
+   stood in signoff/pending, so that the row would go once the budget was
+   met. The clean-clone run of commit eb81e3f, pinned to 6 cores with two
+   more simulations on the other two, took 71.6 CPU-minutes with its
+   longest tone run at 7.7, while the runs of commit eff506f on all 8
+   cores took 96.9 and on 2 cores, with the other six busy, 88.7, with
+   tone runs of 9.9 to 10.9 and 10.4 to 10.6 CPU-minutes. CPU time here
+   moves with the machine's load by a third for the same circuit, so that
+   rule made CI pass or fail by the load. A run that meets the budget and
+   the cap while the row stands now says so and passes; a run that misses
+   them fails unless the row stands, as before, and the row stays while a
+   recorded run misses.
 
 6 Layout of the filter core
 ---------------------------

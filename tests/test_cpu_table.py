@@ -82,10 +82,18 @@ def test_over_budget_passes_only_when_listed(tmp_path):
     assert main([str(tmp_path), "--pending", str(pending)]) == 0
 
 
-def test_listed_row_fails_once_the_budget_is_met(tmp_path):
+def test_listed_row_is_reported_when_this_run_meets_the_budget(tmp_path, capsys):
     make_run(tmp_path, "tone", "tt", "cpu_s = 60\n")
     pending = tmp_path / "pending"
     pending.write_text("cpu-budget  the whole run takes more than 100 CPU-minutes\n")
+    assert main([str(tmp_path), "--pending", str(pending)]) == 0
+    assert "meet the budget of 100 and the cap of 9 in this run; the row cpu-budget stands" in capsys.readouterr().out
+
+
+def test_listed_row_needs_its_reason_when_the_budget_is_met(tmp_path):
+    make_run(tmp_path, "tone", "tt", "cpu_s = 60\n")
+    pending = tmp_path / "pending"
+    pending.write_text("cpu-budget\n")
     assert main([str(tmp_path), "--pending", str(pending)]) == 1
 
 
