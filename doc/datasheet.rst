@@ -352,7 +352,8 @@ listed first.
        takes the replica as its source, and active_power, powerdown_current
        and the THD at ss_cold in their fourth digit; every other figure of
        the two runs is the same, trim codes and mismatch samples included.
-       The rows that moved are given from this run
+       replica_time and comparator_offset are given from this run; the
+       other three round to the same figures in both
    * - records
      - ``make model-records`` on the model testbench's parameter files of
        the CI run (section 6.3)
@@ -1470,6 +1471,10 @@ commit eb81e3f (the smaller trim piece, same circuits otherwise), pinned
 to 6 cores while two more simulations ran on the other two, took 71.6
 CPU-minutes and 17.1 minutes of wall time, with tone 22.69 (longest 7.71),
 wake 12.80 (4.41) and power 10.33 (5.27), so every run met the cap there.
-The row cpu-budget stands while recorded runs miss it, and ``make cpu``
-reports a run that meets both the budget and the cap while the row stands
-without failing it (doc/failures.rst, 5.18).
+The clean-clone run of commit c2216fb on all 8 cores, with nothing else
+running, took 74.8 CPU-minutes and 14.4 minutes of wall time, with tone
+23.73 (longest 8.04), wake 13.89 (5.07) and power 11.21 (5.79), and met
+both the budget and the cap too. The row cpu-budget stands while recorded
+runs miss it, and ``make cpu`` reports a run that meets both the budget
+and the cap while the row stands without failing it (doc/failures.rst,
+5.18).

@@ -532,7 +532,9 @@ named. A limit that is still missed says so and stands in signoff/pending.
    rule made CI pass or fail by the load. A run that meets the budget and
    the cap while the row stands now says so and passes; a run that misses
    them fails unless the row stands, as before, and the row stays while a
-   recorded run misses.
+   recorded run misses. The next clean-clone run, of commit c2216fb on all
+   8 cores with nothing else running, took 74.8 CPU-minutes with its
+   longest tone run at 8.0.
 
 6 Layout of the filter core
 ---------------------------

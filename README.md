@@ -68,8 +68,9 @@ configurations of the five drawn blocks in that run. The run took 96.9
 CPU-minutes, within the plan's budget of 100, and 17.8 minutes of wall
 time on 8 cores; the same run pinned to 2 cores took 46.4 minutes. Its
 tone runs took 9.9 to 10.9 CPU-minutes each against the plan's cap of 9 a
-run (7.7 at most in a later run on 6 cores, because CPU time moves with
-the machine's load), which stands in signoff/pending with the other open
+run (8.0 at most, 74.8 CPU-minutes in all, in a later run on all 8 cores
+with nothing else running, because CPU time moves with the machine's
+load), which stands in signoff/pending with the other open
 items of the project. A later run of commit eb81e3f made the replica's
 trim piece smaller, which moves only replica_time and comparator_offset
 (datasheet, section 4). The output levels scale with R1's resistor
