@@ -22,7 +22,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cirta import ngspice  # noqa: E402
+from cirta import analog_path, ngspice  # noqa: E402
 from cirta.measure import code_fundamental, harmonics, read_final_voltages, read_wrdata, thd_db  # noqa: E402
 from cirta.search import KIT_CELLS, response_code, run_bench  # noqa: E402
 from cirta.stimulus import CLOCK_HZ, bit_sources, tone_codes  # noqa: E402
@@ -31,11 +31,11 @@ TONE_HZ    = 20e3
 PEDESTAL   = 170
 TRIM_BITS  = 5
 PERIOD     = 1 / CLOCK_HZ
-# The filter's slowest mode decays with about 6.8 us, so 52 us into the tone
-# its start-up lies about 80 dB below the tone in each analysed harmonic.
-# The hand-over falls mid-period, between the register's edges, and 5.75 us
-# before the analysed period, so that what the first run does not share with
-# the whole circuit (the register's own edges) has died away.
+# The filter's slowest modes decay with about 6.8 us, so at the hand-over,
+# 52.25 us into the tone, its start-up has fallen by some 67 dB (7.7 time
+# constants). The hand-over falls mid-period, between the register's edges,
+# and 3.75 us before the analysed period, so that what the first run does
+# not share with the whole circuit (the register's own edges) has died away.
 HANDOVER_S = 104.5 * PERIOD
 START_S    = 112 * PERIOD
 PERIOD_S   = 1 / TONE_HZ
@@ -63,26 +63,7 @@ START = """\
 .include "{header}"
 .include "{netlist}"
 {cells}
-vdd    vdd     0  {{vdd}}
-vhost  host    0  {{vdd}}
-iref   host    iref  10u
-vpd    pd_src  0  0
-rpd    pd_src  pd 1k
-vfon   fon_src 0  {{vdd}}
-rfon   fon_src dac_filter 1k
-ven    en_src  0  {{vdd}}
-ren    en_src  amp_enable 1k
-{trim}
-* decoder inputs switching as the register's outputs do, through kit
-* buffers for the flops' output edges
-{codes}
-{inputs}
-xbias  iref pd ibias_dac ibias_amp vdd 0                                   bias
-xdac   b0 b1 b2 b3 m0 m1 m2 m3 pd dac_filter ibias_dac vdac vdd 0          dac
-xcore  vdac out out trim0 trim1 trim2 trim3 trim4 ibias_amp pd amp_enable vdd 0  filter_core
-cwire_ibdac  ibias_dac  0  30f
-cwire_ibamp  ibias_amp  0  30f
-cload  out 0 5p
+{path}
 .option klu
 .control
 tran 100n {handover} {keep}
@@ -168,15 +149,14 @@ def main():
     first = int(round(HANDOVER_S / PERIOD - 0.5))
 
     # analog path into the tone, code n on the decoder from (n + 1) T
-    trim_lines = "".join(f"vtr{bit} ts{bit} 0 {'{vdd}' if trim >> bit & 1 else 0}\nrtr{bit} ts{bit} trim{bit} 1k\n"
-                         for bit in range(TRIM_BITS))
+    # the decoder's inputs switch as the register's outputs do, through kit
+    # buffers for the flops' output edges
     inputs = "".join(f"rdec{bit} dec_src{bit} dec_in{bit} 1k\n"
                      f"xdec{bit} dec_in{bit} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1\n"
                      for bit, name in enumerate(DAC_INPUTS))
-    deck = START.format(header=header, netlist=netlist, cells="", trim=trim_lines,
-                        codes=bit_sources(codes[:first + 1], first_code=int(codes[0]), node="dec_src",
-                                          delay_s=PERIOD + REGISTER_S),
-                        inputs=inputs, handover=f"{HANDOVER_S:.9g}", keep=f"{HANDOVER_S - 0.2e-6:.9g}")
+    inputs += bit_sources(codes[:first + 1], first_code=int(codes[0]), node="dec_src", delay_s=PERIOD + REGISTER_S)
+    deck = START.format(header=header, netlist=netlist, cells="", path=analog_path.netlist(0, trim, inputs),
+                        handover=f"{HANDOVER_S:.9g}", keep=f"{HANDOVER_S - 0.2e-6:.9g}")
     deck = deck.replace(".control", ngspice.kit_cells(deck, netlist, KIT_CELLS) + ".control", 1)
     ngspice.run(deck, folder, "tone_start", minutes=10)
     state = analog_state(read_final_voltages(folder / "tone_start.raw"))

@@ -52,6 +52,9 @@ TRIM_BITS    = 5
 BLOCKS       = {"bias": "xbias", "dac": "xdac", "filter_core": "xcore"}
 BETWEEN      = {"vdac": "vdac", "out": "out", "iref": "iref",
                 "ibias_dac": "xdut.ibias_dac", "ibias_amp": "xdut.ibias_amp"}
+# the logic's enables, which the analog path holds high after the hand-over,
+# so the whole circuit must have raised them by then
+ENABLES      = ["xdut.amp_enable", "xdut.dac_filter"]
 STATE_LINE   = re.compile(r"(?m)^v\(([^)\s]+)\)\[k\]\s*=\s*([-+0-9.eE]+)\s*$")
 
 CIRCUIT = """\
@@ -122,12 +125,13 @@ def main():
     expected = response_code(folder, header, netlist)
 
     nodes = {} if SEARCH_ONLY else state_nodes(netlist)
+    printed = [] if SEARCH_ONLY else [*nodes, *ENABLES]
     sources = static_sources(CODE, 0, bypass=False, level="{vdd}")
     deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, sources=sources, release=f"{RELEASE_S:.6g}",
                           release_end=f"{RELEASE_S + 2e-9:.6g}",
                           stop=f"{(STOP_S if SEARCH_ONLY else HANDOVER_S):.6g}",
-                          state=" ".join(f"v({node})" for node in nodes),
-                          print_state="\n".join(f"print v({node})[k]" for node in nodes))
+                          state=" ".join(f"v({node})" for node in printed),
+                          print_state="\n".join(f"print v({node})[k]" for node in printed))
     fixture = (ROOT / "bench/fixture.spice").read_text()
     deck = deck.replace(".control", ngspice.kit_cells(fixture, netlist, KIT_CELLS) + ".control", 1)
     text = ngspice.run(deck, folder, "wake")
@@ -157,8 +161,10 @@ def main():
 
     # the analog path from the hand-over, its nodes as the whole circuit left them
     found = {name.lower(): float(value) for name, value in STATE_LINE.findall(text)}
-    if missing := [node for node in nodes if node not in found]:
+    if missing := [node for node in printed if node not in found]:
         raise ngspice.SimulationError(f"the first run printed no state of {len(missing)} nodes, {missing[0]} first")
+    if low := [node for node in ENABLES if found[node] < threshold]:
+        raise ngspice.SimulationError(f"{', '.join(low)} still low at the hand-over, which the analog path would hide")
     state = "\n".join(f".ic v({alone})={found[whole]:.12g}" for whole, alone in nodes.items())
     rest_netlist = analog_path.netlist(CODE, code)
     deck = REST.format(code=CODE, trim=code, header=header, netlist=netlist, path=rest_netlist, state=state,

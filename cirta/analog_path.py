@@ -25,7 +25,7 @@ vfon   fon_src 0  {{vdd}}
 rfon   fon_src filter_on 1k
 
 * ------------------------------------------------------------------------------
-* Code and trim levels through 1 kOhm each
+* Code and trim inputs
 * ------------------------------------------------------------------------------
 {levels}
 * ------------------------------------------------------------------------------
@@ -49,13 +49,20 @@ def code_levels(code, trim):
     return wanted | {f"trim{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)}
 
 
-def netlist(code, trim):
-    """The path's netlist, with supply levels left as the parameter vdd."""
+def netlist(code, trim, dac_inputs=None):
+    """The path's netlist, with supply levels left as the parameter vdd.
+
+    Every input is a DC level through 1 kOhm, unless dac_inputs is given:
+    then that text drives the DAC's eight inputs b0 to m3 and only the trim
+    inputs are levels (code is not used).
+    """
     wanted = code_levels(code, trim)
+    if dac_inputs is not None:
+        wanted = {net: level for net, level in wanted.items() if net.startswith("trim")}
     levels = "".join(f"v{net:<6} s_{net:<6} 0 {{vdd}}\n" if level else f"v{net:<6} s_{net:<6} 0 0\n"
                      for net, level in wanted.items())
     levels += "".join(f"r{net:<6} s_{net:<6} {net} 1k\n" for net in wanted)
-    return PATH.format(levels=levels)
+    return PATH.format(levels=levels + (dac_inputs or ""))
 
 
 def readback(suffix=""):

@@ -83,11 +83,18 @@ def merge(text):
         fingers += 1
         name, (drain, gate, source, body), model, parameters = device
         key = (model.lower(), round(parameters["l"], 6), frozenset((drain, source)), gate, body)
+        finger = parameters["w"] / parameters.get("nf", 1)
         if key not in groups:
             groups[key] = {"name": name, "nets": [drain, gate, source, body], "model": model,
-                           "l": parameters["l"], "w": 0.0, "nf": 0, **{k: 0.0 for k in JUNCTIONS}}
+                           "l": parameters["l"], "finger": finger, "w": 0.0, "nf": 0,
+                           **{k: 0.0 for k in JUNCTIONS}}
             order.append(key)
         group = groups[key]
+        # the kit's models are binned by the width of one finger, so only
+        # fingers of one width make one device
+        if abs(finger - group["finger"]) > 1e-6 * group["finger"]:
+            raise NetlistError(f"{name} has fingers of {finger:.6g} um where {group['name']} on the same nets "
+                               f"has {group['finger']:.6g} um")
         flipped = drain != group["nets"][0]
         group["w"]  += parameters["w"]
         group["nf"] += int(round(parameters.get("nf", 1)))

@@ -1259,7 +1259,9 @@ The testbenches are listed below.
      - the response search, then cirta released from power-down at code 128
        with the logic running the search, for 22 us, then the analog path
        alone from its node voltages with the code and trim code as levels,
-       to 70 us after release
+       to 70 us after release; the run fails unless ready, amp_enable and
+       dac_filter are high at the hand-over, because the analog path holds
+       the enables high
      - settle_us, trim_code, trim_error_codes, spike_peak_v,
        handover_step_mv
    * - levels

@@ -488,7 +488,7 @@ named. A limit that is still missed says so and stands in signoff/pending.
    parts: the analog path alone, without flops and at default tolerances,
    streams the first 104.5 periods, and the whole circuit starts from its
    node voltages, with the register and the logic set to their state at
-   that instant, for 5.75 us and the analysed period. At tt this took 482
+   that instant, for 3.75 us and the analysed period. At tt this took 482
    CPU-s against 1,015 for a full 106 us record of the same netlist, and
    read THD -58.34 against -58.75 dBc, with harmonics 2 to 5 within 4 dB
    of the full record's at -60 to -79 dBc. Both records are periodic to
@@ -500,7 +500,9 @@ named. A limit that is still missed says so and stands in signoff/pending.
    ready, when the logic's clock is gated off, and then the analog path
    alone from the state of its 171 inner nodes and the nets between its
    blocks, with the code and the trim code as levels, until the end of the
-   record. On the same netlists it read 43.605, 46.044 and 40.618 us at tt,
+   record. The first part must end with ready, amp_enable and dac_filter
+   high, or the run fails, because the analog path holds both enables
+   high. On the same netlists it read 43.605, 46.044 and 40.618 us at tt,
    ss_cold and ff_hot against 43.611, 46.050 and 40.623 us for the whole
    circuit over the full record, with the two records within 7.5 uV of
    each other after the hand-over, and took 273 to 323 CPU-s a run against

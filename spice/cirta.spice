@@ -43,6 +43,8 @@ xsar      clk pd cal_bypass trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp_fas
 * Wire loads between blocks (estimates)
 * ------------------------------------------------------------------------------
 * Trim lines run from the logic across the capacitor array to every bank.
+* n1 (vdac) has none: the DAC abuts the core's n1 in the floor plan, and
+* the DAC's extraction holds its own 0.12 pF of wire on n1.
 cwire_trim0  trim0      vss  60f
 cwire_trim1  trim1      vss  60f
 cwire_trim2  trim2      vss  60f

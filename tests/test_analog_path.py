@@ -62,3 +62,13 @@ def test_a_missing_line_fails():
     del found["line_trim3"]
     with pytest.raises(SimulationError, match="printed no line_trim3"):
         analog_path.check_readback(found, 128, 12, SUPPLY)
+
+
+def test_given_dac_inputs_replace_the_code_levels():
+    text = analog_path.netlist(255, 5, dac_inputs="xdrive b0 b1 driver\n")
+    assert "xdrive b0 b1 driver" in text
+    for net in analog_path.DAC_BITS:
+        assert f"r{net:<6} s_{net:<6}" not in text
+    for bit in range(5):
+        assert f"rtrim{bit}  s_trim{bit}  trim{bit} 1k" in text
+    assert "vtrim0  s_trim0  0 {vdd}" in text and "vtrim1  s_trim1  0 0" in text

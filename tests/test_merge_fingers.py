@@ -9,8 +9,8 @@ NETLIST = """\
 * cell, extracted by Magic
 .subckt cell a b out vdd vss
 X0 out a vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.15
-X1 vss a out vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=4 as=0.2 ps=1 w=2 l=0.15
-X2 out a vss vss sky130_fd_pr__nfet_01v8 ad=1.1k pd=5 as=0.1 ps=1 w=1 l=0.15 nf=2
+X1 vss a out vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=4 as=0.2 ps=1 w=1 l=0.15
+X2 out a vss vss sky130_fd_pr__nfet_01v8 ad=1.1k pd=5 as=0.1 ps=1 w=2 l=0.15 nf=2
 X3 out a vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.5
 X4 out b vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.15
 X5 out a vdd vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.15
@@ -58,9 +58,9 @@ def test_other_lines_are_kept():
 
 
 @pytest.mark.parametrize("broken", [
-    NETLIST.replace("w=2 l=0.15", "w=2x l=0.15"),
-    NETLIST.replace("ad=0.7 pd=4 as=0.2 ps=1 w=2 l=0.15", "ad=0.7 pd=4 as=0.2 ps=1 l=0.15"),
-    NETLIST.replace("w=2 l=0.15", "w=2 l=0.15 m=2"),
+    NETLIST.replace("ps=1 w=1 l=0.15", "ps=1 w=1x l=0.15"),
+    NETLIST.replace("ad=0.7 pd=4 as=0.2 ps=1 w=1 l=0.15", "ad=0.7 pd=4 as=0.2 ps=1 l=0.15"),
+    NETLIST.replace("ps=1 w=1 l=0.15", "ps=1 w=1 l=0.15 m=2"),
     NETLIST.replace(".ends cell\n", ""),
     "* empty\n.subckt cell a\nR1 a 0 1k\n.ends cell\n",
 ])
@@ -79,3 +79,9 @@ def test_command_writes_the_merged_netlist(tmp_path):
     target = tmp_path / "cell.merged.spice"
     assert main([str(source), "-o", str(target)]) == 0
     assert "nf=4" in target.read_text()
+
+
+def test_fingers_of_another_width_on_the_same_nets_fail():
+    # the kit's models are binned by the width of one finger
+    with pytest.raises(NetlistError, match="fingers of 2 um"):
+        merge(NETLIST.replace("ad=0.7 pd=4 as=0.2 ps=1 w=1 l=0.15", "ad=0.7 pd=4 as=0.2 ps=1 w=2 l=0.15"))
