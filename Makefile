@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 .PHONY: all setup logic stimulus layout extract test pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu offset plots \
-	crossings mismatch release-sweep model-records clean
+	crossings mismatch release-sweep wake-wide model-records clean
 
 all: setup logic stimulus layout extract
 	signoff sim $(CONFIG) response --corner tt --samples 0
@@ -116,7 +116,7 @@ offset: setup logic layout extract
 	signoff sim $(CONFIG) offset --corner ss_cold
 
 # pictures of the drawn blocks, width and height in pixels
-PICTURE_filter_core := 700 1100
+PICTURE_filter_core := 640 1190
 PICTURE_replica     := 900 800
 PICTURE_comparator  := 640 800
 PICTURE_bias        := 1400 360
@@ -130,9 +130,13 @@ plots: setup layout
 
 # Each block's shortest testbenches once at every crossing of the ranges. The
 # DNL rows are mismatch rows only, so dnl runs two fixed-seed samples there.
+# The response in both passbands runs first at ss, 1.62 V and 85 C, the
+# largest RC, where open bottom plates would have failed the wide mode.
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rlow,ff_hot_rhigh
 crossings: setup logic stimulus layout extract
-	signoff sim signoff/crossings.toml response loop offset noise levels settle register model wake \
+	signoff sim signoff/crossings.toml response switches --corner ss_hot_low --samples 0 \
+	    --out build/crossings_first 2>&1 | tee build/crossings_first.log
+	signoff sim signoff/crossings.toml response switches loop offset noise levels settle register model wake \
 	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 	signoff sim signoff/crossings.toml dnl --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings_dnl 2>&1 \
 	    | tee build/crossings_dnl.log
@@ -155,6 +159,12 @@ release-sweep: setup logic layout extract
 	    grep -h "^wake tt" build/sweep/$$ns.log || echo "release $$ns ns: no figures, see build/sweep/$$ns.log"; \
 	    grep -h "wake: error" build/sweep/$$ns/spec/wake/tt/command.log || true; \
 	done | tee build/sweep.log
+
+# Wake-up into the 300 kHz passband at the CI corners, the settling time
+# and release peak of the wide mode
+wake-wide: setup logic stimulus layout extract
+	WAKE_WIDE=1 signoff sim $(CONFIG) wake --corner tt,ss_cold,ff_hot -j 3 --out build/wake_wide 2>&1 \
+	    | tee build/wake_wide.log
 
 # Model records too long for CI, from the model testbench's parameters at
 # each CI corner: a long tone spectrum, linearity and calibration draws

@@ -17,10 +17,15 @@ vt2    trim2   0  dc 0
 vt3    trim3   0  dc 0
 vt4    trim4   0  dc 0
 
+* narrow mode: every three-quarter section follows its trim bit
+vnarrow narrow  0  {vdd}
+vwide   wide    0  0
+
 * 17.5 uA puts n1 at mid-scale, and 0.18 pF stands for the DAC's own drains and wire
 idac   0  n1  dc 17.5u ac 1
 cdac   n1 0   0.18p
-xcore  n1 out out trim0 trim1 trim2 trim3 trim4 ibias pd amp_en vdd 0 filter_core
+xcore  n1 out out trim0 trim1 trim2 trim3 trim4 trim0 trim1 trim2 trim3 trim4 narrow
++      ibias pd amp_en wide vdd 0 filter_core
 cload  out 0  5p
 
 * ==============================================================================

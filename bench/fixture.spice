@@ -1,15 +1,15 @@
 * ==============================================================================
 * fixture.spice  Whole-circuit fixture shared by the testbenches
 * ==============================================================================
-* The including deck defines the sources clk_src, pd_src, byp_src, trim_src0
-* to 4 and code_src0 to 7, each referred to ground, and a clock period of
+* The including deck defines the sources clk_src, pd_src, byp_src, wide_src,
+* trim_src0 to 4 and code_src0 to 7, each referred to ground, and a clock period of
 * 500 ns with edges at 0 and 250 ns.
 
 * ------------------------------------------------------------------------------
 * Device under test and its load
 * ------------------------------------------------------------------------------
 xdut vdd 0 clk pd code7 code6 code5 code4 code3 code2 code1 code0
-+ bypass trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 iref out ready
++ bypass wide trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 iref out ready
 + trim4 trim3 trim2 trim1 trim0 vdac cirta
 cload out 0 5p
 
@@ -42,6 +42,7 @@ raid2   aid2 0 1meg
 * ------------------------------------------------------------------------------
 rpd    pd_src    pd        1k
 rbyp   byp_src   bypass    1k
+rwide  wide_src  wide      1k
 rtrim4 trim_src4 trim_in4  1k
 rtrim3 trim_src3 trim_in3  1k
 rtrim2 trim_src2 trim_in2  1k

@@ -1,12 +1,14 @@
 # ==============================================================================
 # model.py  Block simulations feeding the filter and DAC model
 # ==============================================================================
-"""Run the blocks at one corner, fit the model to them, compare on the 75 kHz gain.
+"""Run the blocks at one corner, fit the model to them, compare on the 75 kHz
+gain and, in the wide mode, on the 300 kHz gain.
 
-The transistors' figure is the extracted core's .ac at the code of the
-replica search. The model's figure is its own response at the code that
-its own replica equations give, so a replica or bank that differs from the
-design shows up as disagreement.
+The transistors' figures are the extracted core's .ac at the code of the
+replica search, in both modes, from v(n1) and without the zero-order hold.
+The model's figures are its own response at the code that its own replica
+equations give, so a replica or bank that differs from the design shows up
+as disagreement.
 """
 
 import json
@@ -18,10 +20,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cirta import model, ngspice  # noqa: E402
+from cirta import model, ngspice, switches  # noqa: E402
 from cirta.dnl import LINES, expected_lines  # noqa: E402
 from cirta.measure import read_wrdata  # noqa: E402
-from cirta.search import CORE_GAINS, GAIN_FIGURES, core_fixture, response_code, run_bench  # noqa: E402
+from cirta.search import (CORE_GAINS, GAIN_FIGURES, WIDE_FIGURES, WIDE_GAINS, core_fixture,  # noqa: E402
+                          response_code, run_bench)
 
 DAC_CODES = [0, 1, 2, 4, 8] + list(range(16, 256, 16))
 MIM_SIZES = model.mim_sizes()
@@ -47,18 +50,9 @@ xunit  ra     rb  0 sky130_fd_pr__res_high_po_1p41 l=85.63
 * ==============================================================================
 {fixture}
 .control
-{gains}let amp = v(out) / (v(xcore.n3) - v(xcore.fb))
-let amp_re = real(amp)
-let amp_im = imag(amp)
-let ya_re  = real(-i(vra))
-let ya_im  = imag(-i(vra))
-let yb_re  = real(i(vrb))
-let y3_re  = real(i(v.xcore.vprobe_n3) / v(xcore.n3))
-let y3_im  = imag(i(v.xcore.vprobe_n3) / v(xcore.n3))
-let yf_re  = real(i(v.xcore.vprobe_fb) / v(xcore.fb))
-let yf_im  = imag(i(v.xcore.vprobe_fb) / v(xcore.fb))
-wrdata amplifier.txt amp_re amp_im ya_re ya_im yb_re y3_re y3_im yf_re yf_im
+{gains}{amplifier}wrdata amplifier.txt amp_re amp_im ya_re ya_im yb_re y3_re y3_im yf_re yf_im
 {mim_writes}
+{wide}{amplifier}wrdata amplifier_wide.txt amp_re amp_im y3_re y3_im yf_re yf_im
 .endc
 .end
 """
@@ -96,6 +90,52 @@ option klu
 
 BIT_NAMES = ["b0", "b1", "b2", "b3", "m0", "m1", "m2", "m3"]
 
+# the amplifier's loaded gain and input admittances in place, and the unit
+# resistor's admittance at both ends
+AMPLIFIER = """\
+let amp = v(out) / (v(xcore.n3) - v(xcore.fb))
+let amp_re = real(amp)
+let amp_im = imag(amp)
+let ya_re  = real(-i(vra))
+let ya_im  = imag(-i(vra))
+let yb_re  = real(i(vrb))
+let y3_re  = real(i(v.xcore.vprobe_n3) / v(xcore.n3))
+let y3_im  = imag(i(v.xcore.vprobe_n3) / v(xcore.n3))
+let yf_re  = real(i(v.xcore.vprobe_fb) / v(xcore.fb))
+let yf_im  = imag(i(v.xcore.vprobe_fb) / v(xcore.fb))
+"""
+
+# ------------------------------------------------------------------------------
+# Switches of the banks and sections
+# ------------------------------------------------------------------------------
+# Each switch alone, its ends at the node's level. The closed switch's
+# conductance comes from a drive of its outer end with the other end held,
+# and the capacitance that it puts on its node from a drive of both ends
+# together, because through its few ohms the section side moves with the
+# node and loads it with its half of the channel and its own junction. A
+# switch with one end on vss is driven from its outer end alone, and the
+# open switch too, whose far side floats with its section.
+SWITCH_HZ = 300e3
+SWITCHES = """\
+* model  Bank and section switches alone, closed and open
+.include "{header}"
+vgate  gate 0 {{vdd}}
+{devices}
+.control
+ac lin 1 {frequency:g} {frequency:g}
+{conductance}
+{together}
+ac lin 1 {frequency:g} {frequency:g}
+{closed}
+{apart}
+alter vgate dc = 0
+ac lin 1 {frequency:g} {frequency:g}
+{opened}
+.endc
+.end
+"""
+
+
 
 def probed_netlist(netlist_text):
     """The netlist with a 0 V source between each amplifier input and its pair's gates.
@@ -129,8 +169,52 @@ def blocks_deck(header, netlist, code):
         writes.append(f"let mim_{index} = real(-imag(i(vc{index})[0]) / (2 * pi * frequency[0]))\n"
                       f"print mim_{index}")
     return BLOCKS.format(header=header, netlist=netlist, fixture=core_fixture(code), gains=CORE_GAINS,
-                         mims="".join(mims),
+                         wide=WIDE_GAINS, amplifier=AMPLIFIER, mims="".join(mims),
                          mim_writes="\n".join(writes))
+
+
+def switch_deck(header, devices, level):
+    """The switches deck, and (outer, inner, gate) of each switch in its order."""
+    lines, found = [], []
+    runs = {"conductance": [], "together": [], "closed": [], "apart": [], "opened": []}
+    for index, ((name, nets, kind, parameters), outer, inner, gate) in enumerate(switches.bank_switches(devices)):
+        volts = 0.0 if "vss" in (outer, inner) else level
+        drain, _, source, _ = nets
+        ends = [f"a{index}" if net == outer else f"b{index}" for net in (drain, source)]
+        lines += [f"va{index} a{index} 0 dc {volts:.6g} ac 1", f"vb{index} b{index} 0 dc {volts:.6g} ac 0",
+                  f"xs{index} {ends[0]} gate {ends[1]} 0 {kind} {' '.join(parameters)}"]
+        for run, current in (("conductance", f"-i(va{index})"), ("opened", f"-i(va{index})"),
+                             ("closed", f"-i(va{index}) - i(vb{index})")):
+            runs[run] += [f"let y_re = real({current})", f"let y_im = imag({current})",
+                          f"echo {run}_{index} = $&y_re $&y_im"]
+        if inner != "vss":
+            runs["together"].append(f"alter @vb{index}[acmag] = 1")
+            runs["apart"].append(f"alter @vb{index}[acmag] = 0")
+        found.append((outer, inner, gate))
+    deck = SWITCHES.format(header=header, devices="\n".join(lines), frequency=SWITCH_HZ,
+                           **{run: "\n".join(text) for run, text in runs.items()})
+    return deck, found
+
+
+def switch_table(text, found):
+    """The model's switch entries from the switches deck's printout."""
+    values = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 4 and words[1] == "=" and words[0].startswith(("conductance_", "closed_", "opened_")):
+            values[words[0]] = complex(float(words[2]), float(words[3]))
+    omega = 2 * np.pi * SWITCH_HZ
+    table = []
+    for index, (outer, inner, gate) in enumerate(found):
+        runs = [values.get(f"{run}_{index}") for run in ("conductance", "closed", "opened")]
+        if any(value is None for value in runs):
+            raise ngspice.SimulationError(f"the switches deck printed no admittance of switch {index}")
+        conductance, closed, opened = runs
+        if not conductance.real > 0:
+            raise ngspice.SimulationError(f"switch {index} between {outer} and {inner} does not conduct")
+        table.append({"ends": [outer, inner], "gate": gate, "g_on": conductance.real,
+                      "c_on": closed.imag / omega, "c_off": opened.imag / omega})
+    return table
 
 
 def dac_deck(header, netlist, supply):
@@ -182,7 +266,7 @@ def main():
     probed.write_text(probed_netlist(netlist_text))
     text = ngspice.run(blocks_deck(header, probed, code), folder, "blocks")
     found = ngspice.figures(text)
-    for name in GAIN_FIGURES:
+    for name in GAIN_FIGURES + WIDE_FIGURES:
         if name not in found:
             raise ngspice.SimulationError(f"the blocks deck printed no {name}")
     mims = {}
@@ -194,11 +278,19 @@ def main():
     names = ["amp_re", "amp_im", "ya_re", "ya_im", "yb_re", "y3_re", "y3_im", "yf_re", "yf_im"]
     frequency, columns = read_wrdata(folder / "amplifier.txt", len(names))
     table = {name: list(map(float, column)) for name, column in zip(names, columns)}
+    wide_names = ["amp_re", "amp_im", "y3_re", "y3_im", "yf_re", "yf_im"]
+    wide_frequency, columns = read_wrdata(folder / "amplifier_wide.txt", len(wide_names))
+    wide_table = {name: list(map(float, column)) for name, column in zip(wide_names, columns)}
 
     # Unit resistor as a pi: series from the far end's current, body from the rest
     series = table["yb_re"][0]
     body_index = int(np.argmin(np.abs(frequency - 100e3)))
     body = 2 * table["ya_im"][body_index] / (2 * np.pi * frequency[body_index])
+
+    # switches at the nodes' level, the DAC's 17.5 uA in R1
+    devices = switches.flatten(netlist_text)
+    deck, found_switches = switch_deck(header, devices, 17.5e-6 / series)
+    switch_entries = switch_table(ngspice.run(deck, folder, "switches"), found_switches)
 
     dac_text = ngspice.run(dac_deck(header, netlist, supply), folder, "dac")
 
@@ -209,12 +301,17 @@ def main():
         "resistor":   {"r_ohm": 1 / series, "c_body_f": body},
         "mim":        mims,
         "strays":     model.parse_strays(netlist_text),
+        "switches":   switch_entries,
         "amplifier":  {"frequency_hz": frequency.tolist(), "real": table["amp_re"], "imag": table["amp_im"],
                        "n3_real": table["y3_re"], "n3_imag": table["y3_im"],
                        "fb_real": table["yf_re"], "fb_imag": table["yf_im"]},
+        "amplifier_wide": {"frequency_hz": wide_frequency.tolist(), "real": wide_table["amp_re"],
+                           "imag": wide_table["amp_im"], "n3_real": wide_table["y3_re"],
+                           "n3_imag": wide_table["y3_im"], "fb_real": wide_table["yf_re"],
+                           "fb_imag": wide_table["yf_im"]},
         "trim_code":  code,
         "dac":        {"codes": DAC_CODES, "volts": dac_levels(dac_text, supply)},
-        "transistor": {name: found[name] for name in GAIN_FIGURES},
+        "transistor": {name: found[name] for name in GAIN_FIGURES + WIDE_FIGURES},
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 
@@ -222,6 +319,8 @@ def main():
     parameters = model.load_parameters(folder / "model_parameters.json")
     predicted = model.model_code(parameters)
     figures = model.gain_figures(parameters, predicted)
+    wide = model.gain_figures(parameters, predicted, wide=True)
+    shares = model.wide_shares(parameters, predicted)
     levels = model.dac_levels(parameters)
     sfdr = model.tone_sfdr(parameters, predicted, levels)
 
@@ -232,6 +331,13 @@ def main():
     print(f"model_gain_75k_rel_db = {figures['gain_75k_rel_db']:.4f}")
     print(f"model_atten_300k_db = {figures['atten_300k_db']:.4f}")
     print(f"gain_75k_error_db = {abs(figures['gain_75k_rel_db'] - found['gain_75k_rel_db']):.4f}")
+    print(f"wide_gain_300k_rel_db = {found['wide_gain_300k_rel_db']:.4f}")
+    print(f"model_wide_gain_40k_db = {wide['wide_gain_40k_db']:.4f}")
+    print(f"model_wide_gain_300k_rel_db = {wide['wide_gain_300k_rel_db']:.4f}")
+    print(f"model_wide_atten_1200k_db = {wide['wide_atten_1200k_db']:.4f}")
+    print(f"gain_300k_error_db = {abs(wide['wide_gain_300k_rel_db'] - found['wide_gain_300k_rel_db']):.4f}")
+    for part, share in shares.items():
+        print(f"wide_share_{part}_db = {share:.4f}")
     print(f"sfdr_dbc = {sfdr:.2f}")
 
 

@@ -16,8 +16,9 @@ vclk   clk_src   0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 * Power-down for 8 us with the clock running, then the tone
 vpd    pd_src    0 pwl(0 {vdd} 8.1u {vdd} 8.102u 0)
 
-* Trim code 12 on the pins
+* Trim code 12 on the pins, narrow mode
 vbyp   byp_src   0 {vdd}
+vwide  wide_src  0 0
 vtrim4 trim_src4 0 0
 vtrim3 trim_src3 0 {vdd}
 vtrim2 trim_src2 0 {vdd}

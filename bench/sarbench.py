@@ -9,7 +9,7 @@ import icarus  # noqa: E402
 
 BENCH   = Path(__file__).resolve().parent / "sar" / "sar_tb.sv"
 TOP     = "sar_tb"
-FIGURES = ["failures", "cases", "threshold_draws"]
+FIGURES = ["failures", "cases", "runs", "threshold_draws"]
 
 
 def combine(results):
@@ -17,6 +17,7 @@ def combine(results):
     figures = {f"failures_{name}": found["failures"] for name, found in results.items()}
     figures["failures"]        = sum(found["failures"] for found in results.values())
     figures["cases"]           = min(found["cases"] for found in results.values())
+    figures["runs"]            = min(found["runs"] for found in results.values())
     figures["threshold_draws"] = min(found["threshold_draws"] for found in results.values())
     return figures
 

@@ -1,8 +1,10 @@
 # ==============================================================================
-# tone.py  20 kHz tone streamed through the whole circuit
+# tone.py  Tone streamed through the whole circuit in either passband
 # ==============================================================================
 """The tone in two runs: the analog path settles into the tone, then the
-whole circuit takes over from its state.
+whole circuit takes over from its state. The narrow passband takes a 20 kHz
+tone, and with --wide the 300 kHz passband takes an 80 kHz one, whose
+record is a quarter as long because every time constant is.
 
 The first run holds the bias, DAC core and filter core alone, with the
 decoder's inputs driven as the register drives them. It has no flop, so it
@@ -27,20 +29,34 @@ from cirta.measure import code_fundamental, harmonics, read_final_voltages, read
 from cirta.search import KIT_CELLS, response_code, run_bench  # noqa: E402
 from cirta.stimulus import CLOCK_HZ, bit_sources, tone_codes  # noqa: E402
 
-TONE_HZ    = 20e3
 PEDESTAL   = 170
 TRIM_BITS  = 5
 PERIOD     = 1 / CLOCK_HZ
-# The filter's slowest modes decay with about 6.8 us, so at the hand-over,
-# 52.25 us into the tone, its start-up has fallen by some 67 dB (7.7 time
-# constants). The hand-over falls mid-period, between the register's edges,
-# and 3.75 us before the analysed period, so that what the first run does
-# not share with the whole circuit (the register's own edges) has died away.
-HANDOVER_S = 104.5 * PERIOD
-START_S    = 112 * PERIOD
-PERIOD_S   = 1 / TONE_HZ
-STOP_S     = START_S + PERIOD_S
 REGISTER_S = 0.3e-9
+
+
+class Mode:
+    """Tone and record of one passband, in clock periods.
+
+    The narrow filter's slowest modes decay with about 6.8 us, so at the
+    hand-over, 52.25 us into the tone, its start-up has fallen by some 67 dB
+    (7.7 time constants). The hand-over falls mid-period, between the
+    register's edges, and 3.75 us before the analysed period, so that what
+    the first run does not share with the whole circuit (the register's own
+    edges) has died away. The wide filter's modes decay four times faster,
+    so its hand-over comes after 8.1 of its time constants and its lead is
+    1.25 us.
+    """
+
+    def __init__(self, wide):
+        self.wide = wide
+        self.tone_hz = 80e3 if wide else 20e3
+        self.handover_s = (27.5 if wide else 104.5) * PERIOD
+        self.start_s = (30 if wide else 112) * PERIOD
+        self.period_s = 1 / self.tone_hz
+        self.stop_s = self.start_s + self.period_s
+        self.gain_name = f"gain_{self.tone_hz / 1e3:g}k_db"
+
 
 # code bits on the DAC core's inputs, least significant first
 DAC_INPUTS = ["b0", "b1", "b2", "b3", "m0", "m1", "m2", "m3"]
@@ -52,7 +68,7 @@ INTERNAL = {"ibias_dac", "ibias_amp"}
 
 # cal_sar at the end of its sequence in bypass: search over, ready, both
 # enables on, its own clock gated off
-LOGIC_DONE = {"state0": 0, "state1": 1, "phase0": 0, "phase1": 0, "phase2": 0,
+LOGIC_DONE = {"wide_mode": 0, "state0": 0, "state1": 1, "phase0": 0, "phase1": 0, "phase2": 0,
               "bit_index0": 0, "bit_index1": 0, "bit_index2": 0,
               "trim_rep0": 0, "trim_rep1": 0, "trim_rep2": 0, "trim_rep3": 0, "trim_rep4": 0,
               "rep_reset": 1, "cmp_clk": 0, "rep_off": 1, "ready": 1, "amp_enable": 1, "dac_filter": 1,
@@ -74,7 +90,7 @@ write tone_start.raw
 """
 
 CIRCUIT = """\
-* tone  20 kHz tone streamed from codes through the whole circuit
+* tone  {tone_khz:g} kHz tone streamed from codes through the whole circuit
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/cirta.spice"
@@ -89,27 +105,31 @@ CIRCUIT = """\
 vclk   clk_src   0 pulse(0 {{vdd}} 0.25u 1n 1n 249n 500n)
 vpd    pd_src    0 0
 
-* Search bypassed, its code on the trim pins
+* Search bypassed, its code on the trim pins, the mode on its pin
 {trim}
 * Tone codes from the hand-over on
 {codes}
 * State at the hand-over
 {state}
 .control
-save v(out) v(vdac)
+save v(out) v(vdac) v(vdd) vdd#branch
 tran 100n {stop} {record}
 rusage all
+let supply_power = -v(vdd) * i(vdd)
+meas tran active_power avg supply_power from={start} to={stop}
+let active_mw = active_power * 1e3
+print active_mw
 wrdata tone.txt v(out) v(vdac)
 .endc
 .end
 """
 
 
-def trim_sources(code, level="{vdd}", node="trim_src"):
-    """DC sources for the bypass and trim pins of the fixture."""
+def trim_sources(code, level="{vdd}", node="trim_src", wide=False):
+    """DC sources for the bypass, wide and trim pins of the fixture."""
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
-    lines = [f"vbyp   byp_src   0 {level}"]
+    lines = [f"vbyp   byp_src   0 {level}", f"vwide  wide_src  0 {level if wide else 0}"]
     lines += [f"vtrim{bit} {node}{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(TRIM_BITS - 1, -1, -1)]
     return "\n".join(lines) + "\n"
 
@@ -130,23 +150,25 @@ def analog_state(found):
     return lines
 
 
-def flop_state(netlist, code, vdd):
-    """.ic lines of the register holding code and of the logic at the end of its sequence."""
+def flop_state(netlist, code, vdd, wide=False):
+    """.ic lines of the register holding code and of the logic at the end of its sequence in a mode."""
     register = {name: code >> bit & 1 for bit, name in enumerate(DAC_INPUTS)}
+    logic = LOGIC_DONE | {"wide_mode": int(wide)}
     return (ngspice.flop_nodesets(netlist, "dac_register", "xdut.xregister", register, vdd, card=".ic",
                                   schematic=ROOT / "spice/dac_register.spice", library=KIT_CELLS)
-            + ngspice.flop_nodesets(netlist, "cal_sar", "xdut.xsar", LOGIC_DONE, vdd, card=".ic"))
+            + ngspice.flop_nodesets(netlist, "cal_sar", "xdut.xsar", logic, vdd, card=".ic"))
 
 
 def main():
+    mode = Mode(wide="--wide" in sys.argv[1:])
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     trim = response_code(folder, header, netlist)
 
-    samples = int(round(STOP_S / PERIOD)) + 2
-    codes = tone_codes(samples, TONE_HZ)
-    first = int(round(HANDOVER_S / PERIOD - 0.5))
+    samples = int(round(mode.stop_s / PERIOD)) + 2
+    codes = tone_codes(samples, mode.tone_hz)
+    first = int(round(mode.handover_s / PERIOD - 0.5))
 
     # analog path into the tone, code n on the decoder from (n + 1) T
     # the decoder's inputs switch as the register's outputs do, through kit
@@ -155,45 +177,51 @@ def main():
                      f"xdec{bit} dec_in{bit} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1\n"
                      for bit, name in enumerate(DAC_INPUTS))
     inputs += bit_sources(codes[:first + 1], first_code=int(codes[0]), node="dec_src", delay_s=PERIOD + REGISTER_S)
-    deck = START.format(header=header, netlist=netlist, cells="", path=analog_path.netlist(0, trim, inputs),
-                        handover=f"{HANDOVER_S:.9g}", keep=f"{HANDOVER_S - 0.2e-6:.9g}")
+    deck = START.format(header=header, netlist=netlist, cells="",
+                        path=analog_path.netlist(0, trim, inputs, wide=mode.wide),
+                        handover=f"{mode.handover_s:.9g}", keep=f"{mode.handover_s - 0.2e-6:.9g}")
     deck = deck.replace(".control", ngspice.kit_cells(deck, netlist, KIT_CELLS) + ".control", 1)
     ngspice.run(deck, folder, "tone_start", minutes=10)
     state = analog_state(read_final_voltages(folder / "tone_start.raw"))
-    state += flop_state(netlist, int(codes[first - 1]), vdd).strip().split("\n")
+    state += flop_state(netlist, int(codes[first - 1]), vdd, mode.wide).strip().split("\n")
 
     # whole circuit from the hand-over, code n + first presented from n T
-    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, trim=trim_sources(trim),
+    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, tone_khz=mode.tone_hz / 1e3,
+                          trim=trim_sources(trim, wide=mode.wide),
                           codes=bit_sources(codes[first:], first_code=int(codes[first]), delay_s=0.0),
-                          state="\n".join(state), record=f"{START_S - HANDOVER_S - 1e-6:.6g}",
-                          stop=f"{STOP_S - HANDOVER_S:.6g}")
+                          state="\n".join(state), record=f"{mode.start_s - mode.handover_s - 1e-6:.6g}",
+                          start=f"{mode.start_s - mode.handover_s:.6g}",
+                          stop=f"{mode.stop_s - mode.handover_s:.6g}")
     fixture = (ROOT / "bench/fixture.spice").read_text()
     deck = deck.replace(".control", ngspice.kit_cells(fixture, netlist, KIT_CELLS) + ".control", 1)
-    ngspice.run(deck, folder, "tone", minutes=30)
+    found = ngspice.figures(ngspice.run(deck, folder, "tone", minutes=30))
+    if "active_mw" not in found:
+        raise ngspice.SimulationError("the tone deck printed no active_mw")
     time, (out, vdac) = read_wrdata(folder / "tone.txt", 2)
-    time = time + HANDOVER_S
+    time = time + mode.handover_s
 
     # The source voltage of one LSB is the DC current of one unit times R1,
     # which the mean of v(vdac) gives, because no DC current flows into the
     # filter.
-    output = harmonics(time, out, TONE_HZ, START_S, 1)
-    node = harmonics(time, vdac, TONE_HZ, START_S, 1)
-    window = (time >= START_S) & (time <= STOP_S)
-    begin = int(round(START_S * CLOCK_HZ))
-    period = codes[begin:begin + int(round(PERIOD_S * CLOCK_HZ))].astype(float)
+    output = harmonics(time, out, mode.tone_hz, mode.start_s, 1)
+    node = harmonics(time, vdac, mode.tone_hz, mode.start_s, 1)
+    window = (time >= mode.start_s) & (time <= mode.stop_s)
+    begin = int(round(mode.start_s * CLOCK_HZ))
+    period = codes[begin:begin + int(round(mode.period_s * CLOCK_HZ))].astype(float)
     lsb_source = float(np.mean(vdac[window])) / (PEDESTAL + float(np.mean(period)))
-    code_amplitude = code_fundamental(period, TONE_HZ, CLOCK_HZ)
+    code_amplitude = code_fundamental(period, mode.tone_hz, CLOCK_HZ)
 
     print(f"trim_code = {trim}")
     print(f"thd_db = {thd_db(output):.3f}")
     print(f"vdac_thd_db = {thd_db(node):.3f}")
-    print(f"gain_20k_db = {20 * np.log10(output[0] / (code_amplitude * lsb_source)):.3f}")
+    print(f"{mode.gain_name} = {20 * np.log10(output[0] / (code_amplitude * lsb_source)):.3f}")
     print(f"fundamental_mv = {output[0] * 1e3:.3f}")
     for order in range(2, len(output) + 1):
         print(f"h{order}_dbc = {20 * np.log10(output[order - 1] / output[0]):.2f}")
         print(f"vdac_h{order}_dbc = {20 * np.log10(node[order - 1] / node[0]):.2f}")
     print(f"period_drift_db = {20 * np.log10(abs(out[window][-1] - out[window][0]) / output[0] + 1e-12):.1f}")
+    print(f"active_mw = {found['active_mw']:.4f}")
 
 
 if __name__ == "__main__":
-    run_bench("tone", main)
+    run_bench("wide_tone" if "--wide" in sys.argv[1:] else "tone", main)

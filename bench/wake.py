@@ -18,6 +18,8 @@ breakpoints nor the tight tolerance of the whole circuit.
 WAKE_RELEASE_NS moves the release instant within the clock period, and
 WAKE_SEARCH_ONLY=1 stops the run once the search is over, without the
 settling figures, for the sweep of the release instant (make release-sweep).
+WAKE_WIDE=1 holds the wide pin high, so the IP wakes into the 300 kHz
+passband (make wake-wide).
 """
 
 import os
@@ -40,6 +42,7 @@ EDGE_S       = 2.0e-6
 RELEASE_NS   = float(os.environ.get("WAKE_RELEASE_NS", "130"))
 RELEASE_S    = EDGE_S + RELEASE_NS * 1e-9
 SEARCH_ONLY  = os.environ.get("WAKE_SEARCH_ONLY", "0") == "1"
+WIDE         = os.environ.get("WAKE_WIDE", "0") == "1"
 STOP_S       = RELEASE_S + (24e-6 if SEARCH_ONLY else 70e-6)
 # The hand-over falls between clock edges, 22 us after the release, 3 us
 # after ready rises and the logic's clock stops.
@@ -55,6 +58,8 @@ BETWEEN      = {"vdac": "vdac", "out": "out", "iref": "iref",
 # the logic's enables, which the analog path holds high after the hand-over,
 # so the whole circuit must have raised them by then
 ENABLES      = ["xdut.amp_enable", "xdut.dac_filter"]
+# the mode lines, which the analog path holds as the mode sets them
+MODE_LINES   = {"xdut.narrow": 0, "xdut.wide_bias": 1}
 STATE_LINE   = re.compile(r"(?m)^v\(([^)\s]+)\)\[k\]\s*=\s*([-+0-9.eE]+)\s*$")
 
 CIRCUIT = """\
@@ -125,8 +130,8 @@ def main():
     expected = response_code(folder, header, netlist)
 
     nodes = {} if SEARCH_ONLY else state_nodes(netlist)
-    printed = [] if SEARCH_ONLY else [*nodes, *ENABLES]
-    sources = static_sources(CODE, 0, bypass=False, level="{vdd}")
+    printed = [] if SEARCH_ONLY else [*nodes, *ENABLES, *MODE_LINES]
+    sources = static_sources(CODE, 0, bypass=False, level="{vdd}", wide=WIDE)
     deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, sources=sources, release=f"{RELEASE_S:.6g}",
                           release_end=f"{RELEASE_S + 2e-9:.6g}",
                           stop=f"{(STOP_S if SEARCH_ONLY else HANDOVER_S):.6g}",
@@ -145,6 +150,7 @@ def main():
     print(f"trim_error_codes = {abs(code - expected)}")
     print(f"ready_end = {int(ready_at_end)}")
     print(f"release_ns = {RELEASE_NS:.3f}")
+    print(f"wide = {int(WIDE)}")
 
     early = (time >= RELEASE_S) & (time <= RELEASE_S + SPIKE_S)
     peak = int(np.argmax(np.where(early, out, -np.inf)))
@@ -165,8 +171,11 @@ def main():
         raise ngspice.SimulationError(f"the first run printed no state of {len(missing)} nodes, {missing[0]} first")
     if low := [node for node in ENABLES if found[node] < threshold]:
         raise ngspice.SimulationError(f"{', '.join(low)} still low at the hand-over, which the analog path would hide")
+    if wrong := [node for node, wide_level in MODE_LINES.items()
+                 if (found[node] > threshold) != bool(wide_level if WIDE else 1 - wide_level)]:
+        raise ngspice.SimulationError(f"{', '.join(wrong)} off the {'wide' if WIDE else 'narrow'} mode at the hand-over")
     state = "\n".join(f".ic v({alone})={found[whole]:.12g}" for whole, alone in nodes.items())
-    rest_netlist = analog_path.netlist(CODE, code)
+    rest_netlist = analog_path.netlist(CODE, code, wide=WIDE)
     deck = REST.format(code=CODE, trim=code, header=header, netlist=netlist, path=rest_netlist, state=state,
                        cells=ngspice.kit_cells(Path(netlist).read_text(errors="replace"), netlist, KIT_CELLS),
                        stop=f"{STOP_S - HANDOVER_S:.6g}")

@@ -10,6 +10,7 @@ core and the amplifier's loaded gain A(jw) measured in place.
 
 import json
 import math
+import re
 from pathlib import Path
 
 import control
@@ -22,16 +23,25 @@ BITS      = 8
 # ------------------------------------------------------------------------------
 # Design of the filter core
 # ------------------------------------------------------------------------------
-# Each capacitor is a fixed array of equal MIM units, one trim unit and a
-# binary bank of the same unit. The C2 bank switches sit on its n2 side.
+# Each capacitor is a quarter section, the wide mode's capacitor, and a
+# three-quarter section that a node-side switch adds in the narrow mode. Each
+# is a fixed array of equal MIM units with one trim unit, beside a binary
+# bank split the same way: bit k holds 2^k units in its quarter section and
+# 3 x 2^k in its three-quarter section. The quarter bank of C1 and C3 is
+# switched at its bottom plates, that of C2 on its n2 side.
 CAPACITORS = {
-    "c1": {"top": "n1", "bottom": "vss",  "unit": 28.29, "fixed": 91, "trim": 13.61,
-           "bits": [3, 6, 12, 24, 48], "floating": "bottom", "bank": "xb1_b"},
-    "c2": {"top": "n2", "bottom": "out",  "unit": 25.06, "fixed": 30, "trim": 20.85,
-           "bits": [1, 2, 4, 8, 16], "floating": "top", "bank": "xb2_t"},
-    "c3": {"top": "n3", "bottom": "vss",  "unit": 20.46, "fixed": 29, "trim": 17.70,
-           "bits": [1, 2, 4, 8, 16], "floating": "bottom", "bank": "xb3_b"},
+    "c1": {"top": "n1", "bottom": "vss", "unit": 24.48, "quarter": 29, "quarter_trim": 16.19,
+           "three": 91, "three_trim": 2.0, "section": "s1", "bank": "xb1_b", "sections": "xb1_s",
+           "floating": "bottom"},
+    "c2": {"top": "n2", "bottom": "out", "unit": 12.46, "quarter": 27, "quarter_trim": 10.39,
+           "three": 87, "three_trim": 12.3, "section": "s2", "bank": "xb2_t", "sections": "xb2_s",
+           "floating": "top"},
+    "c3": {"top": "n3", "bottom": "vss", "unit": 10.16, "quarter": 24, "quarter_trim": 9.93,
+           "three": 86, "three_trim": 8.93, "section": "s3", "bank": "xb3_b", "sections": "xb3_s",
+           "floating": "bottom"},
 }
+QUARTER_BITS = [1, 2, 4, 8, 16]
+THREE_BITS   = [3, 6, 12, 24, 48]
 
 # name: (node a, node b, units in parallel)
 RESISTORS = {
@@ -56,6 +66,16 @@ NET_ALIASES = {"outs": "out", "outf": "out",
 # The pair's tail follows its gates in the closed loop, so strays to it
 # carry no current and are left out
 BOOTSTRAPPED = {"xamp_tail"}
+
+# Elements that the replica does not track, each of which can be left out
+# to show its share of an error: the amplifier's finite gain and lag, its
+# input admittances, the switches' junctions and the switches themselves
+PARTS = ("amplifier", "inputs", "junctions", "switches")
+
+# The in-place gain holds the amplifier's common-mode response too, because
+# n3 and fb swing together, so at low frequency it can even come out
+# negative. Left out, the amplifier is this large instead.
+IDEAL_GAIN = 1e9
 
 # ------------------------------------------------------------------------------
 # Design of the replica and its search
@@ -96,17 +116,20 @@ def gain_db(system, frequency_hz):
 # Parameters from the block simulations
 # ==============================================================================
 REQUIRED = {
-    "corner":     str,
-    "vdd":        float,
-    "temp":       float,
-    "resistor":   dict,
-    "mim":        dict,
-    "strays":     list,
-    "amplifier":  dict,
-    "trim_code":  int,
-    "dac":        dict,
-    "transistor": dict,
+    "corner":         str,
+    "vdd":            float,
+    "temp":           float,
+    "resistor":       dict,
+    "mim":            dict,
+    "strays":         list,
+    "switches":       list,
+    "amplifier":      dict,
+    "amplifier_wide": dict,
+    "trim_code":      int,
+    "dac":            dict,
+    "transistor":     dict,
 }
+SWITCH_KEYS = ["g_on", "c_on", "c_off"]
 
 
 AMPLIFIER_COLUMNS = ["frequency_hz", "real", "imag", "n3_real", "n3_imag", "fb_real", "fb_imag"]
@@ -135,17 +158,23 @@ def load_parameters(path):
     if found["resistor"]["r_ohm"] <= 0:
         raise ModelError(f"{path}: the resistor unit is not positive")
     check_numbers(found["mim"], [size_key(size) for size in mim_sizes()], path)
-    check_numbers(found["transistor"], ["gain_10k_db", "gain_75k_rel_db"], path)
-    lengths = set()
-    for key in AMPLIFIER_COLUMNS:
-        column = found["amplifier"].get(key)
-        if not isinstance(column, list) or not column:
-            raise ModelError(f"{path}: amplifier.{key} is missing")
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in column):
-            raise ModelError(f"{path}: amplifier.{key} holds a value that is not a number")
-        lengths.add(len(column))
-    if len(lengths) != 1:
-        raise ModelError(f"{path}: the amplifier's columns differ in length")
+    check_numbers(found["transistor"], ["gain_10k_db", "gain_75k_rel_db", "wide_gain_300k_rel_db"], path)
+    for table in ("amplifier", "amplifier_wide"):
+        lengths = set()
+        for key in AMPLIFIER_COLUMNS:
+            column = found[table].get(key)
+            if not isinstance(column, list) or not column:
+                raise ModelError(f"{path}: {table}.{key} is missing")
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in column):
+                raise ModelError(f"{path}: {table}.{key} holds a value that is not a number")
+            lengths.add(len(column))
+        if len(lengths) != 1:
+            raise ModelError(f"{path}: the columns of {table} differ in length")
+    for switch in found["switches"]:
+        if not (isinstance(switch, dict) and isinstance(switch.get("ends"), list) and len(switch["ends"]) == 2
+                and isinstance(switch.get("gate"), str)):
+            raise ModelError(f"{path}: garbled switch {switch!r}")
+        check_numbers(switch, SWITCH_KEYS, path)
     for key in ["codes", "volts"]:
         if not isinstance(found["dac"].get(key), list) or not found["dac"][key]:
             raise ModelError(f"{path}: dac.{key} is missing")
@@ -214,7 +243,7 @@ class Network:
 
 def mim_sizes():
     """Side lengths in um of every MIM unit that the model uses."""
-    sizes = {float(size) for design in CAPACITORS.values() for size in (design["unit"], design["trim"])}
+    sizes = {float(design[key]) for design in CAPACITORS.values() for key in ("unit", "quarter_trim", "three_trim")}
     return sorted(sizes | {float(size) for size in REPLICA["fixed"] + [REPLICA["bank_unit"]]})
 
 
@@ -226,26 +255,57 @@ def mim(parameters, size):
     return parameters["mim"][size_key(size)]
 
 
+def section_nets():
+    """Every bank and section net of the core, which the network keeps as a node whatever its switch does."""
+    nets = []
+    for design in CAPACITORS.values():
+        nets += [design["section"]] + [f"{design[kind]}{bit}" for kind in ("bank", "sections") for bit in range(TRIM_BITS)]
+    return nets
+
+
 def stray_node(net):
-    """Signal node, bank node, ground (None) or left out (False) for an extracted net."""
+    """Signal node, bank or section node, ground (None) or left out (False) for an extracted net."""
     net = NET_ALIASES.get(net, net)
-    if net in SIGNAL_NODES:
+    if net in SIGNAL_NODES or net in section_nets():
         return net
     if net in BOOTSTRAPPED:
         return False
-    for design in CAPACITORS.values():
-        if net.startswith(design["bank"]):
-            return net
     return None
 
 
-def network(parameters, code, frequency_hz):
-    """Nodal matrix of the core at one frequency, with the amplifier's input and feedback nodes."""
+def switch_closed(gate, code, wide):
+    """Whether the logic closes a switch on this gate line at a code and mode."""
+    if gate == "narrow":
+        return not wide
+    match = re.fullmatch(r"trim(n?)([0-4])", gate)
+    if not match:
+        raise ModelError(f"a switch on the unknown gate line {gate}")
+    return bool(code >> int(match[2]) & 1) and not (wide and match[1])
+
+
+def capacitor_arrays(design):
+    """(top net, bottom net, units, trim size or None) of every array of one capacitor."""
+    top, bottom, floating = design["top"], design["bottom"], design["floating"]
+    arrays = [(top, bottom, design["quarter"], design["quarter_trim"]),
+              (design["section"], bottom, design["three"], design["three_trim"])]
+    for bit in range(TRIM_BITS):
+        bank = f"{design['bank']}{bit}"
+        arrays.append((top, bank, QUARTER_BITS[bit], None) if floating == "bottom" else
+                      (bank, bottom, QUARTER_BITS[bit], None))
+        arrays.append((f"{design['sections']}{bit}", bottom, THREE_BITS[bit], None))
+    return arrays
+
+
+def network(parameters, code, frequency_hz, wide=False, leave_out=()):
+    """Nodal matrix of the core at one frequency, with the amplifier's input and feedback nodes.
+
+    Every bank and section net is a node. A closed switch joins its ends by
+    its conductance and puts its own capacitance on its outer end, an open
+    one puts only its off capacitance there. leave_out names parts that the
+    replica does not track (PARTS), to show their share of an error.
+    """
     omega = 2 * np.pi * frequency_hz
-    off_banks = []
-    for design in CAPACITORS.values():
-        off_banks += [f"{design['bank']}{bit}" for bit in range(TRIM_BITS) if not code >> bit & 1]
-    net = Network(SIGNAL_NODES + off_banks, omega)
+    net = Network(SIGNAL_NODES + section_nets(), omega)
 
     unit = parameters["resistor"]
     for a, b, parallel in RESISTORS.values():
@@ -254,53 +314,64 @@ def network(parameters, code, frequency_hz):
         net.capacitor(b, "vss", parallel * unit["c_body_f"] / 2)
 
     for design in CAPACITORS.values():
-        fixed = design["fixed"] * mim(parameters, design["unit"]) + mim(parameters, design["trim"])
-        net.capacitor(design["top"], design["bottom"], fixed)
-        for bit, count in enumerate(design["bits"]):
-            bit_capacitance = count * mim(parameters, design["unit"])
-            if code >> bit & 1:
-                net.capacitor(design["top"], design["bottom"], bit_capacitance)
-            elif design["floating"] == "bottom":
-                net.capacitor(design["top"], f"{design['bank']}{bit}", bit_capacitance)
-            else:
-                net.capacitor(f"{design['bank']}{bit}", design["bottom"], bit_capacitance)
+        for top, bottom, count, trim in capacitor_arrays(design):
+            farads = count * mim(parameters, design["unit"]) + (mim(parameters, trim) if trim else 0.0)
+            net.capacitor(top, bottom, farads)
 
-    # A bank node whose switch is on is ground
+    # a switch left out is an ideal one: closed it joins its ends, open it is nothing
+    for switch in parameters["switches"]:
+        a, b = switch["ends"]
+        closed = switch_closed(switch["gate"], code, wide)
+        outer = a if a != "vss" else b
+        if "switches" in leave_out:
+            if closed:
+                net.add(a, b, 1e6)
+            continue
+        if closed:
+            net.add(a, b, switch["g_on"])
+        if "junctions" not in leave_out:
+            net.capacitor(outer, "vss", switch["c_on"] if closed else switch["c_off"])
+
     for a, b, farads in parameters["strays"]:
         node_a, node_b = stray_node(a), stray_node(b)
         if node_a is False or node_b is False:
             continue
-        node_a = node_a if node_a in net.index else "vss"
-        node_b = node_b if node_b in net.index else "vss"
+        node_a = node_a or "vss"
+        node_b = node_b or "vss"
         if node_a != node_b:
             net.capacitor(node_a, node_b, farads)
 
     net.capacitor("n1", "vss", DAC_CAPACITANCE)
-    for node in ("n3", "fb"):
-        net.add(node, "vss", input_admittance(parameters, node, frequency_hz))
+    if "inputs" not in leave_out:
+        for node in ("n3", "fb"):
+            net.add(node, "vss", input_admittance(parameters, node, frequency_hz, wide))
     return net
 
 
-def amplifier_gain(parameters, frequency_hz):
+def amplifier_table(wide):
+    return "amplifier_wide" if wide else "amplifier"
+
+
+def amplifier_gain(parameters, frequency_hz, wide=False):
     """Loaded open-loop gain measured in place, in log magnitude and phase over log frequency."""
-    frequency, gain = amplifier_column(parameters, "real", "imag", frequency_hz)
+    frequency, gain = amplifier_column(parameters, "real", "imag", frequency_hz, wide)
     log_f = np.log(frequency)
     magnitude = np.interp(np.log(frequency_hz), log_f, np.log(np.abs(gain)))
     phase = np.interp(np.log(frequency_hz), log_f, np.unwrap(np.angle(gain)))
     return np.exp(magnitude + 1j * phase)
 
 
-def input_admittance(parameters, node, frequency_hz):
+def input_admittance(parameters, node, frequency_hz, wide=False):
     """Admittance into an amplifier input, as capacitance and conductance over log frequency."""
-    frequency, admittance = amplifier_column(parameters, f"{node}_real", f"{node}_imag", frequency_hz)
+    frequency, admittance = amplifier_column(parameters, f"{node}_real", f"{node}_imag", frequency_hz, wide)
     log_f, omega = np.log(frequency), 2 * np.pi * frequency
     conductance = np.interp(np.log(frequency_hz), log_f, admittance.real)
     capacitance = np.interp(np.log(frequency_hz), log_f, admittance.imag / omega)
     return conductance + 2j * np.pi * frequency_hz * capacitance
 
 
-def amplifier_column(parameters, real, imag, frequency_hz):
-    table = parameters["amplifier"]
+def amplifier_column(parameters, real, imag, frequency_hz, wide=False):
+    table = parameters[amplifier_table(wide)]
     frequency = np.asarray(table["frequency_hz"], float)
     values = np.asarray(table[real], float) + 1j * np.asarray(table[imag], float)
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
@@ -310,10 +381,10 @@ def amplifier_column(parameters, real, imag, frequency_hz):
     return frequency, values
 
 
-def solve(parameters, code, frequency_hz, injections=(("n1", 1.0),), input_noise=0.0):
+def solve(parameters, code, frequency_hz, injections=(("n1", 1.0),), input_noise=0.0, wide=False, leave_out=()):
     """Node voltages for currents injected into nodes, with out = A (v(n3) - v(fb) + e)."""
-    net = network(parameters, code, frequency_hz)
-    gain = amplifier_gain(parameters, frequency_hz)
+    net = network(parameters, code, frequency_hz, wide, leave_out)
+    gain = IDEAL_GAIN if "amplifier" in leave_out else amplifier_gain(parameters, frequency_hz, wide)
     size = len(net.index)
     matrix = np.zeros((size + 1, size + 1), complex)
     matrix[:size, :size] = net.matrix
@@ -333,20 +404,32 @@ def solve(parameters, code, frequency_hz, injections=(("n1", 1.0),), input_noise
     return {node: voltages[position] for node, position in net.index.items()}
 
 
-def response(parameters, code, frequency_hz):
+def response(parameters, code, frequency_hz, wide=False, leave_out=()):
     """Output over the DAC's source voltage, which is the current times R1 at DC."""
     source = parameters["resistor"]["r_ohm"] / RESISTORS["r1"][2]
-    return solve(parameters, code, frequency_hz)["out"] / source
+    return solve(parameters, code, frequency_hz, wide=wide, leave_out=leave_out)["out"] / source
 
 
-def response_db(parameters, code, frequencies):
-    return np.array([20 * np.log10(abs(response(parameters, code, f))) for f in frequencies])
+def response_db(parameters, code, frequencies, wide=False, leave_out=()):
+    return np.array([20 * np.log10(abs(response(parameters, code, f, wide, leave_out))) for f in frequencies])
 
 
-def gain_figures(parameters, code):
-    gain_10k, gain_75k, gain_300k = response_db(parameters, code, [10e3, 75e3, 300e3])
+def gain_figures(parameters, code, wide=False, leave_out=()):
+    """The response bench's figures of one mode, under the same names."""
+    if wide:
+        gain_40k, gain_300k, gain_1200k = response_db(parameters, code, [40e3, 300e3, 1.2e6], True, leave_out)
+        return {"wide_gain_40k_db": gain_40k, "wide_gain_300k_rel_db": gain_300k - gain_40k,
+                "wide_atten_1200k_db": gain_40k - gain_1200k}
+    gain_10k, gain_75k, gain_300k = response_db(parameters, code, [10e3, 75e3, 300e3], False, leave_out)
     return {"gain_10k_db": gain_10k, "gain_75k_rel_db": gain_75k - gain_10k,
             "atten_300k_db": gain_10k - gain_300k}
+
+
+def wide_shares(parameters, code):
+    """{part: dB} of the wide 300 kHz gain that each untracked part moves, relative to 40 kHz."""
+    figure = "wide_gain_300k_rel_db"
+    whole = gain_figures(parameters, code, wide=True)[figure]
+    return {part: whole - gain_figures(parameters, code, wide=True, leave_out=(part,))[figure] for part in PARTS}
 
 
 # ==============================================================================

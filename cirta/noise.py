@@ -74,8 +74,8 @@ def core_groups(netlist_text, block="filter_core", instance="xcore"):
     An extracted netlist numbers its devices and names inner nodes by place,
     so they are grouped by what they connect: resistors on fb or outs form the
     feedback pair, resistors on the amplifier's own nets belong to it, every
-    other resistor to the ladder, MOS devices gated by a trim line to the
-    banks, and the rest to the amplifier.
+    other resistor to the ladder, MOS devices gated by a trim line or by
+    narrow to the banks, and the rest to the amplifier.
     """
     text = re.sub(r"\n\+", " ", netlist_text)
     match = re.search(rf"(?ims)^\.subckt\s+{block}\b[^\n]*\n(.*?)^\.ends", text)
@@ -93,7 +93,7 @@ def core_groups(netlist_text, block="filter_core", instance="xcore"):
             inside = any(net.startswith("xamp") for net in ends)
             group = "feedback" if ends & FEEDBACK_NETS else "amplifier" if inside else "ladder"
         elif "fet" in model:
-            group = "banks" if nets[1].startswith("trim") else "amplifier"
+            group = "banks" if nets[1].startswith("trim") or nets[1] == "narrow" else "amplifier"
         else:
             continue
         groups.append((group, rf"\.{instance}\.{re.escape(name)}\."))

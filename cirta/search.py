@@ -25,7 +25,8 @@ venf   en_core 0  {{vdd}}
 ibias  ibias   0  10u
 {trim}idac   0  n1  dc 17.5u ac 1
 cdac   n1 0   0.18p
-xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ibias pd_core en_core vdd 0 filter_core
+xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 fnarrow0 fnarrow1 fnarrow2 fnarrow3 fnarrow4 fnarrow
++      ibias pd_core en_core fwide vdd 0 filter_core
 cload  out 0  5p
 """
 
@@ -44,13 +45,43 @@ print gain_10k_db gain_75k_rel_db atten_300k_db
 """
 GAIN_FIGURES = ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]
 
+# The same core turned to the wide mode in place, so that one deck gives both
+# responses: the three-quarter sections open and the amplifier's bias rises.
+# Its passband is a quarter as long, so 40 kHz, 300 kHz and 1.2 MHz take the
+# places of 10, 75 and 300 kHz.
+WIDE_GAINS = """\
+let vsup = @vdd[dc]
+alter vfn0 dc = 0
+alter vfn1 dc = 0
+alter vfn2 dc = 0
+alter vfn3 dc = 0
+alter vfn4 dc = 0
+alter vfn  dc = 0
+alter vfw  dc = $&vsup
+ac dec 50 1 3meg
+let out_db    = db(v(out))
+let source_db = db(v(n1))
+meas ac wide_source_1 find source_db at=1
+meas ac out_40k       find out_db at=40e3
+meas ac out_300k      find out_db at=300e3
+meas ac out_1200k     find out_db at=1.2e6
+let wide_gain_40k_db      = out_40k - wide_source_1
+let wide_gain_300k_rel_db = out_300k - out_40k
+let wide_atten_1200k_db   = out_40k - out_1200k
+print wide_gain_40k_db wide_gain_300k_rel_db wide_atten_1200k_db
+"""
+WIDE_FIGURES = ["wide_gain_40k_db", "wide_gain_300k_rel_db", "wide_atten_1200k_db"]
 
-def core_fixture(code):
-    """Supplies, trim sources at code and the core loaded as in the circuit."""
+
+def core_fixture(code, wide=False):
+    """Supplies, trim and mode sources at code and the core loaded as in the circuit."""
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
-    trim = "".join(f"vft{bit}   ftrim{bit}  0  dc {'{vdd}' if code >> bit & 1 else '0'}\n"
-                   for bit in range(TRIM_BITS))
+    high = lambda on: "{vdd}" if on else "0"  # noqa: E731
+    trim = "".join(f"vft{bit}   ftrim{bit}  0  dc {high(code >> bit & 1)}\n" for bit in range(TRIM_BITS))
+    trim += "".join(f"vfn{bit}   fnarrow{bit} 0  dc {high(code >> bit & 1 and not wide)}\n"
+                    for bit in range(TRIM_BITS))
+    trim += f"vfn    fnarrow 0  dc {high(not wide)}\nvfw    fwide   0  dc {high(wide)}\n"
     return CORE_FIXTURE.format(trim=trim)
 
 

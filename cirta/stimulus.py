@@ -43,9 +43,9 @@ def bit_sources(codes, clock_hz=CLOCK_HZ, first_code=128, node="code_src", level
     return "\n".join(lines) + "\n"
 
 
-def static_sources(code, trim, bypass, level="{vdd}"):
-    """DC sources for the fixture's code, trim and bypass inputs."""
-    lines = [f"vbyp   byp_src   0 {level if bypass else 0}"]
+def static_sources(code, trim, bypass, level="{vdd}", wide=False):
+    """DC sources for the fixture's code, trim, bypass and wide inputs."""
+    lines = [f"vbyp   byp_src   0 {level if bypass else 0}", f"vwide  wide_src  0 {level if wide else 0}"]
     lines += [f"vtrim{bit} trim_src{bit} 0 {level if trim >> bit & 1 else 0}" for bit in range(4, -1, -1)]
     lines += [f"vcode{bit} code_src{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(BITS - 1, -1, -1)]
     return "\n".join(lines) + "\n"

@@ -301,11 +301,36 @@ The table lists every finding. Severity S is serious, M is minor.
        the replica does not track, and at ss, 1.62 V, 85 C the wide 300 kHz
        gain reaches -1.61 dB against -1.5 dB.
      - S
-     - Node-side switches for every three-quarter section, the amplifier's
-       bias raised in the wide mode, and a wide error budget (plan,
-       section 10).
-     - Not built: the wide passband is later work, with its rows and the
-       five crossings of its response.
+     - Every three-quarter section, fixed part and bank bit, hangs from its
+       node through a node-side NMOS switch (spice/trim_bank.spice and
+       spice/filter_core.spice), so an open section leaves only the
+       switch's own junction and overlap on the node. The quarter sections
+       are sized from the extraction in the wide mode at code 12 and the
+       three-quarter sections from the narrow mode, by a fit of the model
+       to the target response in each mode. The amplifier's bias is raised
+       in the wide mode (a second tail leg, an output leg and half of Cc).
+     - Rows wide_gain_300k and wide_atten_1200k at every CI corner on the
+       extracted core, wide_gain_300k_spread (30 samples at tt),
+       wide_model_agreement, whose model keeps the amplifier's input
+       admittance and each switch's junction as separate elements, and
+       switch_ron_c (Ron x C of every section within 10 ns). ``make
+       crossings`` runs the wide response at the five crossings, ss, 1.62 V,
+       85 C first (doc/crossings.rst).
+   * - R12-m
+     - Minor findings of the third review on the wide passband: the
+       amplifier's input capacitance spreads the wide gain by 0.32 dB over
+       the corners; switch resistance costs up to 0.27 dB; the zero-order
+       hold droops 0.32 dB at 300 kHz; the replica's bank step is smaller
+       than any wide-mode unit; open bottom plates would be driven below
+       vss when n1 falls.
+     - M
+     - The quarter sections absorb the systematic part at tt. The switches
+       are sized for Ron x C of at most 7.7 ns. Both sides of the wide
+       model row are taken from v(n1), without the hold. The replica keeps
+       its own 145 fF unit. Node-side switches leave no open bottom plate.
+     - The model testbench's shares of the wide 300 kHz gain (amplifier,
+       inputs, junctions, switches) at every corner (datasheet, section
+       7), row switch_ron_c, and row wide_model_agreement.
    * - R13
      - The CPU table summed to 100.5 against its own 100, and with the
        measured tone, wake and small testbenches it came to about 145, with

@@ -117,6 +117,26 @@ named. A limit that is still missed says so and stands in signoff/pending.
    block extracted, gives 0.104, 0.123 and 0.086 V at tt, ss_cold and
    ff_hot, 0.06 to 0.10 us after release.
 
+2.16 Amplifier lag of 3.1 degrees at 300 kHz in the wide mode
+   With every filter capacitor at a quarter of its value, the closed
+   amplifier's gain K = v(outf)/v(n3) lagged by 3.1 degrees at 300 kHz at
+   tt (schematic, code 12), which raises the 300 kHz gain by about 0.18 dB,
+   because the signed-off amplifier's unity-gain frequency is about
+   10 MHz (8.5 MHz at ff_hot). The wide mode now switches on a second tail
+   leg of 20 uA and an output leg of 80 uA and opens one of two equal
+   compensation branches, so Cc halves while the zero stays where it was.
+   The lag is 1.22 to 1.44 degrees at the CI corners and at most 1.71
+   degrees at the crossings (loop testbench, schematic), against about 1.7
+   degrees for 0.1 dB, with a phase margin of at least 62.9 degrees.
+
+2.17 Narrow-mode gain 0.3 dB low at ff_hot from the wide-mode pass switches
+   The wide-mode output leg takes its gate from g7 through a pass gate. With
+   switches of l = 0.15 um their leakage from vdd into g7 at ff_hot lifted
+   the output source's gate and cost 0.3 dB of amplifier gain at 1.3 V out
+   in the narrow mode. The two pass switches are l = 1 um, and the narrow
+   mode's loop figures are those of the signed-off amplifier within 0.05
+   degrees (loop testbench, schematic).
+
 3 Replica, comparator and bias
 ------------------------------
 
@@ -600,3 +620,10 @@ named. A limit that is still missed says so and stands in signoff/pending.
    times by hand. The flow now skips its own synthesis and places the
    netlist of make logic (SYNTH_NETLIST_FILES), which is also the netlist
    that the whole-circuit testbenches simulate.
+
+7.5 The mode flop's state not reachable by name in the logic's netlist
+   The whole-circuit tone sets every flop of cal_sar by the name of the net
+   that it drives. With wide_bias taken straight from the flop that holds
+   the mode, synthesis named the flop's output net wide_bias, and the tone
+   testbench could not find the flop wide_mode. The flop now drives
+   wide_bias through a kit buffer, so that its own net keeps its name.

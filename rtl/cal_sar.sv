@@ -5,9 +5,13 @@ module cal_sar (
     input  logic       clk,
     input  logic       pd,
     input  logic       cal_bypass,
+    input  logic       wide,
     input  logic [4:0] trim_in,
     input  logic       cmp_fast,
     output logic [4:0] trim_filter,
+    output logic [4:0] trim_narrow,
+    output logic       narrow,
+    output logic       wide_bias,
     output logic [4:0] trim_rep,
     output logic       rep_reset,
     output logic       cmp_clk,
@@ -46,6 +50,27 @@ module cal_sar (
     end
 
     // -------------------------------------------------------------------------
+    // Passband mode
+    // -------------------------------------------------------------------------
+    // wide is taken on the edge at which run_n rises and held until pd, so a
+    // change while the IP runs reaches no filter switch
+    logic wide_mode;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            wide_mode <= 1'b0;
+        else if (sync_first && !run_n)
+            wide_mode <= wide;
+    end
+
+    // An explicit buffer keeps the flop's own net named wide_mode in the
+    // netlist, where the whole-circuit benches set its state by name
+    sky130_fd_sc_hd__buf_1 bias_buffer (
+        .A(wide_mode),
+        .X(wide_bias)
+    );
+
+    // -------------------------------------------------------------------------
     // Clock gate
     // -------------------------------------------------------------------------
     // The kit's latch-based gate keeps the search clock still in power-down
@@ -75,6 +100,14 @@ module cal_sar (
     // The filter holds code 31 until ready, then takes the search's result,
     // or the pins in bypass, in one step
     assign trim_filter = !ready ? CODE_HOLD : cal_bypass ? trim_in : trim_rep;
+
+    // Three-quarter sections stay closed until ready, then open in the wide
+    // mode on the same step as the bank takes its code
+    logic sections_open;
+
+    assign sections_open = ready & wide_mode;
+    assign narrow        = ~sections_open;
+    assign trim_narrow   = sections_open ? 5'd0 : trim_filter;
 
     // In bypass, ready rises after the wait and the sequence then runs its
     // search periods with the replica off, so that the DAC's gate-line filter

@@ -36,12 +36,13 @@ def bench_module(name):
 
 def response(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        table = np.loadtxt(spec / "response" / corner / "response.txt")
-        axes.semilogx(table[:, 0], table[:, 1], label=corner)
-    axes.set(xlim=(1e3, 1e6), ylim=(-40, 10), xlabel="Frequency (Hz)", ylabel="Gain from v(n1) at 1 Hz (dB)")
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        for name, style, mode in (("response.txt", "-", "narrow"), ("wide_response.txt", "--", "wide")):
+            table = np.loadtxt(spec / "response" / corner / name)
+            axes.semilogx(table[:, 0], table[:, 1], style, color=colour, label=f"{corner}, {mode}")
+    axes.set(xlim=(1e3, 3e6), ylim=(-40, 10), xlabel="Frequency (Hz)", ylabel="Gain from v(n1) at 1 Hz (dB)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "response.png", dpi=100)
 
@@ -49,7 +50,7 @@ def response(spec, out):
 def tone(spec, out):
     # the whole circuit's record starts at the hand-over from the analog path
     time, (value, _) = read_wrdata(spec / "tone" / "tt" / "tone.txt", 2)
-    time = time + bench_module("tone").HANDOVER_S
+    time = time + bench_module("tone").Mode(wide=False).handover_s
     periods, points, start = 1, 2048, 56e-6
     if time[0] > start or time[-1] < start + periods / 20e3 * (1 - 1e-9):
         raise ValueError("the tone record does not cover its analysed period")

@@ -1,7 +1,8 @@
 * ==============================================================================
 * filter_core.spice  Third-order single-amplifier lowpass with trimmed capacitors
 * ==============================================================================
-.subckt filter_core n1 outf outs trim0 trim1 trim2 trim3 trim4 ibias pd amp_enable vdd vss
+.subckt filter_core n1 outf outs trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 narrow
++ ibias pd amp_enable wide_bias vdd vss
 
 * ------------------------------------------------------------------------------
 * Ladder resistors
@@ -16,32 +17,45 @@ xr3b  n23  n3   vss sky130_fd_pr__res_high_po_1p41 l=85.63
 * ------------------------------------------------------------------------------
 * Fixed capacitors
 * ------------------------------------------------------------------------------
-* Each fixed part is 72 % of its capacitor less the strays on its node at
-* code 12, taken from the extracted core, and is drawn in its bank's unit so
-* that the columns interleave, with one smaller trim unit for the remainder.
-* C1 gives 2.42 pF to wire and bank bottom plates and 0.18 pF to the DAC,
-* C2 gives 0.33 pF to wire across it, and C3 gives 0.74 pF to wire and bank
-* bottom plates and 0.31 pF to the amplifier input.
+* Each capacitor is a quarter section, the whole of the wide mode's filter,
+* and a three-quarter section that the narrow mode adds through a node-side
+* switch, both in the bank's unit with one smaller trim unit each, so that
+* the columns interleave. The quarter sections hold 72 % of a quarter of each
+* capacitor less the strays on its node in the wide mode at code 12, and the
+* three-quarter sections the rest of 72 % less the strays that the narrow
+* mode adds. The DAC's 0.18 pF lands on n1 and the amplifier's input on n3.
 * MIM units are capped at 30 um, so m with a matching mf makes up the array.
-xc1   n1   vss  sky130_fd_pr__cap_mim_m3_1 w=28.29 l=28.29 m=91 mf=91
-xc1t  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=13.61 l=13.61
-* top plate on n2, so the bottom plate's stray lands on out
-xc2   n2   outs sky130_fd_pr__cap_mim_m3_1 w=25.06 l=25.06 m=30 mf=30
-xc2t  n2   outs sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-xc3   n3   vss  sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 m=29 mf=29
-xc3t  n3   vss  sky130_fd_pr__cap_mim_m3_1 w=17.70 l=17.70
+xc1q  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=24.48 l=24.48 m=29 mf=29
+xc1qt n1   vss  sky130_fd_pr__cap_mim_m3_1 w=16.19 l=16.19
+xc1t  s1   vss  sky130_fd_pr__cap_mim_m3_1 w=24.48 l=24.48 m=91 mf=91
+xc1tt s1   vss  sky130_fd_pr__cap_mim_m3_1 w=2     l=2
+* top plates on n2, so the bottom plates' stray lands on out
+xc2q  n2   outs sky130_fd_pr__cap_mim_m3_1 w=12.46 l=12.46 m=27 mf=27
+xc2qt n2   outs sky130_fd_pr__cap_mim_m3_1 w=10.39 l=10.39
+xc2t  s2   outs sky130_fd_pr__cap_mim_m3_1 w=12.46 l=12.46 m=87 mf=87
+xc2tt s2   outs sky130_fd_pr__cap_mim_m3_1 w=12.3  l=12.3
+xc3q  n3   vss  sky130_fd_pr__cap_mim_m3_1 w=10.16 l=10.16 m=24 mf=24
+xc3qt n3   vss  sky130_fd_pr__cap_mim_m3_1 w=9.93  l=9.93
+xc3t  s3   vss  sky130_fd_pr__cap_mim_m3_1 w=10.16 l=10.16 m=86 mf=86
+xc3tt s3   vss  sky130_fd_pr__cap_mim_m3_1 w=8.93  l=8.93
+
+* node-side switches of the fixed three-quarter sections, closed in the
+* narrow mode, Ron x C of about 7 ns at 0.65 V and ss_cold
+xs1   n1   narrow s1 vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=21.025 as=21.025 pd=153.41 ps=153.41
+xs2   n2   narrow s2 vss sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8  ad=6.525  as=6.525  pd=47.61  ps=47.61
+xs3   n3   narrow s3 vss sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=4.06   as=4.06   pd=30.03  ps=30.03
 
 * ------------------------------------------------------------------------------
 * Trim banks
 * ------------------------------------------------------------------------------
-xb1   n1   trim0 trim1 trim2 trim3 trim4 vss trim_bank_c1
-xb2   n2   outs  trim0 trim1 trim2 trim3 trim4 vss trim_bank_c2
-xb3   n3   trim0 trim1 trim2 trim3 trim4 vss trim_bank_c3
+xb1   n1   trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss trim_bank_c1
+xb2   n2   outs  trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss trim_bank_c2
+xb3   n3   trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss trim_bank_c3
 
 * ------------------------------------------------------------------------------
 * Amplifier and gain of two
 * ------------------------------------------------------------------------------
-xamp  n3   fb   outf ibias pd amp_enable vdd vss opamp
+xamp  n3   fb   outf ibias pd amp_enable wide_bias vdd vss opamp
 
 * four units in parallel on each side, drawn in common centroid for the ratio
 xrf1  outs fb   vss sky130_fd_pr__res_high_po_1p41 l=85.63

@@ -1,7 +1,7 @@
 * ==============================================================================
 * opamp.spice  Two-stage Miller amplifier of the filter
 * ==============================================================================
-.subckt opamp inp inn outf ibias pd en vdd vss
+.subckt opamp inp inn outf ibias pd en wide vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias mirror
@@ -10,12 +10,18 @@
 xm9  ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=7.25   as=7.25   pd=51.45  ps=51.45
 * tail of 60 uA, which with 215 uA below and 12.5 uA of bias makes 288 uA
 xm5  tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=240 l=1   nf=24 ad=36.25  as=36.25  pd=257.25 ps=257.25
+* 20 uA more tail in the wide mode for the pair's gm, which with xm7w
+* makes about 467 uA
+xm5w tail  gt    vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=4  ad=14.5   as=14.5   pd=101.45 ps=101.45
 * 215 uA source, so about 50 uA is left in xm6 with 160 uA into Rf and Rg at
 * 1.3 V, which holds the second stage's gain at the top of the range. Two
 * of its 86 fingers are always on and keep the loop closed through the
 * logic's bias wait, the rest come on at its end (see below).
 xm7a outf  ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=20  l=1   nf=2  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm7  outf  g7    vdd  vdd  sky130_fd_pr__pfet_01v8     w=840 l=1   nf=84 ad=121.8  as=121.8  pd=873.6  ps=873.6
+* 160 uA more in the wide mode, so gm6 and the output pole keep the faster
+* loop's phase margin above 60 degrees
+xm7w outf  g7w   vdd  vdd  sky130_fd_pr__pfet_01v8     w=640 l=1   nf=16 ad=98.6   as=98.6   pd=684.93 ps=684.93
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -62,12 +68,23 @@ xm6  outf  d2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=960 l=1   nf=48 ad=142.
 * ------------------------------------------------------------------------------
 * Rz of 4.9 kOhm is several times 1/gm6 on purpose: the left-half-plane zero
 * holds the phase margin at 1.3 V out, where xm6 runs at its least current,
-* and gain margin stays above 15 dB
-xrz  d2    cz    vss       sky130_fd_pr__res_high_po_1p41 l=20
-* 3.5 pF for a GBW near 10 MHz
-xcc1 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcc2 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcc3 cz    outf            sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* and gain margin stays above 15 dB. 3.5 pF gives a GBW near 10 MHz.
+*
+* The network is built as two equal branches of 1.75 pF behind 9.7 kOhm,
+* which in parallel are the single 3.5 pF and 4.9 kOhm with the same zero.
+* The wide mode opens the second branch, so Cc halves while the zero stays
+* put. With the added tail, the lag of the closed amplifier at 300 kHz falls
+* from 3.1 to 1.4 degrees at tt.
+xrza d2    cza   vss       sky130_fd_pr__res_high_po_1p41 l=41
+xcca cza   outf            sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+xrzb d2    czb   vss       sky130_fd_pr__res_high_po_1p41 l=41
+xccb ccb   outf            sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+
+* closed in the narrow mode, 100 to 200 Ohm against the branch's 9.7 kOhm
+xmcs czb   wideb ccb  vss  sky130_fd_pr__nfet_01v8     w=10  l=0.15 nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
+* Parks the open branch's top plate on outf. Left floating, it would follow
+* the output swing and could be driven below vss.
+xmcp ccb   wide  outf vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -96,4 +113,21 @@ xme2 enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.2
 xmgn g7    en    ibias vss sky130_fd_pr__nfet_01v8     w=0.5 l=8          ad=0.145  as=0.145  pd=1.58   ps=1.58
 xmgp g7    enb   ibias vdd sky130_fd_pr__pfet_01v8     w=0.5 l=8          ad=0.145  as=0.145  pd=1.58   ps=1.58
 xmgu g7    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ------------------------------------------------------------------------------
+* Wide-mode bias
+* ------------------------------------------------------------------------------
+* The added legs' gates sit at vdd unless wide is high, so the narrow mode and
+* power-down draw as before. The output leg takes its gate from g7, so it
+* waits for en with the rest of the source. Its pass switches are long
+* because short ones leaked from vdd into g7 at ff_hot and cost 0.3 dB of
+* narrow-mode gain at 1.3 V out.
+xmw1 wideb wide  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmw2 wideb wide  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmtn gt    wide  ibias vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmtp gt    wideb ibias vdd sky130_fd_pr__pfet_01v8     w=0.5 l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmtu gt    wide  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmon g7w   wide  g7   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=1          ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmop g7w   wideb g7   vdd  sky130_fd_pr__pfet_01v8     w=0.5 l=1          ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmou g7w   wide  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 .ends opamp

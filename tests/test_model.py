@@ -4,6 +4,7 @@
 import copy
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,14 +19,35 @@ LOG_OF_THRESHOLD = math.log(19 / 7)
 # ------------------------------------------------------------------------------
 # Parameter sets
 # ------------------------------------------------------------------------------
-def ideal_parameters():
-    """Units that give the ideal capacitors at code 12, no strays, a near-ideal amplifier."""
+def ideal_switches():
+    """Every switch of the core, closed with a conductance far above its section's."""
+    found = []
+    for design in model.CAPACITORS.values():
+        node = design["top"]
+        for bit in range(5):
+            bank = f"{design['bank']}{bit}"
+            found.append({"ends": ["vss", bank] if design["floating"] == "bottom" else [node, bank],
+                          "gate": f"trim{bit}"})
+            found.append({"ends": [node, f"{design['sections']}{bit}"], "gate": f"trimn{bit}"})
+        found.append({"ends": [node, design["section"]], "gate": "narrow"})
+    return [switch | {"g_on": 1e3, "c_on": 0.0, "c_off": 0.0} for switch in found]
+
+
+def units_on(design, code, wide):
+    """Units of a capacitor in circuit at a code and mode, its trim units counted as units."""
+    quarter = design["quarter"] + 1 + sum(count for bit, count in enumerate(model.QUARTER_BITS) if code >> bit & 1)
+    if wide:
+        return quarter
+    return quarter + design["three"] + 1 + sum(count for bit, count in enumerate(model.THREE_BITS) if code >> bit & 1)
+
+
+def ideal_parameters(wide=False):
+    """Units that give the ideal capacitors of a mode at code 12, no strays, a near-ideal amplifier."""
     mims = {model.size_key(size): 1e-13 for size in model.mim_sizes()}
     for name, design in model.CAPACITORS.items():
-        on = sum(count for bit, count in enumerate(design["bits"]) if 12 >> bit & 1)
-        target = IDEAL_C[name] - (model.DAC_CAPACITANCE if name == "c1" else 0)
-        mims[model.size_key(design["unit"])] = target / (design["fixed"] + on + 1)
-        mims[model.size_key(design["trim"])] = target / (design["fixed"] + on + 1)
+        target = IDEAL_C[name] / (4 if wide else 1) - (model.DAC_CAPACITANCE if name == "c1" else 0)
+        for key in ("unit", "quarter_trim", "three_trim"):
+            mims[model.size_key(design[key])] = target / units_on(design, 12, wide)
 
     # replica at exactly 12.5 codes on the compare edge, so code 12 is fast and 13 is slow
     unit = mims[model.size_key(model.REPLICA["bank_unit"])] = 0.145e-12
@@ -35,17 +57,20 @@ def ideal_parameters():
 
     frequency = list(np.geomspace(0.1, 10e6, 81))
     zeros = [0.0] * len(frequency)
+    amplifier = {"frequency_hz": frequency, "real": [1e8] * len(frequency), "imag": zeros,
+                 "n3_real": zeros, "n3_imag": zeros, "fb_real": zeros, "fb_imag": zeros}
     return {
         "corner": "tt", "vdd": 1.8, "temp": 27.0,
         "resistor": {"r_ohm": R_UNIT, "c_body_f": 0.0},
         "mim": mims,
         "strays": [],
-        "amplifier": {"frequency_hz": frequency, "real": [1e8] * len(frequency), "imag": zeros,
-                      "n3_real": zeros, "n3_imag": zeros, "fb_real": zeros, "fb_imag": zeros},
+        "switches": ideal_switches(),
+        "amplifier": amplifier,
+        "amplifier_wide": copy.deepcopy(amplifier),
         "trim_code": 12,
         "dac": {"codes": [0, 1, 2, 4, 8] + list(range(16, 256, 16)),
                 "volts": [0.2 + 1e-3 * code for code in [0, 1, 2, 4, 8] + list(range(16, 256, 16))]},
-        "transistor": {"gain_10k_db": 5.94, "gain_75k_rel_db": -0.42},
+        "transistor": {"gain_10k_db": 5.94, "gain_75k_rel_db": -0.42, "wide_gain_300k_rel_db": -0.42},
     }
 
 
@@ -80,24 +105,92 @@ def test_a_factor_of_two_moves_the_response(tmp_path, change):
     if change == "resistor doubled":
         parameters["resistor"]["r_ohm"] *= 2
     elif change == "capacitor doubled":
-        parameters["mim"][model.size_key(model.CAPACITORS["c3"]["unit"])] *= 2
+        for key in ("unit", "quarter_trim", "three_trim"):
+            parameters["mim"][model.size_key(model.CAPACITORS["c3"][key])] *= 2
     else:
         parameters["amplifier"]["real"] = [0.5 for value in parameters["amplifier"]["real"]]
     figures = model.gain_figures(model.load_parameters(write(tmp_path, parameters)), 12)
     assert abs(figures["gain_75k_rel_db"] - (-0.42)) > 0.1 or abs(figures["gain_10k_db"] - 5.94) > 0.1
 
 
-def test_an_off_bank_bit_in_series_with_its_bottom_plate():
+def test_wide_mode_with_ideal_parts_is_the_same_filter_four_times_faster(tmp_path):
+    parameters = model.load_parameters(write(tmp_path, ideal_parameters(wide=True)))
+    system = model.ideal_response()
+    for frequency in [1e3, 40e3, 75e3, 150e3]:
+        wanted = model.gain_db(system, frequency)
+        assert model.response_db(parameters, 12, [4 * frequency], wide=True)[0] == pytest.approx(wanted, abs=0.01)
+    figures = model.gain_figures(parameters, 12, wide=True)
+    assert figures["wide_gain_300k_rel_db"] == pytest.approx(model.gain_db(system, 75e3) - model.gain_db(system, 10e3),
+                                                             abs=0.01)
+
+
+def test_the_narrow_sections_are_open_in_the_wide_mode():
+    parameters = ideal_parameters()
+    narrow = model.gain_figures(parameters, 12)["gain_75k_rel_db"]
+    wide = model.response_db(parameters, 12, [10e3, 75e3], wide=True)
+    assert narrow == pytest.approx(-0.42, abs=0.01)
+    assert abs((wide[1] - wide[0]) - narrow) > 0.1
+
+
+@pytest.mark.parametrize("gate, code, wide, closed", [
+    ("trim3", 8, False, True), ("trim3", 8, True, True), ("trim3", 7, False, False),
+    ("trimn3", 8, False, True), ("trimn3", 8, True, False), ("trimn2", 8, False, False),
+    ("narrow", 0, False, True), ("narrow", 31, True, False)])
+def test_the_logic_closes_each_switch_by_its_line(gate, code, wide, closed):
+    assert model.switch_closed(gate, code, wide) is closed
+
+
+def test_a_switch_on_an_unknown_line_fails():
+    with pytest.raises(model.ModelError):
+        model.switch_closed("trim5", 31, False)
+
+
+def test_an_open_section_leaves_its_off_capacitance_on_the_node():
+    parameters = ideal_parameters()
+    for switch in parameters["switches"]:
+        if switch["gate"] == "narrow" and switch["ends"][0] == "n3":
+            switch["c_off"] = 1e-12
+    base = model.network(ideal_parameters(), 12, 1e4, wide=True)
+    loaded = model.network(parameters, 12, 1e4, wide=True)
+    index = loaded.index["n3"]
+    assert loaded.matrix[index, index] - base.matrix[index, index] == pytest.approx(2j * math.pi * 1e4 * 1e-12)
+
+    # the same switch closed puts its on capacitance there instead
+    narrow = model.network(parameters, 12, 1e4)
+    assert narrow.matrix[index, index] == pytest.approx(model.network(ideal_parameters(), 12, 1e4).matrix[index, index])
+
+
+def test_switch_resistance_lowers_the_narrow_gain_and_shows_as_a_share():
+    parameters = ideal_parameters()
+    for switch in parameters["switches"]:
+        if switch["gate"] == "narrow":
+            switch["g_on"] = 1 / 2e3
+    lossy = model.gain_figures(parameters, 12)["gain_75k_rel_db"]
+    assert lossy < -0.42 - 0.01 or lossy > -0.42 + 0.01
+    ideal = model.gain_figures(parameters, 12, leave_out=("switches",))["gain_75k_rel_db"]
+    assert ideal == pytest.approx(-0.42, abs=0.01)
+
+
+def test_wide_shares_of_a_lagging_amplifier(tmp_path):
+    parameters = ideal_parameters(wide=True)
+    table = parameters["amplifier_wide"]
+    # one pole at 10 kHz under a DC gain of 1e4, a unity-gain frequency of 100 MHz
+    frequency = np.asarray(table["frequency_hz"])
+    gain = 1e4 / (1 + 1j * frequency / 1e4)
+    table["real"], table["imag"] = list(gain.real), list(gain.imag)
+    shares = model.wide_shares(model.load_parameters(write(tmp_path, parameters)), 12)
+    assert set(shares) == set(model.PARTS)
+    assert 0 < shares["amplifier"] < 0.05
+    assert shares["inputs"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_bank_stray_lands_on_its_own_node():
     parameters = ideal_parameters()
     parameters["strays"] = [["xb3_b0", "vss", 1e-15]]
     base = model.network(ideal_parameters(), 12, 1e4)
     loaded = model.network(parameters, 12, 1e4)
     index = loaded.index["xb3_b0"]
     assert loaded.matrix[index, index] - base.matrix[index, index] == pytest.approx(2j * math.pi * 1e4 * 1e-15)
-
-    # with the bit on, the same stray lands on ground and is lost
-    on = model.network(parameters, 13, 1e4)
-    assert "xb3_b0" not in on.index
 
 
 # ------------------------------------------------------------------------------
@@ -216,7 +309,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["no resistor", "text for a number", "short amplifier column",
-                                    "missing mim size", "garbled stray"])
+                                    "missing mim size", "garbled stray", "no wide amplifier", "garbled switch",
+                                    "switch without its off capacitance"])
 def test_damaged_parameters_fail(tmp_path, damage):
     parameters = copy.deepcopy(ideal_parameters())
     if damage == "no resistor":
@@ -226,7 +320,13 @@ def test_damaged_parameters_fail(tmp_path, damage):
     elif damage == "short amplifier column":
         parameters["amplifier"]["imag"] = parameters["amplifier"]["imag"][:-1]
     elif damage == "missing mim size":
-        del parameters["mim"]["28.29"]
+        del parameters["mim"]["24.48"]
+    elif damage == "no wide amplifier":
+        del parameters["amplifier_wide"]
+    elif damage == "garbled switch":
+        parameters["switches"][0]["ends"] = ["n1"]
+    elif damage == "switch without its off capacitance":
+        del parameters["switches"][3]["c_off"]
     else:
         parameters["strays"] = [["n1", "vss"]]
     with pytest.raises(model.ModelError):
@@ -259,3 +359,34 @@ def test_long_record_carrier_is_the_code_amplitude_through_hold_and_filter():
     wanted = 127.5 * 1e-3 * np.sinc(tone / model.CLOCK_HZ) * abs(model.response(parameters, 12, tone))
     assert output[cycles] == pytest.approx(wanted, rel=0.005)
     assert 60 < model.sfdr_dbc(frequency, output, cycles) < 80
+
+
+# ------------------------------------------------------------------------------
+# Design tables against the schematic
+# ------------------------------------------------------------------------------
+def mim_lines(text):
+    """{instance: (nets, width, count)} of the MIM lines of a SPICE file."""
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            values = dict(word.split("=") for word in words[4:])
+            found[words[0]] = (words[1:3], float(values["w"]), int(values.get("m", 1)))
+    return found
+
+
+def test_the_model_holds_the_schematic_capacitors():
+    root = Path(__file__).resolve().parents[1]
+    core = mim_lines((root / "spice/filter_core.spice").read_text())
+    banks = (root / "spice/trim_bank.spice").read_text()
+    for index, (name, design) in enumerate(model.CAPACITORS.items(), 1):
+        assert core[f"xc{index}q"][1:] == (design["unit"], design["quarter"])
+        assert core[f"xc{index}qt"][1:] == (design["quarter_trim"], 1)
+        assert core[f"xc{index}t"][1:] == (design["unit"], design["three"])
+        assert core[f"xc{index}tt"][1:] == (design["three_trim"], 1)
+        assert core[f"xc{index}t"][0][0] == design["section"]
+        bank = banks.split(f".subckt trim_bank_c{index}")[1].split(".ends")[0]
+        lines = mim_lines(bank)
+        for bit in range(5):
+            assert lines[f"xq{bit}"][1:] == (design["unit"], model.QUARTER_BITS[bit])
+            assert lines[f"xt{bit}"][1:] == (design["unit"], model.THREE_BITS[bit])

@@ -35,3 +35,8 @@ def test_static_sources_set_code_trim_and_bypass():
     assert "vtrim3 trim_src3 0 {vdd}" in text and "vtrim2 trim_src2 0 {vdd}" in text
     assert "vtrim0 trim_src0 0 0" in text and "vbyp   byp_src   0 {vdd}" in text
     assert "vbyp   byp_src   0 0" in static_sources(1, 0, bypass=False)
+
+
+def test_static_sources_hold_the_mode():
+    assert "vwide  wide_src  0 0" in static_sources(128, 12, bypass=False)
+    assert "vwide  wide_src  0 {vdd}" in static_sources(128, 12, bypass=False, wide=True)

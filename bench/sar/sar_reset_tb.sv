@@ -18,9 +18,12 @@ module sar_reset_tb;
     // -------------------------------------------------------------------------
     // One clock runs from the start, so pd lands on a running clock. The
     // other stays unknown until after pd is asserted.
-    logic       clk_running, clk_late, pd, cal_bypass, cmp_fast;
+    logic       clk_running, clk_late, pd, cal_bypass, wide, cmp_fast;
     logic [4:0] trim_in;
     wire  [4:0] trim_filter [0:1];
+    wire  [4:0] trim_narrow [0:1];
+    wire        narrow      [0:1];
+    wire        wide_bias   [0:1];
     wire  [4:0] trim_rep    [0:1];
     wire        rep_reset   [0:1];
     wire        cmp_clk     [0:1];
@@ -33,9 +36,13 @@ module sar_reset_tb;
         .clk        (clk_running),
         .pd         (pd),
         .cal_bypass (cal_bypass),
+        .wide       (wide),
         .trim_in    (trim_in),
         .cmp_fast   (cmp_fast),
         .trim_filter(trim_filter[0]),
+        .trim_narrow(trim_narrow[0]),
+        .narrow     (narrow[0]),
+        .wide_bias  (wide_bias[0]),
         .trim_rep   (trim_rep[0]),
         .rep_reset  (rep_reset[0]),
         .cmp_clk    (cmp_clk[0]),
@@ -49,9 +56,13 @@ module sar_reset_tb;
         .clk        (clk_late),
         .pd         (pd),
         .cal_bypass (cal_bypass),
+        .wide       (wide),
         .trim_in    (trim_in),
         .cmp_fast   (cmp_fast),
         .trim_filter(trim_filter[1]),
+        .trim_narrow(trim_narrow[1]),
+        .narrow     (narrow[1]),
+        .wide_bias  (wide_bias[1]),
         .trim_rep   (trim_rep[1]),
         .rep_reset  (rep_reset[1]),
         .cmp_clk    (cmp_clk[1]),
@@ -81,21 +92,25 @@ module sar_reset_tb;
     int     samples  = 0;
     bit     checking = 1'b0;
 
+    localparam int OUTPUT_BITS = 23;
+
     task automatic check_outputs;
-        logic [16:0] outputs;
+        logic [OUTPUT_BITS-1:0] outputs;
         string       names [0:1];
         names[0] = "running clock";
         names[1] = "late clock";
         for (int unit = 0; unit < 2; unit++) begin
-            outputs = {trim_filter[unit], trim_rep[unit], rep_reset[unit], cmp_clk[unit],
-                       rep_off[unit], ready[unit], amp_enable[unit], dac_filter[unit]};
-            for (int position = 0; position < 17; position++) begin
+            outputs = {trim_filter[unit], trim_narrow[unit], narrow[unit], wide_bias[unit], trim_rep[unit],
+                       rep_reset[unit], cmp_clk[unit], rep_off[unit], ready[unit], amp_enable[unit],
+                       dac_filter[unit]};
+            for (int position = 0; position < OUTPUT_BITS; position++) begin
                 if (outputs[position] === 1'bx || outputs[position] === 1'bz) begin
                     unknowns++;
                     if (unknowns <= SHOWN)
-                        $display("FAIL %0d ps, %s: trim_filter %b trim_rep %b rep_reset %b cmp_clk %b rep_off %b ready %b amp_enable %b dac_filter %b",
-                                 $time, names[unit], trim_filter[unit], trim_rep[unit], rep_reset[unit],
-                                 cmp_clk[unit], rep_off[unit], ready[unit], amp_enable[unit], dac_filter[unit]);
+                        $display("FAIL %0d ps, %s: trim_filter %b trim_narrow %b narrow %b wide_bias %b trim_rep %b rep_reset %b cmp_clk %b rep_off %b ready %b amp_enable %b dac_filter %b",
+                                 $time, names[unit], trim_filter[unit], trim_narrow[unit], narrow[unit],
+                                 wide_bias[unit], trim_rep[unit], rep_reset[unit], cmp_clk[unit], rep_off[unit],
+                                 ready[unit], amp_enable[unit], dac_filter[unit]);
                     break;
                 end
             end
@@ -121,12 +136,14 @@ module sar_reset_tb;
     // -------------------------------------------------------------------------
     task automatic random_inputs;
         cal_bypass = $random(seed) & 1;
+        wide       = $random(seed) & 1;
         trim_in    = 5'($random(seed));
         cmp_fast   = $random(seed) & 1;
     endtask
 
     task automatic unknown_inputs;
         cal_bypass = 1'bx;
+        wide       = 1'bx;
         trim_in    = 5'bx;
         cmp_fast   = 1'bx;
     endtask
@@ -149,17 +166,21 @@ module sar_reset_tb;
             #(PERIOD / 2 + PERIOD / 7);
         end
 
-        // Search with random comparator decisions
+        // Search in the wide mode with random comparator decisions, and wide
+        // unknown once it has been taken
         cal_bypass = 1'b0;
+        wide       = 1'b1;
         trim_in    = 5'd0;
         pd         = 1'b0;
-        repeat (45) begin
+        for (int period = 0; period < 45; period++) begin
             cmp_fast = $random(seed) & 1;
             #(PERIOD);
+            if (period >= 2) wide = 1'bx;
         end
 
         // pd during a search with unknown inputs
-        pd = 1'b0;
+        wide = 1'b0;
+        pd   = 1'b0;
         #(5 * PERIOD);
         pd = 1'b1;
         #(PERIOD / 5);
@@ -169,13 +190,16 @@ module sar_reset_tb;
         pd = 1'b1;
         #(4 * PERIOD);
 
-        // Bypass
+        // Bypass in the wide mode, wide unknown once taken
         cal_bypass = 1'b1;
+        wide       = 1'b1;
         trim_in    = 5'd19;
         cmp_fast   = 1'b0;
         #(PERIOD);
         pd = 1'b0;
-        #(12 * PERIOD);
+        #(3 * PERIOD);
+        wide = 1'bx;
+        #(9 * PERIOD);
         trim_in = 5'd6;
         #(2 * PERIOD);
 

@@ -38,18 +38,22 @@ module sar_tb;
     // -------------------------------------------------------------------------
     // Device under test
     // -------------------------------------------------------------------------
-    logic       clk, pd, cal_bypass, cmp_fast;
+    logic       clk, pd, cal_bypass, wide, cmp_fast;
     logic [4:0] trim_in;
-    wire  [4:0] trim_filter, trim_rep;
-    wire        rep_reset, cmp_clk, rep_off, ready, amp_enable, dac_filter;
+    wire  [4:0] trim_filter, trim_narrow, trim_rep;
+    wire        narrow, wide_bias, rep_reset, cmp_clk, rep_off, ready, amp_enable, dac_filter;
 
     cal_sar dut (
         .clk        (clk),
         .pd         (pd),
         .cal_bypass (cal_bypass),
+        .wide       (wide),
         .trim_in    (trim_in),
         .cmp_fast   (cmp_fast),
         .trim_filter(trim_filter),
+        .trim_narrow(trim_narrow),
+        .narrow     (narrow),
+        .wide_bias  (wide_bias),
         .trim_rep   (trim_rep),
         .rep_reset  (rep_reset),
         .cmp_clk    (cmp_clk),
@@ -67,11 +71,12 @@ module sar_tb;
     // -------------------------------------------------------------------------
     // Bookkeeping
     // -------------------------------------------------------------------------
-    integer     seed        = 11;
-    int         failures    = 0;
-    logic [31:0] searched   = '0;
-    string      case_name   = "start";
-    int         draws       = 0;
+    integer      seed      = 11;
+    int          failures  = 0;
+    int          cases     = 0;
+    logic [31:0] searched  = '0;
+    string       case_name = "start";
+    int          draws     = 0;
 
     task automatic fail(input string message);
         failures++;
@@ -110,25 +115,36 @@ module sar_tb;
     logic       sample_dac     [0:TRACE_LENGTH-1];
     logic [4:0] sample_rep     [0:TRACE_LENGTH-1];
     logic [4:0] sample_filter  [0:TRACE_LENGTH-1];
+    logic [4:0] sample_bank    [0:TRACE_LENGTH-1];
+    logic       sample_fixed   [0:TRACE_LENGTH-1];
+    logic       sample_bias    [0:TRACE_LENGTH-1];
 
     int         reset_falls;
     int         compare_rises;
     int         ready_rises;
-    int         filter_changes;
     longint     reset_fall_time   [0:EVENTS-1];
     longint     compare_rise_time [0:EVENTS-1];
     logic [4:0] compared_code     [0:EVENTS-1];
     bit         drawn             [0:EVENTS-1];
-    longint     filter_time       [0:EVENTS-1];
-    logic [4:0] filter_value      [0:EVENTS-1];
     longint     ready_time;
+
+    // Steps of the filter's switch lines
+    localparam int FILTER_LINE = 0;  // trim_filter
+    localparam int BANK_LINE   = 1;  // trim_narrow
+    localparam int FIXED_LINE  = 2;  // narrow
+    localparam int BIAS_LINE   = 3;  // wide_bias
+    localparam int LINES       = 4;
+
+    int         line_steps [0:LINES-1];
+    longint     step_time  [0:LINES-1][0:EVENTS-1];
+    logic [4:0] step_value [0:LINES-1][0:EVENTS-1];
 
     task automatic clear_record;
         for (int step = 0; step < TRACE_LENGTH; step++) sampled[step] = 1'b0;
-        reset_falls    = 0;
-        compare_rises  = 0;
-        ready_rises    = 0;
-        filter_changes = 0;
+        for (int line = 0; line < LINES; line++) line_steps[line] = 0;
+        reset_falls   = 0;
+        compare_rises = 0;
+        ready_rises   = 0;
     endtask
 
     // Periodic samples, mid-period
@@ -146,6 +162,9 @@ module sar_tb;
                 sample_dac[step]     = dac_filter;
                 sample_rep[step]     = trim_rep;
                 sample_filter[step]  = trim_filter;
+                sample_bank[step]    = trim_narrow;
+                sample_fixed[step]   = narrow;
+                sample_bias[step]    = wide_bias;
             end
         end
     end
@@ -163,21 +182,27 @@ module sar_tb;
         end
     end
 
-    // Only the last value of a time step counts, so a zero-width glitch of the
+    // Only the last value of a time step counts, so a zero-width glitch of a
     // continuous assignment is not taken for a second step
-    always @(trim_filter) begin
-        if (recording) begin
-            if (filter_changes > 0 && filter_time[filter_changes - 1] == $time)
-                filter_value[filter_changes - 1] = trim_filter;
-            else begin
-                if (filter_changes < EVENTS) begin
-                    filter_time[filter_changes]  = $time;
-                    filter_value[filter_changes] = trim_filter;
-                end
-                filter_changes++;
+    task automatic note_step(input int line, input logic [4:0] value);
+        int count;
+        if (!recording) return;
+        count = line_steps[line];
+        if (count > 0 && count <= EVENTS && step_time[line][count - 1] == $time)
+            step_value[line][count - 1] = value;
+        else begin
+            if (count < EVENTS) begin
+                step_time[line][count]  = $time;
+                step_value[line][count] = value;
             end
+            line_steps[line] = count + 1;
         end
-    end
+    endtask
+
+    always @(trim_filter) note_step(FILTER_LINE, trim_filter);
+    always @(trim_narrow) note_step(BANK_LINE, trim_narrow);
+    always @(narrow)      note_step(FIXED_LINE, {4'b0, narrow});
+    always @(wide_bias)   note_step(BIAS_LINE, {4'b0, wide_bias});
 
     // -------------------------------------------------------------------------
     // Comparator
@@ -204,10 +229,61 @@ module sar_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Changes of wide
+    // -------------------------------------------------------------------------
+    // Edges are counted from the release as in the samples, so the cases that
+    // use a plan other than HELD release well clear of an edge. A change at the
+    // release edge itself races the mode flop, and either mode may be taken
+    // there, as long as all three mode outputs agree and hold until pd.
+    localparam int HELD    = 0;  // set in power-down only
+    localparam int LIVE    = 1;  // three changes in every period after the release edge
+    localparam int EARLY   = 2;  // changed one period before the release edge
+    localparam int AT_EDGE = 3;  // changed at the release edge
+
+    int plan = HELD;
+
+    always @(posedge clk) begin
+        int step;
+        if (recording) begin
+            step = edges_between(release_time, $time);
+            case (plan)
+                LIVE: begin
+                    if (step > SYNC_PERIODS) begin
+                        wide = ~wide;
+                        #(PERIOD / 3) wide = ~wide;
+                        #(PERIOD / 4) wide = ~wide;
+                    end
+                end
+                EARLY, AT_EDGE: begin
+                    if (step == SYNC_PERIODS - (plan == EARLY ? 1 : 0)) wide = ~wide;
+
+                    // Back and forth later on, with no effect
+                    if (step == READY_EDGE - 2 || step == READY_EDGE) wide = ~wide;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    function automatic string mode_name(input bit mode, input int wide_plan);
+        string name;
+        name = mode ? "wide" : "narrow";
+        case (wide_plan)
+            LIVE:    return {name, ", wide toggled through the search"};
+            EARLY:   return {name, ", wide set one period before the release edge"};
+            AT_EDGE: return {name, " before wide toggled at the release edge"};
+            default: return name;
+        endcase
+    endfunction
+
+    // -------------------------------------------------------------------------
     // Power-down values
     // -------------------------------------------------------------------------
     task automatic check_powerdown(input string when);
         if (trim_filter !== CODE_HOLD) fail($sformatf("%s: trim_filter %b, expected 31", when, trim_filter));
+        if (trim_narrow !== CODE_HOLD) fail($sformatf("%s: trim_narrow %b, expected 31", when, trim_narrow));
+        if (narrow !== 1'b1)           fail($sformatf("%s: narrow %b", when, narrow));
+        if (wide_bias !== 1'b0)        fail($sformatf("%s: wide_bias %b", when, wide_bias));
         if (ready !== 1'b0)            fail($sformatf("%s: ready %b", when, ready));
         if (rep_reset !== 1'b1)        fail($sformatf("%s: rep_reset %b", when, rep_reset));
         if (rep_off !== 1'b1)          fail($sformatf("%s: rep_off %b", when, rep_off));
@@ -249,16 +325,20 @@ module sar_tb;
 
     // Outputs expected in the period after rising edge step (x: not checked).
     // The amplifier's enable and the DAC's filter follow the same edges in
-    // both modes.
-    task automatic expected_period(input int step, input bit bypass, input logic [4:0] pins,
+    // both modes. The three-quarter sections open at ready in the wide mode.
+    task automatic expected_period(input int step, input bit bypass, input logic [4:0] pins, input bit mode,
                                    output logic reset, output logic compare, output logic off,
                                    output logic done, output logic [4:0] rep,
-                                   output logic [4:0] filter, output logic amp, output logic dac);
+                                   output logic [4:0] filter, output logic amp, output logic dac,
+                                   output logic [4:0] bank, output logic fixed, output logic bias);
         int position, index;
         amp     = step >= SEARCH_START;
         dac     = step >= READY_EDGE;
         done    = bypass ? step >= SEARCH_START : step >= READY_EDGE;
         filter  = !done ? CODE_HOLD : bypass ? pins : model_result;
+        bias    = mode && step >= SYNC_PERIODS;
+        fixed   = !(mode && done);
+        bank    = fixed ? filter : 5'd0;
         reset   = 1'b1;
         compare = 1'b0;
         rep     = 5'bx;
@@ -293,10 +373,28 @@ module sar_tb;
         return 1'b0;
     endfunction
 
-    task automatic check_search(input bit bypass, input logic [4:0] pins);
+    // A line that ends where it started must not move, and any other must
+    // step once, to its final value, within the edge skew of the reference
+    task automatic check_steps(input int line, input string name, input logic [4:0] start,
+                               input logic [4:0] final_value, input longint moment, input string reference);
+        int count;
+        count = line_steps[line];
+        if (final_value === start) begin
+            if (count != 0) fail($sformatf("%s changed %0d times, expected none", name, count));
+        end else if (count != 1) begin
+            fail($sformatf("%s changed %0d times, expected once", name, count));
+        end else begin
+            if (step_value[line][0] !== final_value)
+                fail($sformatf("%s stepped to %0d, expected %0d", name, step_value[line][0], final_value));
+            if (step_time[line][0] < moment - TOLERANCE || step_time[line][0] > moment + TOLERANCE)
+                fail($sformatf("%s stepped %0d ps from %s", name, step_time[line][0] - moment, reference));
+        end
+    endtask
+
+    task automatic check_search(input bit bypass, input logic [4:0] pins, input bit mode);
         int         ready_step, shift, last_step;
-        logic       reset, compare, off, done, amp, dac;
-        logic [4:0] rep, filter;
+        logic       reset, compare, off, done, amp, dac, fixed, bias;
+        logic [4:0] rep, filter, bank;
         longint     charge;
 
         run_model;
@@ -327,7 +425,8 @@ module sar_tb;
                 fail($sformatf("no sample after edge %0d", step));
                 continue;
             end
-            expected_period(step - shift, bypass, pins, reset, compare, off, done, rep, filter, amp, dac);
+            expected_period(step - shift, bypass, pins, mode, reset, compare, off, done, rep, filter, amp, dac,
+                            bank, fixed, bias);
             if (sample_reset[step] !== reset)
                 fail($sformatf("period %0d: rep_reset %b, expected %b", step, sample_reset[step], reset));
             if (sample_compare[step] !== compare)
@@ -344,6 +443,12 @@ module sar_tb;
                 fail($sformatf("period %0d: trim_rep %0d, expected %0d", step, sample_rep[step], rep));
             if (sample_filter[step] !== filter)
                 fail($sformatf("period %0d: trim_filter %0d, expected %0d", step, sample_filter[step], filter));
+            if (sample_bank[step] !== bank)
+                fail($sformatf("period %0d: trim_narrow %0d, expected %0d", step, sample_bank[step], bank));
+            if (sample_fixed[step] !== fixed)
+                fail($sformatf("period %0d: narrow %b, expected %b", step, sample_fixed[step], fixed));
+            if (sample_bias[step] !== bias)
+                fail($sformatf("period %0d: wide_bias %b, expected %b", step, sample_bias[step], bias));
         end
 
         // Charge time and trial codes
@@ -364,17 +469,19 @@ module sar_tb;
             end
         end
 
-        // Filter code in one step at ready
+        // Filter code, and the sections of the wide mode, in one step at ready
         filter = bypass ? pins : model_result;
-        if (filter == CODE_HOLD) begin
-            if (filter_changes != 0) fail($sformatf("trim_filter changed %0d times, expected none", filter_changes));
-        end else if (filter_changes != 1) begin
-            fail($sformatf("trim_filter changed %0d times, expected once", filter_changes));
-        end else begin
-            if (filter_value[0] !== filter)
-                fail($sformatf("trim_filter stepped to %0d, expected %0d", filter_value[0], filter));
-            if (filter_time[0] < ready_time - TOLERANCE || filter_time[0] > ready_time + TOLERANCE)
-                fail($sformatf("trim_filter stepped %0d ps from ready", filter_time[0] - ready_time));
+        bank   = mode ? 5'd0 : filter;
+        check_steps(FILTER_LINE, "trim_filter", CODE_HOLD, filter, ready_time, "ready");
+        check_steps(BANK_LINE, "trim_narrow", CODE_HOLD, bank, ready_time, "ready");
+        check_steps(FIXED_LINE, "narrow", 5'd1, {4'b0, !mode}, ready_time, "ready");
+        check_steps(BIAS_LINE, "wide_bias", 5'd0, {4'b0, mode}, edge_time(release_time, SYNC_PERIODS + shift),
+                    "the release edge");
+        if (line_steps[FILTER_LINE] == 1) begin
+            if (line_steps[BANK_LINE] == 1)
+                check_steps(BANK_LINE, "trim_narrow", CODE_HOLD, bank, step_time[FILTER_LINE][0], "trim_filter");
+            if (line_steps[FIXED_LINE] == 1)
+                check_steps(FIXED_LINE, "narrow", 5'd1, {4'b0, !mode}, step_time[FILTER_LINE][0], "trim_filter");
         end
 
         // Result
@@ -382,17 +489,28 @@ module sar_tb;
             fail($sformatf("trim_rep %0d, expected %0d", trim_rep, model_result));
         if (trim_filter !== filter)
             fail($sformatf("trim_filter %0d, expected %0d", trim_filter, filter));
+        if (trim_narrow !== bank)
+            fail($sformatf("trim_narrow %0d, expected %0d", trim_narrow, bank));
+        if (narrow !== !mode)
+            fail($sformatf("narrow %b, expected %b", narrow, !mode));
+        if (wide_bias !== mode)
+            fail($sformatf("wide_bias %b, expected %b", wide_bias, mode));
     endtask
 
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
-    task automatic enter_powerdown(input bit bypass, input logic [4:0] pins);
+    // wide toggles halfway through power-down, to no effect
+    task automatic enter_powerdown(input bit bypass, input logic [4:0] pins, input bit start);
         recording  = 1'b0;
+        plan       = HELD;
         pd         = 1'b1;
         cal_bypass = bypass;
         trim_in    = pins;
-        #(HOLD_PERIODS * PERIOD);
+        wide       = ~start;
+        #(HOLD_PERIODS * PERIOD / 2);
+        wide       = start;
+        #(HOLD_PERIODS * PERIOD - HOLD_PERIODS * PERIOD / 2);
     endtask
 
     // Release offset measured from a rising edge
@@ -408,49 +526,76 @@ module sar_tb;
         pd           = 1'b0;
     endtask
 
-    task automatic search(input int code, input bit at_threshold, input longint offset);
-        if (at_threshold) case_name = $sformatf("target %0d at threshold, release %0d ps after an edge", code, offset);
-        else              case_name = $sformatf("target %0d, release %0d ps after an edge", code, offset);
-        target    = code;
-        threshold = at_threshold;
-        enter_powerdown(1'b0, 5'($random(seed)));
+    // One release and its checks. mode is the mode expected from the release
+    // edge, except with AT_EDGE, where it is the mode before the change and
+    // the mode taken is read back from wide_bias.
+    task automatic run_case(input bit bypass, input logic [4:0] pins, input bit mode, input int wide_plan,
+                            input longint offset);
+        bit taken;
+        enter_powerdown(bypass, pins, wide_plan == EARLY ? !mode : mode);
+        plan = wide_plan;
         release_at(offset);
         repeat (READY_EDGE + HELD_PERIODS + 2) @(negedge clk);
         recording = 1'b0;
-        check_search(1'b0, trim_in);
+        plan      = HELD;
+        taken     = mode;
+        if (wide_plan == AT_EDGE) begin
+            if (wide_bias !== 1'b0 && wide_bias !== 1'b1) fail($sformatf("wide_bias %b", wide_bias));
+            else taken = wide_bias;
+        end
+        check_search(bypass, pins, taken);
+        cases++;
+    endtask
+
+    task automatic search(input int code, input bit at_threshold, input longint offset, input bit mode,
+                          input int wide_plan);
+        if (at_threshold) case_name = $sformatf("target %0d at threshold, %s, release %0d ps after an edge",
+                                                code, mode_name(mode, wide_plan), offset);
+        else              case_name = $sformatf("target %0d, %s, release %0d ps after an edge",
+                                                code, mode_name(mode, wide_plan), offset);
+        target    = code;
+        threshold = at_threshold;
+        run_case(1'b0, 5'($random(seed)), mode, wide_plan, offset);
         searched[code] = 1'b1;
     endtask
 
-    task automatic bypass_search(input logic [4:0] pins, input longint offset);
+    task automatic bypass_search(input logic [4:0] pins, input longint offset, input bit mode, input int wide_plan);
         logic [4:0] value;
-        case_name = $sformatf("bypass %0d, release %0d ps after an edge", pins, offset);
+        bit         taken;
+        case_name = $sformatf("bypass %0d, %s, release %0d ps after an edge", pins, mode_name(mode, wide_plan),
+                              offset);
         target    = 0;
         threshold = 1'b0;
-        enter_powerdown(1'b1, pins);
-        release_at(offset);
-        repeat (READY_EDGE + HELD_PERIODS + 2) @(negedge clk);
-        recording = 1'b0;
-        check_search(1'b1, pins);
+        run_case(1'b1, pins, mode, wide_plan, offset);
 
-        // Pins followed after ready
+        // Pins followed after ready, the sections as the mode asks
+        taken = wide_bias;
         for (int change = 0; change < 4; change++) begin
             value   = 5'($random(seed));
             trim_in = value;
             #(SETTLE);
             if (trim_filter !== value)
                 fail($sformatf("trim_filter %0d after trim_in went to %0d", trim_filter, value));
+            if (trim_narrow !== (taken ? 5'd0 : value))
+                fail($sformatf("trim_narrow %0d after trim_in went to %0d", trim_narrow, value));
+            if (narrow !== !taken || wide_bias !== taken)
+                fail($sformatf("narrow %b and wide_bias %b after trim_in went to %0d", narrow, wide_bias, value));
             #(PERIOD / 3);
         end
     endtask
 
-    // pd asserted offset after rising edge step of a search, then a whole search
-    task automatic interrupted_search(input bit bypass, input int step, input longint offset, input int code);
+    // pd asserted offset after rising edge step of a search, then a whole
+    // search in the other mode
+    task automatic interrupted_search(input bit bypass, input int step, input longint offset, input int code,
+                                      input bit mode);
         longint moment;
-        if (bypass) case_name = $sformatf("bypass stopped %0d ps after edge %0d", offset, step);
-        else        case_name = $sformatf("search stopped %0d ps after edge %0d", offset, step);
+        if (bypass) case_name = $sformatf("bypass stopped %0d ps after edge %0d, %s", offset, step,
+                                          mode_name(mode, HELD));
+        else        case_name = $sformatf("search stopped %0d ps after edge %0d, %s", offset, step,
+                                          mode_name(mode, HELD));
         target    = code;
         threshold = 1'b0;
-        enter_powerdown(bypass, 5'd9);
+        enter_powerdown(bypass, 5'd9, mode);
         release_at(PERIOD / 3);
         moment = edge_time(release_time, step) + offset;
         #(moment - $time);
@@ -458,7 +603,7 @@ module sar_tb;
         #(SETTLE);
         check_powerdown("at once");
         recording = 1'b0;
-        search(31 - code, 1'b0, PERIOD / 7);
+        search(31 - code, 1'b0, PERIOD / 7, !mode, HELD);
     endtask
 
     // -------------------------------------------------------------------------
@@ -478,39 +623,75 @@ module sar_tb;
     initial begin
         pd         = 1'b1;
         cal_bypass = 1'b0;
+        wide       = 1'b0;
         trim_in    = 5'd0;
         cmp_fast   = 1'b0;
         #(2 * PERIOD);
 
-        // Every target, releases spread over one period
-        for (int code = 0; code < 32; code++) search(code, 1'b0, code * PERIOD / 32);
+        // Every target, releases spread over one period, modes alternating
+        for (int code = 0; code < 32; code++) search(code, 1'b0, code * PERIOD / 32, code % 2, HELD);
 
         // Decisions at the threshold, releases at the edges
-        for (int code = 1; code < 32; code++) search(code, 1'b1, near_edge(code));
+        for (int code = 1; code < 32; code++) search(code, 1'b1, near_edge(code), (code + 1) % 2, HELD);
 
         // Bypass
-        bypass_search(5'd0,  PERIOD / 4);
-        bypass_search(5'd31, 0);
-        bypass_search(5'd21, 1);
-        bypass_search(5'd10, PERIOD - 1);
-        bypass_search(5'd1,  PERIOD / 2);
-        bypass_search(5'd16, 3 * PERIOD / 4);
-        bypass_search(5'd15, 2_000);
+        bypass_search(5'd0,  PERIOD / 4,     1'b0, HELD);
+        bypass_search(5'd31, 0,              1'b1, HELD);
+        bypass_search(5'd21, 1,              1'b0, HELD);
+        bypass_search(5'd10, PERIOD - 1,     1'b1, HELD);
+        bypass_search(5'd1,  PERIOD / 2,     1'b0, HELD);
+        bypass_search(5'd16, 3 * PERIOD / 4, 1'b1, HELD);
+        bypass_search(5'd15, 2_000,          1'b0, HELD);
 
         // Power-down during a search
-        interrupted_search(1'b0, 1,                PERIOD / 2, 3);
-        interrupted_search(1'b0, 4,                1_000,      7);
-        interrupted_search(1'b0, SEARCH_START,     PERIOD / 4, 12);
-        interrupted_search(1'b0, SEARCH_START + 2, PERIOD / 2, 17);
-        interrupted_search(1'b0, 17,               0,          20);
-        interrupted_search(1'b0, 19,               PERIOD / 4, 22);
-        interrupted_search(1'b0, READY_EDGE - 1,   PERIOD - 1, 25);
-        interrupted_search(1'b0, READY_EDGE,       0,          26);
-        interrupted_search(1'b0, READY_EDGE + 2,   PERIOD / 2, 29);
-        interrupted_search(1'b1, SEARCH_START + 3, PERIOD / 2, 30);
+        interrupted_search(1'b0, 1,                PERIOD / 2, 3,  1'b0);
+        interrupted_search(1'b0, 4,                1_000,      7,  1'b1);
+        interrupted_search(1'b0, SEARCH_START,     PERIOD / 4, 12, 1'b0);
+        interrupted_search(1'b0, SEARCH_START + 2, PERIOD / 2, 17, 1'b1);
+        interrupted_search(1'b0, 17,               0,          20, 1'b0);
+        interrupted_search(1'b0, 19,               PERIOD / 4, 22, 1'b1);
+        interrupted_search(1'b0, READY_EDGE - 1,   PERIOD - 1, 25, 1'b0);
+        interrupted_search(1'b0, READY_EDGE,       0,          26, 1'b1);
+        interrupted_search(1'b0, READY_EDGE + 2,   PERIOD / 2, 29, 1'b1);
+        interrupted_search(1'b1, SEARCH_START + 3, PERIOD / 2, 30, 1'b1);
+
+        // Mode changed between two releases
+        search(6,  1'b0, PERIOD / 5, 1'b0, HELD);
+        search(6,  1'b0, PERIOD / 5, 1'b1, HELD);
+        search(6,  1'b0, PERIOD / 5, 1'b0, HELD);
+        search(31, 1'b0, PERIOD / 9, 1'b1, HELD);
+        search(31, 1'b0, PERIOD / 9, 1'b0, HELD);
+        bypass_search(5'd13, PERIOD / 6, 1'b1, HELD);
+        bypass_search(5'd13, PERIOD / 6, 1'b0, HELD);
+        bypass_search(5'd31, PERIOD / 6, 1'b1, HELD);
+
+        // wide changed during a search
+        search(12, 1'b0, PERIOD / 3,     1'b0, LIVE);
+        search(12, 1'b0, PERIOD / 3,     1'b1, LIVE);
+        search(0,  1'b0, 2 * PERIOD / 3, 1'b1, LIVE);
+        search(27, 1'b1, PERIOD / 8,     1'b0, LIVE);
+        bypass_search(5'd22, PERIOD / 3, 1'b1, LIVE);
+        bypass_search(5'd22, PERIOD / 3, 1'b0, LIVE);
+
+        // wide changed one period before the release edge
+        search(5, 1'b0, PERIOD / 3, 1'b1, EARLY);
+        search(5, 1'b0, PERIOD / 3, 1'b0, EARLY);
+        bypass_search(5'd8, PERIOD / 3, 1'b1, EARLY);
+        bypass_search(5'd8, PERIOD / 3, 1'b0, EARLY);
+
+        // wide changed at the release edge
+        search(18, 1'b0, PERIOD / 3, 1'b0, AT_EDGE);
+        search(18, 1'b0, PERIOD / 3, 1'b1, AT_EDGE);
+        bypass_search(5'd3, PERIOD / 3, 1'b0, AT_EDGE);
+        bypass_search(5'd3, PERIOD / 3, 1'b1, AT_EDGE);
+
+        // Every target must have been searched
+        case_name = "coverage";
+        if ($countones(searched) != 32) fail($sformatf("%0d of 32 targets searched", $countones(searched)));
 
         $display("failures = %0d", failures);
         $display("cases = %0d", $countones(searched));
+        $display("runs = %0d", cases);
         $display("threshold_draws = %0d", draws);
         $finish;
     end
