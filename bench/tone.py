@@ -11,9 +11,16 @@ decoder's inputs driven as the register drives them. It has no flop, so it
 needs neither the breakpoints nor the tight tolerance of the whole circuit,
 and it runs until the filter's start-up has died away. The whole circuit
 then starts awake in bypass, every node of the analog path at the first
-run's last values and every flop in the state that the register and the
-logic hold at that instant, and only the analysed period and a short lead
-are simulated on it.
+run's last values and every flop of the register in the state that it
+holds at that instant, and only the analysed period and a short lead are
+simulated on it.
+
+The calibration logic does not act in that period: its sequence has ended
+and its own clock is gated off. It is therefore held as the levels of its
+outputs at the end of the sequence, through 1 kOhm each, because its kit
+cells were two thirds of the whole circuit's transistors and most of its
+CPU time. TONE_LOGIC=transistors keeps it on transistors in its state
+instead, for the check against a full record.
 """
 
 import os
@@ -66,6 +73,8 @@ BLOCKS   = ("xbias.", "xdac.", "xcore.")
 FIXTURE  = {"vdac": "vdac", "out": "out", "iref": "iref"}
 INTERNAL = {"ibias_dac", "ibias_amp"}
 
+FULL_LOGIC = os.environ.get("TONE_LOGIC", "levels") == "transistors"
+
 # cal_sar at the end of its sequence in bypass: search over, ready, both
 # enables on, its own clock gated off
 LOGIC_DONE = {"wide_mode": 0, "state0": 0, "state1": 1, "phase0": 0, "phase1": 0, "phase2": 0,
@@ -93,7 +102,7 @@ CIRCUIT = """\
 * tone  {tone_khz:g} kHz tone streamed from codes through the whole circuit
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/cirta.spice"
+{top}
 .include "{root}/bench/fixture.spice"
 
 * KLU for speed. Device bypass stays off and the truncation tolerance is
@@ -151,12 +160,43 @@ def analog_state(found):
 
 
 def flop_state(netlist, code, vdd, wide=False):
-    """.ic lines of the register holding code and of the logic at the end of its sequence in a mode."""
+    """.ic lines of the register holding code and, on transistors, of the logic at the end of its sequence."""
     register = {name: code >> bit & 1 for bit, name in enumerate(DAC_INPUTS)}
-    logic = LOGIC_DONE | {"wide_mode": int(wide)}
-    return (ngspice.flop_nodesets(netlist, "dac_register", "xdut.xregister", register, vdd, card=".ic",
+    lines = ngspice.flop_nodesets(netlist, "dac_register", "xdut.xregister", register, vdd, card=".ic",
                                   schematic=ROOT / "spice/dac_register.spice", library=KIT_CELLS)
-            + ngspice.flop_nodesets(netlist, "cal_sar", "xdut.xsar", logic, vdd, card=".ic"))
+    if FULL_LOGIC:
+        lines += ngspice.flop_nodesets(netlist, "cal_sar", "xdut.xsar", LOGIC_DONE | {"wide_mode": int(wide)}, vdd,
+                                       card=".ic")
+    return lines
+
+
+def held_logic(trim, wide):
+    """The top level with cal_sar replaced by the levels of its outputs at the end of its sequence.
+
+    The levels are those of the bypass mode with trim on the pins: the code
+    applied to the quarter sections, the three-quarter sections by the mode,
+    the replica off and reset, ready and both enables high. Each output is
+    taken through 1 kOhm to the IP's own vdd or vss.
+    """
+    top = (ROOT / "spice/cirta.spice").read_text()
+    instance = top.index("\nxsar ")
+    end = top.index("cal_sar\n", instance)
+    if top.count("cal_sar\n") != 1:
+        raise ngspice.SimulationError("the top level does not hold one cal_sar instance")
+    levels = {f"trim_filter{bit}": trim >> bit & 1 for bit in range(TRIM_BITS)}
+    levels |= {f"trim_narrow{bit}": 0 if wide else trim >> bit & 1 for bit in range(TRIM_BITS)}
+    levels |= {"narrow": 0 if wide else 1, "wide_bias": int(wide), "rep_reset": 1, "cmp_clk": 0, "rep_off": 1,
+               "ready": 1, "amp_enable": 1, "dac_filter": 1}
+    levels |= {f"trim_rep{bit}": 0 for bit in range(TRIM_BITS)}
+    ports = ("clk pd cal_bypass wide trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp_fast "
+             + " ".join(f"trim_filter{bit}" for bit in range(4, -1, -1)) + " "
+             + " ".join(f"trim_narrow{bit}" for bit in range(4, -1, -1)) + " narrow wide_bias "
+             + " ".join(f"trim_rep{bit}" for bit in range(4, -1, -1))
+             + " rep_reset cmp_clk rep_off ready amp_enable dac_filter vdd vss")
+    held = [f".subckt cal_sar_held {ports}"]
+    held += [f"r{net} {net} {'vdd' if level else 'vss'} 1k" for net, level in levels.items()]
+    held.append(".ends cal_sar_held")
+    return top[:end] + "cal_sar_held\n" + top[end + len("cal_sar\n"):] + "\n".join(held) + "\n"
 
 
 def main():
@@ -184,9 +224,14 @@ def main():
     ngspice.run(deck, folder, "tone_start", minutes=10)
     state = analog_state(read_final_voltages(folder / "tone_start.raw"))
     state += flop_state(netlist, int(codes[first - 1]), vdd, mode.wide).strip().split("\n")
+    if FULL_LOGIC:
+        top = f'.include "{ROOT}/spice/cirta.spice"'
+    else:
+        (folder / "cirta_held.spice").write_text(held_logic(trim, mode.wide))
+        top = f'.include "{folder / "cirta_held.spice"}"'
 
     # whole circuit from the hand-over, code n + first presented from n T
-    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, tone_khz=mode.tone_hz / 1e3,
+    deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, top=top, tone_khz=mode.tone_hz / 1e3,
                           trim=trim_sources(trim, wide=mode.wide),
                           codes=bit_sources(codes[first:], first_code=int(codes[first]), delay_s=0.0),
                           state="\n".join(state), record=f"{mode.start_s - mode.handover_s - 1e-6:.6g}",
@@ -221,6 +266,7 @@ def main():
         print(f"vdac_h{order}_dbc = {20 * np.log10(node[order - 1] / node[0]):.2f}")
     print(f"period_drift_db = {20 * np.log10(abs(out[window][-1] - out[window][0]) / output[0] + 1e-12):.1f}")
     print(f"active_mw = {found['active_mw']:.4f}")
+    print(f"logic_on_transistors = {int(FULL_LOGIC)}")
 
 
 if __name__ == "__main__":

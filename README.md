@@ -8,7 +8,10 @@ res_high_po load is also the first resistor of a single-amplifier lowpass
 with capacitive impedance tapering. The output swings 0.4 to 1.0 V into
 5 pF. The IP powers down between bursts and, at each wake-up, a
 successive-approximation search sets the filter's capacitor banks from a
-replica RC before the first sample. The datasheet, doc/datasheet.rst,
+replica RC before the first sample. With the pin wide high at the release
+of power-down, every time constant of the filter is a quarter of its
+value, for a second passband of 300 kHz with the same shape, and the same
+code serves both. The datasheet, doc/datasheet.rst,
 describes the design, its ports, operating conditions, calibration and
 wake-up, model, budgets and verification, with the source and run of every
 figure.
@@ -25,9 +28,10 @@ figure.
                                               vss
  code, clk, pd ---> dac_register ---> b0..b3, m0..m3 ---> dac
  iref, pd ---> bias ---> dac, opamp
- clk, pd ---> cal_sar ---> trim[4:0] ---> the three banks
+ clk, pd, wide ---> cal_sar ---> trim[4:0] ---> the quarter sections of the three banks
+                      ---> trimn[4:0], narrow ---> the three-quarter sections' node-side switches
                       ---> trim_rep[4:0], rep_reset, cmp_clk, rep_off ---> replica ---> comparator ---> cmp_fast
-                      ---> amp_enable ---> opamp,  dac_filter ---> dac
+                      ---> amp_enable, wide_bias ---> opamp,  dac_filter ---> dac
 ```
 
 ## 2 Results
@@ -93,9 +97,10 @@ requirements.txt.
 | `make layout` | Draws the filter core, replica, comparator, bias and DAC (with its register) from their scripts layout/NAME.tcl, which share the drawing helpers of layout/draw.tcl, in Magic, into build/layout/, one line a block, Magic's output in build/layout/NAME.log |
 | `make extract` | Extracts each drawn block with `signoff extract` and merges each transistor's fingers into one device of their total width (build/extracted/NAME.merged.spice), which the configurations simulate |
 | `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on the configuration of each drawn block, then the CPU table |
-| `make crossings` | Outside CI: each block's shortest testbenches at the five crossings (signoff/crossings.toml) |
+| `make crossings` | Outside CI: each block's shortest testbenches at the five crossings (signoff/crossings.toml), the response in both passbands at ss, 1.62 V, 85 C first |
 | `make mismatch` | Outside CI: the response testbench over 30 mismatch samples at ss_cold and ff_hot |
 | `make release-sweep` | Outside CI: the wake testbench's search with pd released at ten instants of one clock period |
+| `make wake-wide` | Outside CI: the wake testbench with wide high at the CI corners |
 | `make model-records` | Outside CI: the model's long records from the model testbench's parameters of the last sign-off run |
 | `make plots` | The PNG plots of doc/ from the last sign-off run, and a picture of each drawn block |
 
