@@ -13,11 +13,12 @@ temperature (-40 to 85 C) and passive ranges also allow the five corners
 below, which signoff/crossings.toml adds to the locked ones. Each block's
 shortest testbenches ran once at each of them with ``make crossings``
 (``signoff sim signoff/crossings.toml ... --samples 0``, and dnl with two
-fixed-seed samples), on the working tree of commit eff506f with every
+fixed-seed samples), on the working tree of commit 1c5a906 with every
 analog block extracted from its drawn layout, fingers merged, and the
-logic's netlist of kit cells. Figures are printed by the testbenches, and
-failures are kept. The drawn blocks' own rows are given at the end of
-this section.
+logic's netlist of kit cells. The response in both passbands and the
+switches testbench ran first at ss_hot_low, the largest RC, where the
+design review found the wide mode failing with bottom-plate switches.
+Figures are printed by the testbenches, and failures are kept.
 
 .. list-table::
    :header-rows: 1
@@ -53,20 +54,44 @@ this section.
      - 85 C
      - high
 
-The response, loop and settle figures are given below, with the limits of
-their rows (gain_75k -1.5 to +1.0 dB, atten_300k at least 32 dB,
-loop_phase_margin at least 60 degrees, amp_dc_gain at least 60 dB,
-dac_bias_settle at most 10 us).
+The wide passband's response, switches and loop figures are given below,
+with the limits of their rows (wide_gain_300k -1.5 to +1.0 dB,
+wide_atten_1200k at least 32 dB, switch_ron_c at most 10 ns,
+wide_loop_phase_margin at least 60 degrees, wide_amp_dc_gain at least
+60 dB). Every row holds at every crossing. At ss_hot_low, the case of the
+design review, the 300 kHz gain is -0.77 dB, against -1.61 dB that the
+review worked out for bottom-plate switches. The lag of the closed
+amplifier at 300 kHz, whose design target is 1.7 degrees (0.1 dB), reaches
+1.78 and 1.81 degrees at ss_hot_low and ff_hot_rhigh, the hot crossings
+with the passives high, and misses that target there; it carries no row,
+and its share is absorbed with the rest of the amplifier's (datasheet,
+section 7).
 
-============  =========  ==============  ===============  =============  ===============  ==============  =========
-corner        trim_code  gain_10k_db     gain_75k_rel_db  atten_300k_db  phase_margin     amp_gain_min    settle_us
-============  =========  ==============  ===============  =============  ===============  ==============  =========
-ss_hot_low    2          5.946           -0.560           39.16          78.8             70.8            5.00
-ff_cold_high  28         5.942           -0.485           39.12          69.4             68.1            3.97
-ff_hot_low    25         5.946           -0.588           39.51          71.3             62.8            4.28
-ss_cold_rlow  30         5.939           -0.706           39.59          69.0             66.8            4.70
-ff_hot_rhigh  1          5.948           -0.363           38.74          78.9             69.3            4.26
-============  =========  ==============  ===============  =============  ===============  ==============  =========
+============  =========  ================  ================  ===========  ============  =============  ===============
+corner        trim_code  wide_gain_40k_db  wide_300k_rel_db  atten_1.2M   ron_c_max_ns  margin_wide    lag_300k_wide
+============  =========  ================  ================  ===========  ============  =============  ===============
+ss_hot_low    2          5.934             -0.770            38.25        5.49          68.1           1.78 (target)
+ff_cold_high  28         5.941             +0.030            38.70        0.63          62.2           1.10
+ff_hot_low    25         5.952             -0.145            39.19        2.58          65.1           1.62
+ss_cold_rlow  30         5.939             -0.109            39.16        5.99          61.7           1.10
+ff_hot_rhigh  1          5.938             -0.578            37.74        1.32          67.4           1.81 (target)
+============  =========  ================  ================  ===========  ============  =============  ===============
+
+The narrow passband's response, loop and settle figures are given below,
+with the limits of their rows (gain_75k -1.5 to +1.0 dB, atten_300k at
+least 32 dB, loop_phase_margin at least 60 degrees, amp_dc_gain at least
+60 dB, dac_bias_settle at most 10 us). The amplifier's DC gain in the
+wide mode is given beside it (wide_amp_dc_gain).
+
+============  =========  ==============  ===============  =============  ============  ==============  ==============  =========
+corner        trim_code  gain_10k_db     gain_75k_rel_db  atten_300k_db  phase_margin  amp_gain_min    gain_min_wide   settle_us
+============  =========  ==============  ===============  =============  ============  ==============  ==============  =========
+ss_hot_low    2          5.938           -0.410           38.47          78.8          70.8            72.5            5.00
+ff_cold_high  28         5.932           -0.655           38.78          69.5          68.1            75.0            3.97
+ff_hot_low    25         5.936           -0.744           39.18          71.4          62.8            65.4            4.28
+ss_cold_rlow  30         5.929           -0.842           39.24          69.2          66.8            75.0            4.70
+ff_hot_rhigh  1          5.941           -0.243           37.97          78.9          69.3            70.2            4.26
+============  =========  ==============  ===============  =============  ============  ==============  ==============  =========
 
 The search lands inside the trim range at both RC extremes (codes 2 and 1
 where the plan estimated about 1, and 28 and 30 where it estimated about
@@ -77,11 +102,11 @@ output_noise is a stretch row of 60 uVrms.
 ============  ===========  ============  ==================  =============  ===============
 corner        dnl_max_lsb  step_min_lsb  register_error_lsb  cmp_offset_mv  out_noise_uvrms
 ============  ===========  ============  ==================  =============  ===============
-ss_hot_low    0.229        0.973         0.038               0.87           83.2 (missed)
-ff_cold_high  0.187        0.813         0.024               1.30           59.7
-ff_hot_low    0.150        0.850         0.031               1.10           79.3 (missed)
-ss_cold_rlow  0.252        0.970         0.019               0.73           57.4
-ff_hot_rhigh  0.150        0.850         0.038               1.26           85.8 (missed)
+ss_hot_low    0.229        0.973         0.038               0.89           83.9 (missed)
+ff_cold_high  0.187        0.813         0.024               1.37           59.1
+ff_hot_low    0.150        0.850         0.031               1.06           78.3 (missed)
+ss_cold_rlow  0.252        0.970         0.019               0.78           56.8
+ff_hot_rhigh  0.150        0.850         0.038               1.29           86.7 (missed)
 ============  ===========  ============  ==================  =============  ===============
 
 The DNL figures are the worse of two samples. The levels through the
@@ -94,126 +119,125 @@ gates while the reference line recovers (doc/failures.rst, 4.9). The
 stretch row output_noise is missed at three of the five crossings and
 stands in signoff/pending as noise-stretch.
 
-The wake testbench ran the logic's search on transistors at each crossing,
-the whole circuit until 22 us after release and the analog path from its
-state after that. Row wake_up (at most 70 us) and the project's
-wake_trim_error (at most one code) hold at every crossing. At ff_cold_high
-the logic's search ends at code 29, one above the response search's 28,
-within the row's one code.
+The wake testbench ran the logic's search on transistors at each crossing
+in the narrow mode, the whole circuit until 22 us after release and the
+analog path from its state after that. Row wake_up (at most 70 us) and
+the project's wake_trim_error (at most one code) hold at every crossing.
+At ff_cold_high the logic's search ends at code 29, one above the
+response search's 28, within the row's one code.
 
 ============  =========  ================  =========  ============
 corner        trim_code  trim_error_codes  settle_us  spike_peak_v
 ============  =========  ================  =========  ============
-ss_hot_low    2          0                 47.18      0.099
-ff_cold_high  29         1                 35.17      0.105
-ff_hot_low    25         0                 41.30      0.085
-ss_cold_rlow  30         0                 35.09      0.110
-ff_hot_rhigh  1          0                 46.93      0.089
+ss_hot_low    2          0                 45.96      0.096
+ff_cold_high  29         1                 34.39      0.103
+ff_hot_low    25         0                 39.78      0.084
+ss_cold_rlow  30         0                 34.27      0.107
+ff_hot_rhigh  1          0                 45.68      0.087
 ============  =========  ================  =========  ============
 
-The model testbench's figures are given below. Row model_agreement (at
-most 0.3 dB) holds at each crossing. At ff_hot_low and ss_cold_rlow the
-transistors' search ends one code above the model's, whose replica has an
-ideal header and comparator, and the agreement falls to 0.24 and 0.25 dB.
+The model testbench's figures are given below. Rows model_agreement and
+wide_model_agreement (at most 0.3 dB) hold at each crossing. At
+ff_hot_low and ss_cold_rlow the transistors' search ends one code above
+the model's, whose replica has an ideal header and comparator, and the
+narrow agreement falls to 0.20 and 0.14 dB.
 
-============  =========  ==========  ===============  =====================  =================  ========
-corner        trim_code  model_code  gain_75k_rel_db  model_gain_75k_rel_db  gain_75k_error_db  sfdr_dbc
-============  =========  ==========  ===============  =====================  =================  ========
-ss_hot_low    2          2           -0.560           -0.505                 0.054              69.71
-ff_cold_high  28         28          -0.485           -0.438                 0.047              69.73
-ff_hot_low    25         24          -0.588           -0.344                 0.244              69.62
-ss_cold_rlow  30         29          -0.706           -0.456                 0.250              69.70
-ff_hot_rhigh  1          1           -0.363           -0.313                 0.049              69.48
-============  =========  ==========  ===============  =====================  =================  ========
+============  =========  ==========  ===============  =================  =====================  ==================  ========
+corner        trim_code  model_code  gain_75k_rel_db  gain_75k_error_db  wide_300k_rel_db       gain_300k_error_db  sfdr_dbc
+============  =========  ==========  ===============  =================  =====================  ==================  ========
+ss_hot_low    2          2           -0.410           0.019              -0.770, model -0.805   0.035               69.25
+ff_cold_high  28         28          -0.655           0.017              +0.030, model +0.005   0.025               69.68
+ff_hot_low    25         24          -0.744           0.204              -0.145, model -0.015   0.131               69.56
+ss_cold_rlow  30         29          -0.842           0.136              -0.109, model -0.124   0.015               69.71
+ff_hot_rhigh  1          1           -0.243           0.017              -0.578, model -0.614   0.036               68.91
+============  =========  ==========  ===============  =================  =====================  ==================  ========
 
 The output levels of the levels testbench are given below, with the
 project's row level_tracking (within 1 %). They scale with R1 as at the
-CI corners (datasheet, section 4), from -18.8 % at ss_cold_rlow to
+CI corners (datasheet, section 4), from -18.9 % at ss_cold_rlow to
 +18.2 % at ff_hot_rhigh.
 
 ============  =========  ===========  ===========  =========  ==============  ==============
 corner        code 0 V   code 128 V   code 255 V   offset %   gain error %    tracking %
 ============  =========  ===========  ===========  =========  ==============  ==============
-ss_hot_low    0.4619     0.8097       1.1544       +15.47     +15.43          -0.04
+ss_hot_low    0.4619     0.8097       1.1544       +15.46     +15.43          -0.04
 ff_cold_high  0.3316     0.5820       0.8307       -17.10     -16.82          +0.28
 ff_hot_low    0.3510     0.6166       0.8800       -12.24     -11.84          +0.40
 ss_cold_rlow  0.3249     0.5693       0.8116       -18.77     -18.89          -0.12
-ff_hot_rhigh  0.4707     0.8265       1.1796       +17.66     +18.15          +0.49
+ff_hot_rhigh  0.4706     0.8265       1.1795       +17.66     +18.15          +0.49
 ============  =========  ===========  ===========  =========  ==============  ==============
 
-The rows of the drawn blocks' own configurations ran at the crossings
-too, each with ``signoff sim`` on a copy of its configuration with the
-five corners added, not kept, on the same tree. replica_time first missed
-its 0.6 % at ff_cold_high (+0.63 %), where the passives are low and the
-replica's strays that do not follow the MIM's corner weigh most, so its
-trim piece was made 6.02 um square instead of 6.22 um (doc/failures.rst,
-3.14). Both figures are given. The bias and DAC rows do not depend on the
-change; the comparator's offset, whose testbench takes the replica as its
-source, ran with the 6.22 um piece only. The response search's codes above
-are unchanged by it at all five crossings and the three CI corners, and
-the wake testbench at ff_cold_high, rerun with the new piece, gave the
-same code, 29, and settling time, 35.17 us.
-
-============  ==================  ===================  =================  ===================  ==================
-corner        replica_time %,     replica_time %,      cmp_offset_mv      bias_sink_error %    dac_fullscale %
-              6.22 um piece       6.02 um piece        (within 3)         (within 3)           (within 2)
-============  ==================  ===================  =================  ===================  ==================
-ss_hot_low    -0.45               -0.53                0.87               -0.33                -0.75
-ff_cold_high  +0.63 (missed)      +0.55                1.30               +0.08                -0.35
-ff_hot_low    +0.35               +0.27                1.10               -0.23                -0.49
-ss_cold_rlow  +0.50               +0.42                0.72               -0.51                -0.79
-ff_hot_rhigh  -0.32               -0.40                1.26               +0.26                -0.46
-============  ==================  ===================  =================  ===================  ==================
-
-The figures of this section above the last table ran with the 6.22 um
-piece.
+The drawn blocks' own rows were not rerun at the crossings with the wide
+passband. The replica, comparator, bias and DAC are unchanged since they
+ran there on the tree of commit eb81e3f (replica_time -0.53 to +0.55 %,
+cmp_offset_mv 0.72 to 1.30, bias_sink_error -0.51 to +0.26 %,
+dac_fullscale -0.79 to -0.35 %, all within their rows); the filter core's
+own row, core_gain_10k, did not run at the crossings, and the
+whole-circuit and response rows above hold its extraction there.
 
 2 Mismatch at the extreme CI corners
 ------------------------------------
 
 ``make mismatch`` ran the response testbench over 30 fixed-seed mismatch
-samples at ss_cold and ff_hot, on the working tree of commit eff506f with
-every analog block extracted, and its command ran again once the
-replica's trim piece was made smaller (commit eb81e3f). Row
-gain_75k_spread (at most 0.25 dB sigma) holds at both.
+samples at ss_cold and ff_hot, on the working tree of commit 1c5a906
+with every analog block extracted, in both passbands. Rows
+gain_75k_spread and wide_gain_300k_spread (at most 0.25 dB sigma) hold
+at both.
 
-========  ============  ==========  ====================  ===============  ====================
-corner    trim piece    trim_code   gain_75k_rel_db       sigma            atten_300k_db
-========  ============  ==========  ====================  ===============  ====================
-ss_cold   6.22 um       3 or 4      -0.657 to -0.242      0.142 dB         38.17 to 39.02
-ss_cold   6.02 um       3 or 4      -0.657 to -0.242      0.127 dB         38.17 to 39.02
-ff_hot    6.22 um       25          -0.698 to -0.526      0.038 dB         39.42 to 39.53
-ff_hot    6.02 um       25          -0.698 to -0.526      0.038 dB         39.42 to 39.53
-========  ============  ==========  ====================  ===============  ====================
+========  ==========  ====================  ===============  ====================  ===============
+corner    trim_code   gain_75k_rel_db       sigma            wide_300k_rel_db      sigma
+========  ==========  ====================  ===============  ====================  ===============
+ss_cold   3 or 4      -0.515 to -0.239      0.069 dB         -0.735 to -0.529      0.043 dB
+ff_hot    25          -0.887 to -0.693      0.043 dB         -0.274 to -0.067      0.046 dB
+========  ==========  ====================  ===============  ====================  ===============
 
 At ss_cold the search splits between codes 3 and 4, which spreads the
-gain there to 0.127 dB sigma with the present trim piece, inside the row. Before the blocks were drawn
-the split lay at ff_hot (codes 24 and 25, 0.099 dB, commit 03cfb64).
+narrow gain there to 0.069 dB sigma, inside the row. The attenuation
+rows hold in every sample (at least 37.48 dB at 300 kHz and 37.20 dB at
+1.2 MHz, at ss_cold).
 
 3 Release sweep
 ---------------
 
 ``make release-sweep`` released pd at ten instants over one clock period
 of the wake testbench at tt, with the run stopped once the search is over
-(WAKE_SEARCH_ONLY), on the working tree of commit eff506f with every
-analog block extracted. The clock rises at 0 ns and falls at 250 ns of the
-period. Every point ended with ready high and the response search's code.
+(WAKE_SEARCH_ONLY), on the working tree of commit 1c5a906 with every
+analog block extracted and the logic with its passband mode. The clock
+rises at 0 ns and falls at 250 ns of the period. Every point ended with
+ready high and the response search's code.
 
 ==========  =========  =============  ================  ============
 release ns  ready_end  trim_code      trim_error_codes  spike_peak_v
 ==========  =========  =============  ================  ============
-0.5         1          12             0                 0.104
-2.5         1          12             0                 0.104
-62.5        1          12             0                 0.104
-125         1          12             0                 0.104
-187.5       1          12             0                 0.104
-249         1          12             0                 0.104
-252         1          12             0                 0.104
-312.5       1          12             0                 0.104
-375         1          12             0                 0.104
-437.5       1          12             0                 0.104
+0.5         1          12             0                 0.101
+2.5         1          12             0                 0.101
+62.5        1          12             0                 0.100
+125         1          12             0                 0.100
+187.5       1          12             0                 0.101
+249         1          12             0                 0.101
+252         1          12             0                 0.100
+312.5       1          12             0                 0.100
+375         1          12             0                 0.100
+437.5       1          12             0                 0.101
 ==========  =========  =============  ================  ============
 
-The peak of the output after release lies between 0.1036 and 0.1043 V,
-0.077 to 0.079 us after release, at every instant. Before amp_enable was
+The peak of the output after release lies between 0.1002 and 0.1013 V,
+0.081 to 0.083 us after release, at every instant. Before amp_enable was
 built it was 0.46 to 0.48 V (commit 3614c2a).
+
+4 Wake-up in the wide passband
+------------------------------
+
+``make wake-wide`` ran the wake testbench with wide high at the three CI
+corners, on the working tree of commit 1c5a906: the logic takes the mode
+at its release edge, runs the same search, and opens the three-quarter
+sections at ready. Row wake_up (at most 70 us, which the specification
+sets for the narrow mode) and wake_trim_error hold.
+
+========  =========  ================  =========  ============
+corner    trim_code  trim_error_codes  settle_us  spike_peak_v
+========  =========  ================  =========  ============
+tt        12         0                 25.11      0.100
+ss_cold   4          0                 24.23      0.120
+ff_hot    25         0                 24.69      0.084
+========  =========  ================  =========  ============

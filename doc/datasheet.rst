@@ -322,9 +322,10 @@ tail leg of 20 uA (xm5w) and an output leg of 160 uA (xm7w), whose gate
 follows amp_enable like the rest of the output source, switch on, and one
 of two equal compensation branches (1.75 pF behind 9.7 kOhm each) opens,
 so that Cc halves while the zero stays where it was. The loop then crosses
-at a unity-gain frequency of @GBW_WIDE@, and the closed amplifier
-v(outf)/v(n3) lags by @LAG_WIDE@ at 300 kHz, against about 1.7 degrees
-for 0.1 dB of the 300 kHz gain (loop, CI). Its narrow-mode devices and
+at a unity-gain frequency of 10.7 to 16.7 MHz over the CI corners
+(13.6 MHz at tt) with a phase margin of 64.4 to 65.9 degrees, and the
+closed amplifier v(outf)/v(n3) lags by 1.30 to 1.53 degrees at 300 kHz,
+against about 1.7 degrees for 0.1 dB of the 300 kHz gain (loop, CI). Its narrow-mode devices and
 currents are those of section 1.2.
 
 cal_sar takes wide into a flop on the clock edge at which its search
@@ -432,9 +433,10 @@ that every block that the testbench holds is extracted. The logic cal_sar
 is simulated from its synthesised netlist of kit cells and the testbenches'
 own kit buffers from the kit's netlists; where a testbench holds them, the
 source says "logic netlist", and signoff marks the row as met on the
-schematic. The nets between the blocks carry the estimated wire loads of
-spice/cirta.spice, because the top cell is not assembled. The runs are
-listed first.
+schematic. In the tone's analysed period the logic is held as the levels
+of its outputs (section 9). The nets between the blocks carry the
+estimated wire loads of spice/cirta.spice, because the top cell is not
+assembled. The runs are listed first.
 
 .. list-table::
    :header-rows: 1
@@ -443,27 +445,23 @@ listed first.
    * - Run
      - What ran
    * - CI
-     - ``bash .ci/run`` on a clean clone of commit eff506f with an empty
-       HOME and the locked limits beside it: ``make``, pytest, then
-       ``signoff run`` on signoff/cirta.toml and on the configuration of
-       each drawn block, then the CPU table
-   * - CI, trim piece
-     - the same on a clean clone of commit eb81e3f, where the replica's trim
-       piece is 6.02 um instead of 6.22 um (doc/failures.rst, 3.14), pinned
-       to 6 cores. Every configuration ended SIGNOFF PASS, and the CPU table
-       failed on a rule that was changed after it (doc/failures.rst, 5.18).
-       The change moves replica_time, comparator_offset, whose testbench
-       takes the replica as its source, and active_power, powerdown_current
-       and the THD at ss_cold in their fourth digit; every other figure of
-       the two runs is the same, trim codes and mismatch samples included.
-       replica_time and comparator_offset are given from this run; the
-       other three round to the same figures in both
+     - ``bash .ci/run`` on a clean clone of commit 1c5a906 on 8 cores, with
+       an empty HOME and the locked limits beside it: ``make``, pytest,
+       then ``signoff run`` on signoff/cirta.toml and on the configuration
+       of each drawn block, then the CPU table. Every configuration ended
+       SIGNOFF PASS
+   * - CI, logic
+     - the same on a clean clone of commit 1534572, whose tone testbenches
+       held the logic on transistors in its state through the analysed
+       period. Every configuration ended SIGNOFF PASS, and every figure
+       but the tones' and the CPU times is the same as in CI
    * - records
      - ``make model-records`` on the model testbench's parameter files of
        the CI run (section 6.3)
    * - crossings
-     - ``make crossings``, ``make mismatch`` and ``make release-sweep``,
-       recorded in doc/crossings.rst
+     - ``make crossings``, ``make mismatch``, ``make release-sweep`` and
+       ``make wake-wide`` on the tree of commit 1c5a906, recorded in
+       doc/crossings.rst
 
 The rows of the specification are given below at each CI corner, with
 30 fixed-seed mismatch samples at tt where a row asks for them. Every row
@@ -482,44 +480,44 @@ is met except the stretch row output_noise.
      - Testbench, run
    * - gain_10k
      - 5.5 to 6.5 dB
-     - 5.945 dB
+     - 5.939 dB
      - 
      - 
      - extracted blocks
      - response, CI
    * - gain_75k
      - -1.5 to +1.0 dB
-     - -0.463 dB
-     - -0.553 dB
-     - -0.586 dB
+     - -0.420 dB
+     - -0.423 dB
+     - -0.743 dB
      - extracted blocks
      - response, CI
    * - atten_300k
      - at least 32 dB
-     - 38.93 dB
-     - 38.97 dB
-     - 39.49 dB
+     - 38.54 dB
+     - 38.47 dB
+     - 39.15 dB
      - extracted blocks
      - response, CI
    * - gain_75k_spread
      - at most 0.25 dB sigma
-     - 0.036 dB, 30 samples
+     - 0.042 dB, 30 samples
      - 
      - 
      - extracted blocks
      - response, CI
    * - tone_thd
      - at most -40 dBc
-     - -58.34 dBc
-     - -59.01 dBc
-     - -56.83 dBc
-     - extracted blocks, logic netlist
+     - -58.70 dBc
+     - -58.87 dBc
+     - -58.65 dBc
+     - extracted blocks, logic held
      - tone, CI
    * - wake_up
      - at most 70 us
-     - 43.61 us
-     - 46.04 us
-     - 40.62 us
+     - 38.55 us
+     - 44.94 us
+     - 35.37 us
      - extracted blocks, logic netlist
      - wake, CI
    * - dnl
@@ -547,21 +545,21 @@ is met except the stretch row output_noise.
      - at most 2 uA
      - 
      - 
-     - 0.291 uA, clock running
+     - 0.318 uA, clock running
      - extracted blocks, logic netlist
      - power, CI
    * - loop_phase_margin
      - at least 60 deg
-     - 74.8 deg
+     - 74.9 deg
      - 78.3 deg
-     - 70.8 deg
+     - 71.0 deg
      - extracted blocks
      - loop, CI
    * - model_agreement
      - at most 0.3 dB
-     - 0.042 dB
-     - 0.043 dB
-     - 0.241 dB
+     - 0.018 dB
+     - 0.018 dB
+     - 0.202 dB
      - model against extracted blocks
      - model, CI
    * - sar_failures
@@ -594,14 +592,14 @@ is met except the stretch row output_noise.
      - flow, CI
    * - flow_setup_slack
      - at least 0 ns
-     - 297.8 ns
+     - 297.5 ns
      - 
      - 
      - stock flow layout, slow and fast
      - flow, CI
    * - flow_hold_slack
      - at least 0 ns
-     - 0.207 ns
+     - 0.234 ns
      - 
      - 
      - stock flow layout, slow and fast
@@ -615,16 +613,16 @@ is met except the stretch row output_noise.
      - flow, CI
    * - output_noise (stretch)
      - at most 60 uVrms
-     - 72.2 uVrms
-     - 63.7 uVrms
-     - 78.1 uVrms
+     - 72.5 uVrms
+     - 64.3 uVrms
+     - 77.2 uVrms
      - extracted blocks, estimate from .noise
      - noise, CI
    * - sfdr (stretch)
      - at least 50 dBc
-     - 69.61 dBc
-     - 69.70 dBc
-     - 69.61 dBc
+     - 69.34 dBc
+     - 69.28 dBc
+     - 69.55 dBc
      - model
      - model, CI
 
@@ -648,12 +646,12 @@ They are given below in the same way.
      - 0.60 mV
      - 1.60 mV
      - extracted blocks
-     - offset, CI, trim piece
+     - offset, CI
    * - amp_dc_gain
      - at least 60 dB at 0.15 and 0.65 V in
      - 70.4 dB
      - 72.7 dB
-     - 64.1 dB
+     - 64.0 dB
      - extracted blocks
      - loop, CI
    * - register_level_error
@@ -684,12 +682,98 @@ They are given below in the same way.
      - 0.32 %
      - extracted blocks
      - levels, CI
+   * - switch_ron_c
+     - at most 10 ns
+     - 1.57 ns
+     - 7.73 ns
+     - 1.04 ns
+     - extracted blocks
+     - switches, CI
+
+The rows of the wide passband (section 1.6) are the project's own too.
+The response rows come from the same .ac runs of the extracted core as
+the narrow ones, at the code of the same search, and from v(n1), without
+the zero-order hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 11 11 11 19 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Testbench, run
+   * - wide_gain_40k
+     - 5.5 to 6.5 dB
+     - 5.941 dB
+     - 
+     - 
+     - extracted blocks
+     - response, CI
+   * - wide_gain_300k
+     - -1.5 to +1.0 dB
+     - -0.392 dB
+     - -0.581 dB
+     - -0.123 dB
+     - extracted blocks
+     - response, CI
+   * - wide_atten_1200k
+     - at least 32 dB
+     - 38.52 dB
+     - 38.31 dB
+     - 39.13 dB
+     - extracted blocks
+     - response, CI
+   * - wide_gain_300k_spread
+     - at most 0.25 dB sigma
+     - 0.042 dB, 30 samples
+     - 
+     - 
+     - extracted blocks
+     - response, CI
+   * - wide_tone_thd
+     - at most -40 dBc
+     - -54.05 dBc
+     - -54.32 dBc
+     - -48.53 dBc
+     - extracted blocks, logic held
+     - wide_tone, CI
+   * - wide_loop_phase_margin
+     - at least 60 deg
+     - 65.9 deg
+     - 65.0 deg
+     - 64.4 deg
+     - extracted blocks
+     - loop, CI
+   * - wide_amp_dc_gain
+     - at least 60 dB at 0.15 and 0.65 V in
+     - 74.0 dB
+     - 76.9 dB
+     - 68.9 dB
+     - extracted blocks
+     - loop, CI
+   * - wide_active_power
+     - at most 1.1 mW
+     - 0.886 mW
+     - 
+     - 
+     - extracted blocks, logic held
+     - wide_tone, CI
+   * - wide_model_agreement
+     - at most 0.3 dB
+     - 0.031 dB
+     - 0.033 dB
+     - 0.125 dB
+     - model against extracted blocks, from v(n1)
+     - model, CI
 
 Each drawn block is judged on its own by its configuration (kind analog)
 in the same CI run, with DRC in the kit's KLayout deck and Magic's full
 rules, LVS, its LEF, its extraction and one row at every corner, given
-below, the replica's and comparator's from the CI run with the present
-trim piece. All five ended SIGNOFF PASS in both runs, and the planted layout faults of the
+below. All five ended SIGNOFF PASS, and the planted layout faults of the
 filter core and the replica were caught by LVS.
 
 .. list-table::
@@ -705,9 +789,9 @@ filter core and the replica were caught by LVS.
    * - core_gain_10k
      - filter_core
      - 5.5 to 6.5 dB
-     - 5.948 dB
-     - 5.948 dB
-     - 5.946 dB
+     - 5.942 dB
+     - 5.940 dB
+     - 5.940 dB
    * - replica_time
      - replica
      - within 0.6 % of its design value
@@ -760,34 +844,59 @@ The figures below are printed by the same runs and carry no row.
      - 24
      - model, CI
    * - Gain at 20 kHz of the streamed tone, from the code amplitude
-     - 5.77 dB
-     - 5.76 dB
-     - 5.78 dB
+     - 5.75 dB
+     - 5.74 dB
+     - 5.74 dB
      - tone, CI
    * - Harmonics 2 and 3 of the tone at the output
-     - -73.8, -60.2 dBc
-     - -74.3, -61.4 dBc
-     - -66.8, -58.4 dBc
+     - -78.6, -60.8 dBc
+     - -78.1, -61.5 dBc
+     - -72.1, -60.4 dBc
      - tone, CI
    * - THD of v(vdac), the DAC node
-     - -64.1 dBc
-     - -63.8 dBc
+     - -64.0 dBc
+     - -63.7 dBc
      - -64.2 dBc
      - tone, CI
+   * - Gain at 80 kHz of the wide tone, from the code amplitude
+     - 5.74 dB
+     - 5.71 dB
+     - 5.78 dB
+     - wide_tone, CI
+   * - Harmonics 2 and 3 of the wide tone at the output
+     - -71.9, -54.9 dBc
+     - -64.6, -55.7 dBc
+     - -55.0, -50.5 dBc
+     - wide_tone, CI
+   * - THD of v(vdac) with the wide tone
+     - -59.3 dBc
+     - -58.5 dBc
+     - -58.5 dBc
+     - wide_tone, CI
+   * - Supply power while streaming the tone, narrow and wide
+     - 0.580, 0.886 mW
+     - 0.514, 0.781 mW
+     - 0.633, 0.943 mW
+     - tone and wide_tone, CI
    * - Output after release, peak (time after release)
-     - 0.104 V (0.08 us)
-     - 0.123 V (0.10 us)
-     - 0.086 V (0.06 us)
+     - 0.100 V (0.08 us)
+     - 0.120 V (0.11 us)
+     - 0.084 V (0.06 us)
      - wake, CI
-   * - Crossover of the amplifier loop
-     - 4.58 MHz
-     - 5.11 MHz
-     - 4.25 MHz
+   * - Crossover of the amplifier loop, narrow and wide
+     - 4.58, 9.07 MHz
+     - 5.14, 10.47 MHz
+     - 4.24, 7.98 MHz
+     - loop, CI
+   * - Lag of v(outf)/v(n3) at 300 kHz, wide
+     - 1.45 deg
+     - 1.30 deg
+     - 1.53 deg
      - loop, CI
    * - Output noise of the ladder, Rf and Rg, amplifier, DAC and bias
-     - 51.4, 18.0, 41.9, 22.0, 1.2 uVrms
-     - 47.2, 16.6, 32.8, 21.7, 1.6 uVrms
-     - 52.9, 18.6, 50.0, 21.4, 1.1 uVrms
+     - 51.7, 18.1, 42.0, 22.0, 1.2 uVrms
+     - 47.8, 16.7, 33.0, 21.7, 1.6 uVrms
+     - 52.3, 18.3, 49.3, 21.3, 1.2 uVrms
      - noise, CI
    * - Largest INL over the 30 samples
      - 0.37 LSB
@@ -795,20 +904,21 @@ The figures below are printed by the same runs and carry no row.
      -
      - dnl, CI
 
-The THD at tt and ss_cold sits at the floor that the quantised -1 dBFS
-codes give through an ideal filter (-59.6 dBc). At ff_hot it reads
--56.8 dBc, from a third harmonic of -58.4 dBc at the output where the DAC
-node reads -64.2 dBc in all, so it arises in the filter, where the
-amplifier's DC gain is lowest (64.1 dB); the row holds with 16.8 dB to
-spare. The noise figures are estimates from .noise at code 128, and the
-stretch limit of 60 uVrms is out of reach in this architecture, because
-the ladder, Rf and Rg and the amplifier alone give 57 to 75 uVrms over the
-CI corners (section 7).
+The THD at every corner sits at the floor that the quantised -1 dBFS
+codes give through an ideal filter (-59.6 dBc), within 1 dB. The wide
+tone's THD is set by the amplifier, whose third harmonic at the output
+lies 5 to 8 dB above the DAC node's; at ff_hot, where the amplifier's DC
+gain is lowest, its second and third harmonics reach -55.0 and -50.5 dBc
+and the THD -48.5 dBc, 8.5 dB inside its row. The noise figures are
+estimates from .noise at code 128, and the stretch limit of 60 uVrms is
+out of reach in this architecture, because the ladder, Rf and Rg and the
+amplifier alone give 57 to 75 uVrms over the CI corners (section 7).
 
 At ff_hot the search on the drawn replica and comparator ends at code 25,
 one above the code that the model predicts from its ideal replica, and
-model_agreement reads 0.24 dB there against 0.3 dB; at the other corners
-the codes agree and the model is within 0.043 dB.
+model_agreement reads 0.20 dB there against 0.3 dB, and the wide mode's
+0.125 dB; at the other corners the codes agree and the model is within
+0.033 dB in both modes.
 
 The output levels at codes 0, 128 and 255 are given below (levels, CI, on
 the extracted blocks at the code that the search finds). The design values
@@ -923,8 +1033,8 @@ every phase of the clock and checks when amp_enable and dac_filter rise
 amp_enable keeps 84 of the amplifier output source's 86 fingers off until
 the bias wait has ended, so the first stage's cascode bias is up before the
 output stage can source its full current. The output after release peaks
-at 0.104 V at tt, 0.123 V at ss_cold and 0.086 V at ff_hot, within
-0.1 us of release (wake, CI), against 0.41 to 0.51 V before (doc/failures.rst,
+at 0.100 V at tt, 0.120 V at ss_cold and 0.084 V at ff_hot, within
+0.11 us of release (wake, CI), against 0.41 to 0.51 V before (doc/failures.rst,
 5.10 and 2.15). dac_filter closes the DAC's gate-line filter once the
 search has ended, so the sources' gates follow the reference line as it
 comes up and the filter's slow pole does not lengthen the wake-up. The
@@ -940,34 +1050,64 @@ settling time and the output at mid-scale at each corner are given below.
      - Peak after release
    * - tt
      - 12
-     - 43.61 us
+     - 38.55 us
      - 0.6956 V
-     - 0.104 V at 0.08 us
+     - 0.100 V at 0.08 us
    * - ss_cold
      - 4
-     - 46.04 us
+     - 44.94 us
      - 0.7602 V
-     - 0.123 V at 0.10 us
+     - 0.120 V at 0.11 us
    * - ff_hot
      - 25
-     - 40.62 us
+     - 35.37 us
      - 0.6189 V
-     - 0.086 V at 0.06 us
+     - 0.084 V at 0.06 us
 
 The figures come from the wake testbench of the CI run, on the extracted
 blocks and the logic's netlist. The whole circuit runs until 22 us after
 release, 3 us after ready, and the analog path alone from its state then
-(section 9); on the same netlists a run of the whole circuit over the full
-record gave settling times within 0.006 us of these (doc/failures.rst,
-5.16). The settling time is the last time that the output leaves the band
+(section 9); on the netlists of commit eff506f a run of the whole circuit
+over the full record gave settling times within 0.006 us of the two-part
+runs (doc/failures.rst, 5.16), and that check was not repeated on the
+present core. The settling time is the last time that the output leaves the band
 of 1 LSB around its final value, so it moves in steps of half a period of
 the filter's ringing (doc/failures.rst, 5.17).
 
+With wide high the same testbench (``make wake-wide``, on the tree of
+commit 1c5a906, outside CI) gives the times below. The logic takes the
+same code, the release peak is the same, and the wide filter settles
+about four times faster once ready has opened its three-quarter sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Settling within 1 LSB, wide
+     - Output at code 128
+     - Peak after release
+   * - tt
+     - 12
+     - 25.11 us
+     - 0.6955 V
+     - 0.100 V at 0.08 us
+   * - ss_cold
+     - 4
+     - 24.23 us
+     - 0.7600 V
+     - 0.120 V at 0.11 us
+   * - ff_hot
+     - 25
+     - 24.69 us
+     - 0.6188 V
+     - 0.084 V at 0.06 us
+
 The output stays below 0.13 V until amp_enable rises, apart from a pulse
 of under 0.2 us at release, then rises with the amplifier, overshoots its
-final level by 66 to 72 mV 13 to 19 us after release and rings down
-at the filter's complex pole (wake, local run of the same circuit). A user
-who needs a quiet output holds the laser bias off until ready.
+final level in the narrow mode by 57 to 64 mV 13 to 19 us after release
+and rings down at the filter's complex pole (wake, CI). A user who needs a
+quiet output holds the laser bias off until ready.
 
 6 Model
 -------
@@ -976,17 +1116,24 @@ who needs a quiet output holds the laser bias off until ready.
 ~~~~~~~~~~~~~
 
 The model (cirta/model.py) solves the filter core as Y(jw) v = i over its
-named nodes n1, n2, n3, fb, out and the two mid-points of R2 and R3. Each
-resistor unit is a series conductance with half of its body capacitance at
-each end. Each filter capacitor is its fixed array, its trim unit and the
-bank bits that the code switches on. A bit that is off hangs in series
-with its own bottom plate's stray. Every capacitor of the extracted core
-is added between the nodes that it joins, where the nets of the supply,
-bias, trim lines and amplifier internals count as ground and the pair's
-tail, which follows the inputs in the closed loop, is left out. The
-amplifier is a voltage source out = A(jw) (v(n3) - v(fb)) with the input
-admittance of each input to ground. The DAC is a current into n1, and
-the gain is referred to that current times R1.
+named nodes n1, n2, n3, fb, out and the two mid-points of R2 and R3, and
+every bank and section net, which stays a node whatever its switch does.
+Each resistor unit is a series conductance with half of its body
+capacitance at each end. Each filter capacitor is its quarter and
+three-quarter sections, each a fixed array with its trim unit, and the
+bank bits' sections, each between its own nets. Each switch is a separate
+element: closed, its conductance between its ends and its own capacitance
+on its outer end, open, only its off capacitance there. The logic's lines
+decide which switches close at a code and mode. Every capacitor of the
+extracted core is added between the nodes that it joins, where the nets
+of the supply, bias, trim lines and amplifier internals count as ground
+and the pair's tail, which follows the inputs in the closed loop, is left
+out. The amplifier is a voltage source out = A(jw) (v(n3) - v(fb)) with
+the input admittance of each input to ground, measured in each mode. The
+DAC is a current into n1, and the gain is referred to that current times
+R1. The elements that the replica does not track (the amplifier, its
+input admittances, the switches' capacitances and the switches
+themselves) can each be left out, to give its share of an error.
 
 The replica's time constant is 16 resistor units times its fixed
 capacitors, its estimated parasitics (0.087 pF) and the bank bits of the
@@ -1019,28 +1166,41 @@ simulations at the corner that it runs, through the extracted blocks.
      - .ac of one cap_mim_m3_1 of each size
    * - Strays of each node
      - every capacitor of the extracted core's netlist
-   * - Amplifier gain A(jw) and input admittances
+   * - Amplifier gain A(jw) and input admittances, in each mode
      - .ac of the extracted core at the searched code, with 0 V sources
-       between each input and its pair's gates
+       between each input and its pair's gates, in the narrow and then
+       the wide mode
+   * - Each switch's conductance and capacitances
+     - every bank and section switch of the extracted core alone, its ends
+       at the nodes' level: closed and driven from its outer end, closed
+       and driven from both ends together, and open
    * - DAC levels
      - operating points of the DAC core into 20 kOhm at 20 codes, each
        checked for convergence and its decoder lines read back
 
 The testbench writes the parameters into model_parameters.json of its run
 folder, reads them back through the model's own loader, and prints the
-model's code, its gain figures at that code, gain_75k_error_db (the
-absolute difference between the model's and the transistors' 75 kHz gain
-after calibration) and sfdr_dbc (a full-scale tone of 4096 samples near
-20 kHz, spurs up to 500 kHz).
+model's code, its gain figures at that code in both modes,
+gain_75k_error_db (the absolute difference between the model's and the
+transistors' 75 kHz gain after calibration), gain_300k_error_db (the same
+of the wide mode's 300 kHz gain, both from v(n1) and without the
+zero-order hold), the wide mode's shares of each untracked element, and
+sfdr_dbc (a full-scale tone of 4096 samples near 20 kHz, spurs up to
+500 kHz). The closed switch's capacitance is taken with both of its ends
+driven together, because through its few ohms its section side moves with
+the node: taken from one end alone, with the other held, it missed half
+of the channel and the far junction, and the model read the narrow gain
+0.09 dB high at tt (doc/failures.rst, 7.6).
 
 6.3 Agreement and long records
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model testbench's figures are given below at each CI corner (model,
 CI). The model's code equals the transistors' search at tt and ss_cold,
-where its 75 kHz gain agrees within 0.043 dB. At ff_hot the search on the
-drawn replica and comparator ends at code 25, one above the model's 24,
-and the agreement is 0.24 dB there.
+where its 75 kHz gain agrees within 0.018 dB and its wide 300 kHz gain
+within 0.033 dB. At ff_hot the search on the drawn replica and comparator
+ends at code 25, one above the model's 24, and the agreement is 0.20 dB
+and 0.125 dB there.
 
 .. list-table::
    :header-rows: 1
@@ -1054,25 +1214,41 @@ and the agreement is 0.24 dB there.
      - 4, 4
      - 25, 24
    * - 75 kHz gain re 10 kHz, transistors
-     - -0.463 dB
-     - -0.553 dB
-     - -0.586 dB
+     - -0.420 dB
+     - -0.423 dB
+     - -0.743 dB
    * - 75 kHz gain re 10 kHz, model
-     - -0.421 dB
-     - -0.510 dB
-     - -0.345 dB
+     - -0.402 dB
+     - -0.404 dB
+     - -0.541 dB
    * - gain_75k_error_db
-     - 0.042 dB
-     - 0.043 dB
-     - 0.241 dB
+     - 0.018 dB
+     - 0.018 dB
+     - 0.202 dB
    * - 10 kHz gain, model
-     - 5.945 dB
-     - 5.944 dB
-     - 5.945 dB
+     - 5.939 dB
+     - 5.938 dB
+     - 5.937 dB
    * - 300 kHz attenuation, model
-     - 38.88 dB
-     - 38.94 dB
-     - 38.96 dB
+     - 38.54 dB
+     - 38.47 dB
+     - 38.67 dB
+   * - Wide 300 kHz gain re 40 kHz, transistors
+     - -0.392 dB
+     - -0.581 dB
+     - -0.123 dB
+   * - Wide 300 kHz gain re 40 kHz, model
+     - -0.423 dB
+     - -0.614 dB
+     - +0.002 dB
+   * - gain_300k_error_db
+     - 0.031 dB
+     - 0.033 dB
+     - 0.125 dB
+   * - Wide 1.2 MHz attenuation, model
+     - 38.54 dB
+     - 38.33 dB
+     - 38.67 dB
 
 The model's replica has an ideal header and comparator, so a code
 boundary that lies within a few millivolts of the threshold can fall
@@ -1080,7 +1256,7 @@ either way; the crossings are given in doc/crossings.rst.
 
 The records below are too long for CI and come from ``make
 model-records`` (scripts/model_records.py) on the parameters of the CI
-run of commit eff506f. Unit mismatch is drawn with the plan's budget of 2 % sigma a unit
+run of commit 1c5a906. Unit mismatch is drawn with the plan's budget of 2 % sigma a unit
 source and comparator offset with its budget of 5 mV sigma, both with
 fixed seeds, because a corner run holds no mismatch of its own.
 
@@ -1093,13 +1269,13 @@ fixed seeds, because a corner run holds no mismatch of its own.
      - ss_cold
      - ff_hot
    * - SFDR, 65536 samples, 19.989 kHz full scale, spurs to 1 MHz
-     - 68.7 dBc
-     - 68.7 dBc
      - 68.8 dBc
+     - 68.8 dBc
+     - 69.0 dBc
    * - SFDR over 100 unit mismatch draws, worst and median
-     - 58.4, 66.5 dBc
-     - 58.4, 66.5 dBc
-     - 58.4, 66.3 dBc
+     - 58.5, 66.6 dBc
+     - 58.5, 66.6 dBc
+     - 58.5, 66.4 dBc
    * - Largest DNL over 1000 unit mismatch draws (median of the draws)
      - 0.46 LSB (0.20)
      - 0.55 LSB (0.23)
@@ -1117,17 +1293,17 @@ fixed seeds, because a corner run holds no mismatch of its own.
      - 3 to 5
      - 23 to 26
    * - 75 kHz gain over the same offsets, mean and sigma
-     - -0.451 dB, 0.087 dB
-     - -0.513 dB, 0.078 dB
-     - -0.404 dB, 0.091 dB
+     - -0.431 dB, 0.084 dB
+     - -0.410 dB, 0.062 dB
+     - -0.597 dB, 0.088 dB
    * - 75 kHz gain over the same offsets, range
-     - -0.66 to -0.22 dB
-     - -0.82 to -0.24 dB
-     - -0.77 to -0.19 dB
+     - -0.63 to -0.24 dB
+     - -0.69 to -0.25 dB
+     - -0.91 to -0.38 dB
    * - Resistors' thermal noise, 1 to 150 kHz
-     - 54.6 uVrms
-     - 50.2 uVrms
-     - 56.6 uVrms
+     - 54.9 uVrms
+     - 50.7 uVrms
+     - 56.0 uVrms
 
 The SFDR of a 20 kHz full-scale tone holds the stretch limit of 50 dBc in
 every draw, and the DAC's linearity under mismatch stays inside the DNL
@@ -1157,24 +1333,24 @@ first.
      - Source, run
    * - Code step, rounded
      - +-0.15 dB
-     - one code moves the gain by 0.20 to 0.23 dB at tt, 0.28 to 0.31 dB
-       at ss_cold and 0.16 to 0.19 dB at ff_hot, so rounding leaves half
+     - one code moves the gain by 0.16 to 0.23 dB at tt, 0.16 to 0.28 dB
+       at ss_cold and 0.18 to 0.19 dB at ff_hot, so rounding leaves half
        of that
      - model, CI parameters
    * - Comparator offset, random 5 mV sigma and systematic 3 mV
      - 0.07 dB sigma, 0.04 dB
-     - 0.078 to 0.091 dB sigma over 1000 offsets; systematic offset 0.60
+     - 0.062 to 0.088 dB sigma over 1000 offsets; systematic offset 0.60
        to 1.60 mV
      - model, records; offset, CI
    * - Replica against filter, Rf/Rg mismatch
      - 0.03 and 0.06 dB sigma
-     - 0.036 dB sigma at tt, 0.127 dB at ss_cold where the search splits
-       between two codes, 0.038 dB at ff_hot, all mismatch included
+     - 0.042 dB sigma at tt, all mismatch included; ss_cold and ff_hot in
+       doc/crossings.rst
      - response, CI and crossings
    * - Amplifier GBW and DC gain
      - under 0.1 dB and 0.08 dB
-     - DC gain 64.1 to 72.7 dB over the input range; the model takes the
-       amplifier's measured A(jw) and agrees within 0.043 dB where its code
+     - DC gain 64.0 to 72.7 dB over the input range; the model takes the
+       amplifier's measured A(jw) and agrees within 0.018 dB where its code
        is the transistors' own
      - loop and model, CI
    * - Code step at a supply change, ff at 85 C
@@ -1184,13 +1360,97 @@ first.
    * - Untrimmed parasitics of n2 and n3
      - up to 0.3 dB
      - the fixed parts absorb the strays at code 12, and the gain is
-       -0.46 to -0.59 dB at the CI corners
+       -0.42 to -0.74 dB at the CI corners
      - response, CI
    * - All sources
      - -1.5 to +1.0 dB
-     - -0.463 to -0.586 dB at the CI corners; the crossings in
+     - -0.420 to -0.743 dB at the CI corners; the crossings in
        doc/crossings.rst
      - response, CI and crossings
+
+The wide mode's budget (Cirta architecture, section 10) is given below against the
+model's shares and the transistors' figures at each CI corner. A share is
+the difference that an element makes to the wide 300 kHz gain relative to
+40 kHz, by the model at the corner's code: the element left out of the
+model against the whole model. The shares at tt are absorbed in the
+quarter sections' sizing (section 1.6), so what counts against the limits
+is their spread over the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Source
+     - Budget on the 300 kHz gain
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, run
+   * - Trim code
+     -
+     - 12
+     - 4
+     - 25
+     - response, CI
+   * - One code step about the found code
+     - +-0.15 dB after rounding
+     - 0.15, 0.18 dB
+     - -0.03, 0.21 dB
+     - 0.15, 0.12 dB
+     - model, CI parameters
+   * - Amplifier, finite gain and lag with the wide bias
+     - 0.1 dB
+     - +0.207 dB
+     - +0.209 dB
+     - +0.236 dB
+     - model, CI
+   * - Lag of v(outf)/v(n3) at 300 kHz (0.1 dB is 1.7 deg)
+     - 1.7 deg
+     - 1.45 deg
+     - 1.30 deg
+     - 1.53 deg
+     - loop, CI
+   * - Amplifier input admittance on n3 and fb
+     - 0.32 dB over the corners
+     - -0.776 dB
+     - -0.900 dB
+     - -0.674 dB
+     - model, CI
+   * - Switch capacitance on the nodes
+     - with the next row
+     - -0.227 dB
+     - -0.241 dB
+     - -0.213 dB
+     - model, CI
+   * - Switches, capacitance and resistance
+     - 0.02 to 0.27 dB
+     - -0.250 dB
+     - -0.256 dB
+     - -0.240 dB
+     - model, CI
+   * - 300 kHz gain re 40 kHz, model
+     -
+     - -0.423 dB
+     - -0.614 dB
+     - +0.002 dB
+     - model, CI
+   * - 300 kHz gain re 40 kHz, transistors
+     - -1.5 to +1.0 dB
+     - -0.392 dB
+     - -0.581 dB
+     - -0.123 dB
+     - response, CI
+
+The amplifier's share moves by 0.03 dB over the corners, the input
+admittance's by 0.23 dB and the switches' by 0.02 dB, within the plan's
+0.1, 0.32 and 0.27 dB. The amplifier's share of 0.21 dB at tt is more
+than its phase lag alone gives (1.45 deg, about 0.08 dB), because its
+finite gain at 40 kHz and its common-mode response count too; it is
+absorbed at tt with the rest. The spread of the 300 kHz gain over the
+CI corners, 0.46 dB, holds the input admittance's 0.23 dB and the code
+step's rounding, which lands the filter up to half a code either side of
+its ideal RC; the crossings, where the resistor moves against the MIM,
+are given in doc/crossings.rst.
 
 The noise budget is given below at tt, integrated from 1 to 150 kHz. The
 testbench's shares come from .noise of the analog path at code 128 and
@@ -1208,15 +1468,15 @@ together (54.5 uVrms).
      - Model, records
    * - Ladder R1 to R3
      - 52 uVrms
-     - 51.4 uVrms
-     - 54.6 uVrms with Rf and Rg
+     - 51.7 uVrms
+     - 54.9 uVrms with Rf and Rg
    * - Rf and Rg
      - 18 uVrms
-     - 18.0 uVrms
+     - 18.1 uVrms
      -
    * - Amplifier
      - about 7 nV/rtHz needed
-     - 41.9 uVrms (about 18 nV/rtHz)
+     - 42.0 uVrms (about 18 nV/rtHz)
      - not modelled
    * - DAC sources
      -
@@ -1228,14 +1488,15 @@ together (54.5 uVrms).
      - not modelled
    * - Total
      - 60 uVrms (stretch)
-     - 72.2 uVrms
+     - 72.5 uVrms
      -
 
 The amplifier misses its share. The bias block's lower devices were made
 32 x 16 um, which halved the bias path's share, and the DAC's gate-line
 filter, the third attempt on the row, cut it from 46.2 to 1.2 uVrms, so
-the total fell from 86.5 to 72.2 uVrms at tt (63.7 at ss_cold and 78.1 at
-ff_hot). What is left is the resistors' 54.5 uV and the amplifier's 33 to
+the total fell from 86.5 to 72.2 uVrms at tt in the run of commit
+eff506f, and it is 72.5 uVrms at tt, 64.3 at ss_cold and 77.2 at ff_hot
+in CI. What is left is the resistors' 54.5 uV and the amplifier's 33 to
 50 uV, so the row is out of reach in this architecture (doc/failures.rst,
 2.10, 2.13, 3.6 and 5.15). The stretch row is printed as missed and stands
 in signoff/pending as noise-stretch.
@@ -1348,8 +1609,8 @@ device of their total width (``make extract``, cirta/merge_fingers.py). The
 logic, cal_sar, takes its synthesised netlist of kit cells, and the
 testbenches' own kit buffers take the kit's netlists, so signoff marks the
 rows whose benches hold them (tone_thd, wake_up, active_power,
-powerdown_current, wake_trim_error and comparator_offset) as met on the
-schematic. Each drawn block has a configuration of its own (kind analog),
+powerdown_current, wake_trim_error, comparator_offset, wide_tone_thd and
+wide_active_power) as met on the schematic. Each drawn block has a configuration of its own (kind analog),
 which judges its DRC (the kit's KLayout deck and Magic's full rules), LVS,
 LEF, extraction and one row on that block alone at every corner; they are
 listed in section 1.5. Whole-circuit testbenches
@@ -1380,8 +1641,11 @@ The testbenches are listed below.
      - the response search, then the analog path alone with the decoder's
        inputs switching as the register drives them for the first 52.25 us
        of the 20 kHz tone at -1 dBFS, then cirta with that code on the trim
-       pins from the analog path's node voltages and the register's and
-       logic's flops in their state, one period analysed from 56 us
+       pins from the analog path's node voltages and the register's flops
+       in their state, one period analysed from 56 us; the logic, whose
+       sequence has ended and whose clock is gated off, is held there as the
+       levels of its outputs through 1 kOhm (TONE_LOGIC=transistors keeps it
+       on transistors in its state)
      - thd_db, vdac_thd_db, harmonics 2 to 5, gain_20k_db, active_mw of
        the analysed period
    * - wide_tone
@@ -1503,9 +1767,10 @@ fault gets caught.
 Runs outside CI are recorded in doc/crossings.rst: each block's shortest
 testbenches, the model testbench among them, at the five crossings of the
 supply, temperature and passive ranges (``make crossings``), the response
-over 30 mismatch samples at ss_cold and ff_hot (``make mismatch``), and a
-sweep of the pd release instant over one clock period (``make
-release-sweep``). The model's long records are made by ``make
+over 30 mismatch samples at ss_cold and ff_hot in both passbands (``make
+mismatch``), a sweep of the pd release instant over one clock period
+(``make release-sweep``), and the wake-up in the wide passband (``make
+wake-wide``). The model's long records are made by ``make
 model-records`` (section 6.3).
 
 
@@ -1513,9 +1778,10 @@ model-records`` (section 6.3).
 --------
 
 The plots are drawn by ``make plots`` from the run folders of the CI run
-(commit eff506f) and by ``make model-records`` from its model parameters.
-The filter's response at the three corners, from v(n1) at 1 Hz to the
-output on the extracted blocks, is shown below.
+(commit 1c5a906) and by ``make model-records`` from its model parameters.
+The filter's response in both passbands at the three corners, from v(n1)
+at 1 Hz to the output on the extracted blocks at the code of the search,
+is shown below, the narrow mode drawn solid and the wide mode dashed.
 
 .. image:: response.png
 
@@ -1546,49 +1812,54 @@ sections 1.1 to 1.4.
 The CPU time of every simulation of a CI run is given below, as each
 testbench prints it from its own child processes, with signoff's own work
 (netlists, extraction, faults, checks) as other, and each drawn block's
-whole run under its name (``make cpu``). Three runs are listed: the last
-clean-clone run before the blocks were drawn (commit f735ee7, filter core
-extracted finger by finger, other blocks on their schematics, whole-circuit
-runs over their full records), a local run of ``make test`` with every
-block drawn and extracted, the fingers merged and the tone in two parts,
-and the clean-clone run of commit eff506f, where the wake runs in two
-parts too. All three used the 8 cores of the machine.
+whole run under its name (``make cpu``). Three clean-clone runs on all 8
+cores of the machine are listed: the last before the wide passband
+(commit eff506f), the first with it (commit 1534572), and CI (commit
+1c5a906), where the tone holds the idle logic as levels.
 
 ::
 
-    bench       f735ee7            local, blocks drawn      eff506f
-                runs  CPU  long    runs  CPU  long          runs  CPU  long
-    bias           -     -     -      1   0.17  0.17           1   0.17  0.17
-    comparator     -     -     -      1   1.44  1.44           1   1.74  1.74
-    dac            -     -     -      1   0.84  0.84           1   0.80  0.80
-    dnl           30 11.35  0.53     30   8.44  0.33          30   9.49  0.39
-    filter_core    1  0.99  0.99      1   0.71  0.71           1   0.91  0.91
-    flow           1  1.79  1.79      1   1.61  1.61           1   1.78  1.78
-    levels         -     -     -      -     -     -            3   0.89  0.35
-    loop           3  0.23  0.08      3   0.04  0.02           3   0.05  0.02
-    model          3  0.72  0.27      3   0.60  0.22           3   0.69  0.26
-    noise          3  0.86  0.32      3   0.72  0.25           3   0.81  0.29
-    offset         3  1.33  0.49      3   1.29  0.47           3   1.34  0.51
-    other          1  2.95  2.95      1   3.27  3.27           1   3.75  3.75
-    power          2 16.14  8.23      2  14.15  7.11           2  14.61  7.50
-    register       3  1.02  0.44      3   1.44  0.59           3   1.06  0.45
-    replica        -     -     -      1   0.44  0.44           1   0.55  0.55
-    response      33  6.63  0.27     33   5.60  0.20          33   6.22  0.26
-    sarbench       1  0.03  0.03      1   0.03  0.03           1   0.04  0.04
-    sarreset       1  0.03  0.03      1   0.03  0.03           1   0.04  0.04
-    settle         3  0.30  0.11      3   0.64  0.27           3   0.56  0.20
-    tone           3 67.83 23.92      3  29.61 10.27           3  31.36 10.94
-    wake           3 55.38 18.88      3  40.93 14.72           3  20.07  7.24
-    all           94 167.57          98 111.98               101 96.91
+    bench       eff506f            1534572            1c5a906
+                runs  CPU  long    runs  CPU  long    runs  CPU  long
+    bias           1   0.17  0.17     1   0.15  0.15     1   0.20  0.20
+    comparator     1   1.74  1.74     1   1.51  1.51     1   1.96  1.96
+    dac            1   0.80  0.80     1   0.82  0.82     1   1.02  1.02
+    dnl           30   9.49  0.39    30  10.27  0.48    30  10.31  0.49
+    filter_core    1   0.91  0.91     1   1.03  1.03     1   1.29  1.29
+    flow           1   1.78  1.78     1   2.34  2.34     1   1.85  1.85
+    levels         3   0.89  0.35     3   0.78  0.27     3   0.76  0.28
+    loop           3   0.05  0.02     3   0.13  0.06     3   0.15  0.07
+    model          3   0.69  0.26     3   0.92  0.33     3   0.66  0.24
+    noise          3   0.81  0.29     3   1.06  0.38     3   0.78  0.27
+    offset         3   1.34  0.51     3   1.94  0.70     3   1.27  0.44
+    other          1   3.75  3.75     1   5.79  5.79     1   6.04  6.04
+    power          2  14.61  7.50     2  23.44 12.53     2  20.03 10.73
+    register       3   1.06  0.45     3   1.56  0.59     3   1.05  0.40
+    replica        1   0.55  0.55     1   0.50  0.50     1   0.60  0.60
+    response      33   6.22  0.26    33   6.46  0.23    33   6.52  0.27
+    sarbench       1   0.04  0.04     1   0.04  0.04     1   0.04  0.04
+    sarreset       1   0.04  0.04     1   0.04  0.04     1   0.03  0.03
+    settle         3   0.56  0.20     3   0.63  0.23     3   0.54  0.19
+    switches       -     -     -      3   0.02  0.01     3   0.02  0.01
+    tone           3  31.36 10.94     3  45.77 16.17     3  13.16  4.60
+    wake           3  20.07  7.24     3  24.94  8.85     3  22.67  7.94
+    wide_tone      -     -     -      3  13.72  4.69     3   4.60  1.84
+    all          101  96.91         107 143.84         107  95.57
 
-The clean-clone run of commit eff506f took 96.9 CPU-minutes and 17.8
-minutes of wall time, within the plan's budget of 100 CPU-minutes and the
-aim of 30 minutes. Every run but the tone's stays under the cap of 9
-CPU-minutes; the three tone runs took 9.9 to 10.9, so the item stands in
-signoff/pending as cpu-budget. Alone on an idle machine a tone run at tt
-took 8.0 CPU-minutes (482 CPU-s); the rest is the load of eight runs
-side by side. The model, the Icarus testbenches and the flow add 2.5
-CPU-minutes.
+CI took 95.6 CPU-minutes and 22.2 minutes of wall time, within the plan's
+budget of 100 CPU-minutes and the aim of 30 minutes. The wide passband
+made every whole-circuit run slower: the first run with it took 143.8
+CPU-minutes and 24.5 minutes of wall time, with tone runs of 14.6 to
+16.2 CPU-minutes, because the core's new switches and amplifier legs and
+the logic's mode lines cost 16 % more iterations and 13 % more time an
+iteration (doc/failures.rst, 5.19). Holding the calibration logic, which
+does not act in the tone's analysed period, as the levels of its outputs
+took the tone to 4.6 and the wide tone to 1.8 CPU-minutes a run, with
+the same THD within 0.012 dB at tt. The two power runs, 10.7 and 9.3
+CPU-minutes, stay over the cap of 9 a run, because their deck holds the
+whole circuit with the logic acting for 70 us; the item stands in
+signoff/pending as cpu-budget. The model, the Icarus testbenches and the
+flow add 2.6 CPU-minutes.
 
 Drawing and extracting the blocks made the whole-circuit runs slower:
 with Magic's extraction finger by finger, a whole-circuit run on the
@@ -1596,32 +1867,23 @@ extracted DAC took about nine times as long as on its schematic
 (doc/failures.rst, 4.13), because its 1,412 fingers each became a device.
 Merging the fingers of each transistor into one device of its total width
 (never m, whose copies would share one mismatch draw) left 264 devices in
-the DAC and 42 in the core, and signoff's LVS matches each merged netlist
+the DAC and 72 in the core, and signoff's LVS matches each merged netlist
 against its schematic. The tone and wake then run their whole circuit
 only where the logic or the register acts: the tone from the analog path's
-state 3.75 us before its analysed period, and the wake until 3 us after
-ready (doc/failures.rst, 5.16). The tone fell from 67.8 to 31.4
-CPU-minutes and the wake from 55.4 to 20.1 over the three runs.
+state 3.75 us before its analysed period (1.25 us in the wide mode), and
+the wake until 3 us after ready (doc/failures.rst, 5.16).
 
 One whole clean-clone run of commit eff506f was pinned to 2 cores
-(``taskset -c 0,1 bash .ci/run``, with an empty HOME), while the runs
-outside CI of doc/crossings.rst used the other six cores of the machine.
-It ended SIGNOFF PASS on every configuration, took 46.4 minutes of wall
-time, under the 100 minutes that keep CI's limit of 120 on a 2-core
-machine, and 88.7 CPU-minutes by its CPU table: tone 31.45 (longest
-10.63), wake 16.43 (5.91), power 13.02 (7.29), dnl 8.48, response 5.99,
-other 3.29, and 10.03 for the rest. Its tone runs took 10.4 to 10.6
-CPU-minutes, over the cap of 9 as on 8 cores.
+(``taskset -c 0,1 bash .ci/run``, with an empty HOME). It ended SIGNOFF
+PASS on every configuration and took 46.4 minutes of wall time and 88.7
+CPU-minutes. No run of the wide passband was pinned to 2 cores; at 95.6
+CPU-minutes, one would take about 48 minutes of wall time or more on 2
+cores, judging by the runs of commit eff506f, under the 100 minutes that
+keep CI's limit of 120.
 
-CPU time on this machine moves with its load. The clean-clone run of
-commit eb81e3f (the smaller trim piece, same circuits otherwise), pinned
-to 6 cores while two more simulations ran on the other two, took 71.6
-CPU-minutes and 17.1 minutes of wall time, with tone 22.69 (longest 7.71),
-wake 12.80 (4.41) and power 10.33 (5.27), so every run met the cap there.
-The clean-clone run of commit c2216fb on all 8 cores, with nothing else
-running, took 74.8 CPU-minutes and 14.4 minutes of wall time, with tone
-23.73 (longest 8.04), wake 13.89 (5.07) and power 11.21 (5.79), and met
-both the budget and the cap too. The row cpu-budget stands while recorded
-runs miss it, and ``make cpu`` reports a run that meets both the budget
-and the cap while the row stands without failing it (doc/failures.rst,
+CPU time on this machine moves with its load by about a third for the
+same circuit: clean-clone runs of the same circuits as commit eff506f took
+71.6 to 96.9 CPU-minutes. The row cpu-budget stands while recorded runs
+miss it, and ``make cpu`` reports a run that meets both the budget and
+the cap while the row stands without failing it (doc/failures.rst,
 5.18).

@@ -121,13 +121,15 @@ The table lists every finding. Severity S is serious, M is minor.
      - Per-node budgets (n2 and n3 at most 0.5 pF), C2's bottom plate on
        out, the amplifier's effective input capacitance at most 0.5 pF.
      - Rows gain_75k, atten_300k and gain_75k_spread on the extracted core,
-       and core_gain_10k of signoff/filter_core.toml. The extraction gives
-       0.23 pF on n2, and 0.74 pF on n3 at code 12 with the off bank bits'
-       bottom plates, over its budget, which the fixed part of C3 absorbs
-       (failure 6.4). The model takes every stray of the extraction per
-       node, the off bits' bottom plates in series with their bits, and row
-       model_agreement compares it with the extracted core at every
-       corner. The planted fault replica_unit_missing must fail that row.
+       and core_gain_10k of signoff/filter_core.toml. The drawn core with
+       the wide passband's arrays has 0.19 pF of wire on n2 (0.06 pF of it
+       to vss) and 0.27 pF on n3, besides the switches' own capacitance and
+       the off bank bits' bottom plates, which the fixed sections absorb in
+       each mode (failure 6.4, datasheet section 1.6). The model takes
+       every stray of the extraction per node and each switch as an element
+       of its own, and rows model_agreement and wide_model_agreement compare
+       it with the extracted core at every corner. The planted fault
+       replica_unit_missing must fail the first.
    * - M6
      - The CI corners miss the RC extremes (x1.31 and x0.735). At code 0 with
        res low at -40 C a step overshoots to 0.29 V at the output.
@@ -313,9 +315,10 @@ The table lists every finding. Severity S is serious, M is minor.
        extracted core, wide_gain_300k_spread (30 samples at tt),
        wide_model_agreement, whose model keeps the amplifier's input
        admittance and each switch's junction as separate elements, and
-       switch_ron_c (Ron x C of every section within 10 ns). ``make
-       crossings`` runs the wide response at the five crossings, ss, 1.62 V,
-       85 C first (doc/crossings.rst).
+       switch_ron_c (Ron x C of every section within 10 ns). In CI the
+       wide 300 kHz gain is -0.58 to -0.12 dB at the CI corners, and
+       ``make crossings`` gives -0.77 dB at ss, 1.62 V, 85 C, the failing
+       case, where it runs first (doc/crossings.rst).
    * - R12-m
      - Minor findings of the third review on the wide passband: the
        amplifier's input capacitance spreads the wide gain by 0.32 dB over
@@ -344,10 +347,13 @@ The table lists every finding. Severity S is serious, M is minor.
      - The CPU table of every CI run (datasheet, section 11), which lists
        the runs before and after the blocks were drawn: 167.6 CPU-minutes
        before, 112.0 with the blocks drawn and the tone in two parts, and
-       96.9 with the wake in two parts too, where only the tone runs stay
-       over the cap of 9 a run (signoff/pending, cpu-budget). One whole
-       run pinned to 2 cores is recorded there: 46.4 minutes of wall time
-       and 88.7 CPU-minutes, SIGNOFF PASS.
+       96.9 with the wake in two parts too. The wide passband took the
+       first run with it to 143.8 CPU-minutes (failure 5.19), and holding
+       the idle logic as levels in the tones brought it to 95.6, where only
+       the two power runs stay over the cap of 9 a run (signoff/pending,
+       cpu-budget). One whole run of the narrow IP pinned to 2 cores is
+       recorded there: 46.4 minutes of wall time and 88.7 CPU-minutes,
+       SIGNOFF PASS.
    * - R14
      - The replica's own row compared it with 320 kOhm x C(12), but its
        fixed capacitor is half a bank step small on purpose, so it read

@@ -558,6 +558,33 @@ named. A limit that is still missed says so and stands in signoff/pending.
    8 cores with nothing else running, took 74.8 CPU-minutes with its
    longest tone run at 8.0.
 
+5.19 Whole-circuit runs a quarter slower with the wide passband
+   The clean-clone run of commit 1534572, the first with the wide
+   passband, met every row and took 24.5 minutes of wall time on 8 cores,
+   but 143.8 CPU-minutes, with tone runs of 14.6 to 16.2 and power runs of
+   10.9 and 12.5 CPU-minutes, against 96.9 and a cap of 9 a run. The
+   wide tone added 13.7. A 6 us piece of the tone's whole-circuit run at
+   tt, on one core beside one other run, took 62 CPU-seconds with the
+   blocks of commit 99918cd and 80 with the new ones: 16 % more
+   iterations and 13 % more load time an iteration, from the core's 30
+   more transistors and the logic's mode lines. The larger MIM arrays and
+   the extraction's 766 wire capacitors cost nothing measurable (the same
+   run without them, or with the MIM units merged by net, took the same
+   time). The calibration logic held 1,251 of the whole circuit's 1,850
+   or so transistors while it did not act: in the tone's analysed period
+   its sequence has ended and its clock is gated off. The tone now holds
+   it as the levels of its outputs through 1 kOhm (Cirta architecture,
+   section 11). At tt that gave a THD of -58.698 dBc and 0.5802 mW
+   against -58.700 dBc and 0.5803 mW with the logic on transistors in its
+   state, and -54.054 dBc and 0.8856 mW against -54.066 dBc and 0.8857 mW
+   in the wide mode, on the same netlists (``signoff sim`` at tt, local
+   runs), at 254 and 75 CPU-seconds against 800 and 231. The clean-clone
+   run of commit 1c5a906 then took 95.6 CPU-minutes and 22.2 minutes of
+   wall time, with tone runs of 4.6 and wide tone runs of 1.8 CPU-minutes
+   at most; its two power runs, 10.7 and 9.3, stay over the cap.
+   ``TONE_LOGIC=transistors`` runs the tone with the logic on transistors
+   for that check.
+
 6 Layout of the filter core
 ---------------------------
 
@@ -627,3 +654,26 @@ named. A limit that is still missed says so and stands in signoff/pending.
    the mode, synthesis named the flop's output net wide_bias, and the tone
    testbench could not find the flop wide_mode. The flop now drives
    wide_bias through a kit buffer, so that its own net keeps its name.
+
+7.6 Model narrow gain 0.09 dB above the transistors with the section switches
+   The first wide model took each closed switch's capacitance from a drive
+   of its node end with the section end held at the same level, and read
+   the narrow 75 kHz gain at tt 0.088 dB above the extracted core. The
+   core with every switch replaced by its ideal state gave -0.348 dB
+   against the model's -0.330 dB without switches, so the model's switches
+   were at fault: through a closed switch's few ohms the section side moves
+   with the node, and the held end hid half of the channel's capacitance
+   and the far junction. The closed capacitance is now taken with both
+   ends driven together, and the agreement is 0.018 dB in the narrow mode
+   and 0.031 dB in the wide mode at tt (model testbench, local run).
+
+7.7 Negative in-place amplifier gain in the wide mode
+   The wide mode's in-place gain v(out)/(v(n3) - v(fb)) came out near
+   -17,000 at low frequency, though the amplifier alone, in open loop with
+   its real load, has +5,900 there. n3 and fb swing together at half the
+   output, so the in-place ratio holds the amplifier's common-mode
+   response too. The model stays right, because it uses the ratio under
+   the same mix of modes, but a share that held the gain at its
+   low-frequency value was meaningless. The amplifier's share is now the
+   difference to an amplifier of very large gain.
+

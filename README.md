@@ -36,49 +36,63 @@ figure.
 
 ## 2 Results
 
-The table gives the worst figure of each row of the specification over the
-corners that it names (tt, ss_cold and ff_hot), from `signoff run` in the
-clean-clone CI run of commit eff506f. Every analog block (filter core,
+The table gives the worst figure of each row over the corners that it
+names (tt, ss_cold and ff_hot), from `signoff run` in the clean-clone CI
+run of commit 1c5a906 on 8 cores. Every analog block (filter core,
 replica, comparator, bias, DAC and its register) is simulated from the
-extraction of its drawn layout, with each transistor's fingers merged into
-one device of their total width. The logic is simulated from its
-synthesised netlist of kit cells, so the rows of the whole-circuit
-testbenches (tone_thd, wake_up, active_power, powerdown_current) come from
-extracted analog blocks with the logic's netlist. Section 4 of the
-datasheet gives every corner, the source of each figure, the project's own
-rows and the rows of each drawn block's own configuration.
+extraction of its drawn layout, with each transistor's fingers merged
+into one device of their total width. The logic is simulated from its
+synthesised netlist of kit cells, and the tones hold it as the levels of
+its outputs in their analysed period, where it does not act, so signoff
+marks the rows of the whole-circuit testbenches (tone_thd, wake_up,
+active_power, powerdown_current and the wide tone's) as met on the
+schematic. Section 4 of the datasheet gives every corner, the source of
+each figure, the project's own rows and the rows of each drawn block's
+own configuration.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_10k | 5.5 to 6.5 dB | 5.945 dB | tt | met |
-| gain_75k | -1.5 to +1.0 dB | -0.586 dB | ff_hot | met |
-| atten_300k | at least 32 dB | 38.93 dB | tt | met |
-| gain_75k_spread | at most 0.25 dB sigma | 0.036 dB | tt, 30 samples | met |
-| tone_thd | at most -40 dBc | -56.83 dBc | ff_hot | met |
-| wake_up | at most 70 us | 46.04 us | ss_cold | met |
+| gain_10k | 5.5 to 6.5 dB | 5.939 dB | tt | met |
+| gain_75k | -1.5 to +1.0 dB | -0.743 dB | ff_hot | met |
+| atten_300k | at least 32 dB | 38.47 dB | ss_cold | met |
+| gain_75k_spread | at most 0.25 dB sigma | 0.042 dB | tt, 30 samples | met |
+| tone_thd | at most -40 dBc | -58.65 dBc | ff_hot | met |
+| wake_up | at most 70 us | 44.94 us | ss_cold | met |
 | dnl | at most 0.6 LSB | 0.212 LSB | tt, 30 samples | met |
 | monotonic | step at least 0 LSB | 0.850 LSB | tt, 30 samples | met |
 | active_power | at most 1.1 mW | 0.581 mW | tt | met |
-| powerdown_current | at most 2 uA | 0.291 uA | ff_hot | met |
-| loop_phase_margin | at least 60 deg | 70.8 deg | ff_hot | met |
-| model_agreement | at most 0.3 dB | 0.241 dB | ff_hot | met |
+| powerdown_current | at most 2 uA | 0.318 uA | ff_hot | met |
+| loop_phase_margin | at least 60 deg | 71.0 deg | ff_hot | met |
+| model_agreement | at most 0.3 dB | 0.202 dB | ff_hot | met |
 | sar_failures, sar_cases, sar_reset | 0, at least 32, 0 | 0, 32, 0 | Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 297.8 ns, 0.207 ns, 5 % | slow and fast | met |
-| output_noise (stretch) | at most 60 uVrms | 78.1 uVrms | ff_hot | missed |
-| sfdr (stretch) | at least 50 dBc | 69.61 dBc | tt | met |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, 0 ns, 0 ns, 5 % | 0, 297.5 ns, 0.234 ns, 5 % | slow and fast | met |
+| output_noise (stretch) | at most 60 uVrms | 77.2 uVrms | ff_hot | missed |
+| sfdr (stretch) | at least 50 dBc | 69.28 dBc | ss_cold | met |
+
+The rows of the 300 kHz passband are the project's own. The response
+rows are read from v(n1), without the zero-order hold, which droops a
+response from codes by 0.32 dB at 300 kHz.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| wide_gain_40k | 5.5 to 6.5 dB | 5.941 dB | tt | met |
+| wide_gain_300k | -1.5 to +1.0 dB | -0.581 dB | ss_cold | met |
+| wide_atten_1200k | at least 32 dB | 38.31 dB | ss_cold | met |
+| wide_gain_300k_spread | at most 0.25 dB sigma | 0.042 dB | tt, 30 samples | met |
+| wide_tone_thd (80 kHz) | at most -40 dBc | -48.53 dBc | ff_hot | met |
+| wide_loop_phase_margin | at least 60 deg | 64.4 deg | ff_hot | met |
+| wide_amp_dc_gain | at least 60 dB | 68.9 dB | ff_hot | met |
+| wide_active_power | at most 1.1 mW | 0.886 mW | tt | met |
+| wide_model_agreement | at most 0.3 dB | 0.125 dB | ff_hot | met |
+| switch_ron_c | at most 10 ns | 7.73 ns | ss_cold | met |
 
 `signoff run` ended SIGNOFF PASS on signoff/cirta.toml and on the
-configurations of the five drawn blocks in that run. The run took 96.9
-CPU-minutes, within the plan's budget of 100, and 17.8 minutes of wall
-time on 8 cores; the same run pinned to 2 cores took 46.4 minutes. Its
-tone runs took 9.9 to 10.9 CPU-minutes each against the plan's cap of 9 a
-run (8.0 at most, 74.8 CPU-minutes in all, in a later run on all 8 cores
-with nothing else running, because CPU time moves with the machine's
-load), which stands in signoff/pending with the other open
-items of the project. A later run of commit eb81e3f made the replica's
-trim piece smaller, which moves only replica_time and comparator_offset
-(datasheet, section 4). The output levels scale with R1's resistor
-corner, because iref comes from the host (datasheet, section 4).
+configurations of the five drawn blocks in that run. The run took 95.6
+CPU-minutes, within the plan's budget of 100, and 22.2 minutes of wall
+time on 8 cores. Its two power runs took 10.7 and 9.3 CPU-minutes
+against the plan's cap of 9 a run, which stands in signoff/pending with
+the other open items of the project. The output levels scale with R1's
+resistor corner, because iref comes from the host (datasheet, section 4).
 
 ## 3 Tools and set-up
 
