@@ -1,10 +1,9 @@
 # ==============================================================================
-# switches.py  Ron x C of every node-side switch with its section
+# switches.py  Ron x C of every bank switch with its units
 # ==============================================================================
-"""Each switch of a three-quarter section is driven from its node's side
-at the two ends of the nodes' range, gate at the supply, with its own
-section's MIM units behind it, and the series R and C are read from the
-admittance at 1 MHz.
+"""Every switch of the banks and sections is driven in series with its own
+MIM units, the node at the two ends of its range, gate at the supply, and
+the series R and C are read from the admittance at 1 MHz.
 """
 
 import os
@@ -20,7 +19,7 @@ FREQUENCY_HZ = 1e6
 LEVELS_V     = (0.15, 0.65)
 
 DECK = """\
-* switches  Ron x C of the node-side switches with their sections
+* switches  Ron x C of the bank and section switches with their units
 .include "{header}"
 .include "{netlist}"
 .param node_level = {low}

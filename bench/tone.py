@@ -170,31 +170,34 @@ def flop_state(netlist, code, vdd, wide=False):
     return lines
 
 
-def held_logic(trim, wide):
+# inputs of cal_sar, which the held levels leave to their drivers alone
+LOGIC_INPUTS = {"clk", "pd", "cal_bypass", "wide", "cmp_fast", "vdd", "vss"} | {f"trim_in{bit}" for bit in range(5)}
+
+
+def held_logic(netlist, trim, wide):
     """The top level with cal_sar replaced by the levels of its outputs at the end of its sequence.
 
     The levels are those of the bypass mode with trim on the pins: the code
     applied to the quarter sections, the three-quarter sections by the mode,
     the replica off and reset, ready and both enables high. Each output is
-    taken through 1 kOhm to the IP's own vdd or vss.
+    taken through 1 kOhm to the IP's own vdd or vss. The ports are read from
+    the logic's own netlist, and every output must have its level.
     """
     top = (ROOT / "spice/cirta.spice").read_text()
-    instance = top.index("\nxsar ")
-    end = top.index("cal_sar\n", instance)
     if top.count("cal_sar\n") != 1:
         raise ngspice.SimulationError("the top level does not hold one cal_sar instance")
+    end = top.index("cal_sar\n", top.index("\nxsar "))
     levels = {f"trim_filter{bit}": trim >> bit & 1 for bit in range(TRIM_BITS)}
     levels |= {f"trim_narrow{bit}": 0 if wide else trim >> bit & 1 for bit in range(TRIM_BITS)}
     levels |= {"narrow": 0 if wide else 1, "wide_bias": int(wide), "rep_reset": 1, "cmp_clk": 0, "rep_off": 1,
                "ready": 1, "amp_enable": 1, "dac_filter": 1}
     levels |= {f"trim_rep{bit}": 0 for bit in range(TRIM_BITS)}
-    ports = ("clk pd cal_bypass wide trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp_fast "
-             + " ".join(f"trim_filter{bit}" for bit in range(4, -1, -1)) + " "
-             + " ".join(f"trim_narrow{bit}" for bit in range(4, -1, -1)) + " narrow wide_bias "
-             + " ".join(f"trim_rep{bit}" for bit in range(4, -1, -1))
-             + " rep_reset cmp_clk rep_off ready amp_enable dac_filter vdd vss")
-    held = [f".subckt cal_sar_held {ports}"]
-    held += [f"r{net} {net} {'vdd' if level else 'vss'} 1k" for net, level in levels.items()]
+    ports, _ = ngspice.inner_nets(netlist, "cal_sar")
+    outputs = [port for port in ports if port not in LOGIC_INPUTS]
+    if sorted(outputs) != sorted(levels) or not LOGIC_INPUTS <= set(ports):
+        raise ngspice.SimulationError(f"cal_sar's ports {ports} are not the inputs and the held outputs")
+    held = [f".subckt cal_sar_held {' '.join(ports)}"]
+    held += [f"r{net} {net} {'vdd' if levels[net] else 'vss'} 1k" for net in outputs]
     held.append(".ends cal_sar_held")
     return top[:end] + "cal_sar_held\n" + top[end + len("cal_sar\n"):] + "\n".join(held) + "\n"
 
@@ -227,7 +230,7 @@ def main():
     if FULL_LOGIC:
         top = f'.include "{ROOT}/spice/cirta.spice"'
     else:
-        (folder / "cirta_held.spice").write_text(held_logic(trim, mode.wide))
+        (folder / "cirta_held.spice").write_text(held_logic(netlist, trim, mode.wide))
         top = f'.include "{folder / "cirta_held.spice"}"'
 
     # whole circuit from the hand-over, code n + first presented from n T

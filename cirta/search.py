@@ -30,26 +30,39 @@ xcore  n1 out out ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 fnarrow0 fnarrow1 fnarrow2 
 cload  out 0  5p
 """
 
-CORE_GAINS = """\
-ac dec 50 1 1meg
+def gain_measures(prefix, stop, points):
+    """.ac and the three gain figures of one mode, under the names that the response bench prints.
+
+    points holds the passband's (label, Hz) at its low reference, its edge
+    and its stopband: the first figure is the low gain from v(n1) at 1 Hz,
+    the second the edge against it, the third the stopband's attenuation.
+    """
+    (low, low_hz), (edge, edge_hz), (stop_label, stop_hz) = points
+    source = f"{prefix}source_1"
+    figures = [f"{prefix}gain_{low}_db", f"{prefix}gain_{edge}_rel_db", f"{prefix}atten_{stop_label}_db"]
+    text = f"""\
+ac dec 50 1 {stop}
 let out_db    = db(v(out))
 let source_db = db(v(n1))
-meas ac source_1 find source_db at=1
-meas ac out_10k  find out_db at=10e3
-meas ac out_75k  find out_db at=75e3
-meas ac out_300k find out_db at=300e3
-let gain_10k_db     = out_10k - source_1
-let gain_75k_rel_db = out_75k - out_10k
-let atten_300k_db   = out_10k - out_300k
-print gain_10k_db gain_75k_rel_db atten_300k_db
+meas ac {source} find source_db at=1
+meas ac out_{low} find out_db at={low_hz:g}
+meas ac out_{edge} find out_db at={edge_hz:g}
+meas ac out_{stop_label} find out_db at={stop_hz:g}
+let {figures[0]} = out_{low} - {source}
+let {figures[1]} = out_{edge} - out_{low}
+let {figures[2]} = out_{low} - out_{stop_label}
+print {' '.join(figures)}
 """
-GAIN_FIGURES = ["gain_10k_db", "gain_75k_rel_db", "atten_300k_db"]
+    return text, figures
+
+
+CORE_GAINS, GAIN_FIGURES = gain_measures("", "1meg", [("10k", 10e3), ("75k", 75e3), ("300k", 300e3)])
 
 # The same core turned to the wide mode in place, so that one deck gives both
 # responses: the three-quarter sections open and the amplifier's bias rises.
 # Its passband is a quarter as long, so 40 kHz, 300 kHz and 1.2 MHz take the
 # places of 10, 75 and 300 kHz.
-WIDE_GAINS = """\
+WIDE_SWITCH = """\
 let vsup = @vdd[dc]
 alter vfn0 dc = 0
 alter vfn1 dc = 0
@@ -58,19 +71,9 @@ alter vfn3 dc = 0
 alter vfn4 dc = 0
 alter vfn  dc = 0
 alter vfw  dc = $&vsup
-ac dec 50 1 3meg
-let out_db    = db(v(out))
-let source_db = db(v(n1))
-meas ac wide_source_1 find source_db at=1
-meas ac out_40k       find out_db at=40e3
-meas ac out_300k      find out_db at=300e3
-meas ac out_1200k     find out_db at=1.2e6
-let wide_gain_40k_db      = out_40k - wide_source_1
-let wide_gain_300k_rel_db = out_300k - out_40k
-let wide_atten_1200k_db   = out_40k - out_1200k
-print wide_gain_40k_db wide_gain_300k_rel_db wide_atten_1200k_db
 """
-WIDE_FIGURES = ["wide_gain_40k_db", "wide_gain_300k_rel_db", "wide_atten_1200k_db"]
+WIDE_MEASURES, WIDE_FIGURES = gain_measures("wide_", "3meg", [("40k", 40e3), ("300k", 300e3), ("1200k", 1.2e6)])
+WIDE_GAINS = WIDE_SWITCH + WIDE_MEASURES
 
 
 def core_fixture(code, wide=False):

@@ -133,23 +133,39 @@ def section_mims(devices, section):
 # Testbench deck
 # ------------------------------------------------------------------------------
 def deck_lines(devices):
-    """Deck body that drives each switch from its node side, its section hanging behind it.
+    """Deck body that drives every bank and section switch in series with its own MIM units.
 
-    Each switch gets its own copy of its section's MIM units, other plate
-    on ground, and a source at the node that carries 1 V of AC. The node's
-    level and the gate's are the parameters node_level and gate_level,
-    which the caller defines.
+    A switch on a node (a three-quarter section's, or a quarter bit of C2)
+    is driven from that node's side, its units behind it with their other
+    plates on ground. A bottom-plate switch sits below its units, so the
+    units' node plate is driven and the switch takes their other plate to
+    ground. Either way the source carries 1 V of AC at the node's level,
+    and the gate sits at gate_level; node_level and gate_level are
+    parameters that the caller defines. Each switch is named by its node,
+    its bank or section net and its device.
     """
     lines, names = [], []
-    for index, ((name, nets, kind, parameters), node, section) in enumerate(switches(devices)):
+    for index, ((name, nets, kind, parameters), outer, inner, _) in enumerate(bank_switches(devices)):
         drive, far = f"a{index}", f"b{index}"
-        drain, gate, source, _ = nets
-        terminals = [drive if net == node else far for net in (drain, source)]
+        drain, _, source, _ = nets
         lines.append(f"vs{index} {drive} 0 dc {{node_level}} ac 1")
+        if inner == "vss":
+            units = section_mims(devices, outer)
+            node = next(net for net in units[0][1][:2] if net != outer)
+            if any(node not in unit[1][:2] for unit in units) or node not in NODES:
+                raise SwitchError(f"the units on {outer} do not all join it to one node")
+            terminals = [far if net == outer else "0" for net in (drain, source)]
+            plates = lambda unit_nets: [far if net == outer else drive for net in unit_nets[:2]]  # noqa: E731
+            section = outer
+        else:
+            node, section = outer, inner
+            units = section_mims(devices, section)
+            terminals = [drive if net == node else far for net in (drain, source)]
+            plates = lambda unit_nets: [far if net == section else "0" for net in unit_nets[:2]]  # noqa: E731
         lines.append(f"xs{index} {terminals[0]} gate {terminals[1]} 0 {kind} {' '.join(parameters)}")
-        for unit, (_, mim_nets, mim_kind, mim_parameters) in enumerate(section_mims(devices, section)):
-            plates = [far if net == section else "0" for net in mim_nets[:2]]
-            lines.append(f"xc{index}_{unit} {plates[0]} {plates[1]} {mim_kind} {' '.join(mim_parameters)}")
+        for unit, (_, mim_nets, mim_kind, mim_parameters) in enumerate(units):
+            top, bottom = plates(mim_nets)
+            lines.append(f"xc{index}_{unit} {top} {bottom} {mim_kind} {' '.join(mim_parameters)}")
         names.append((f"{node}:{section}:{name}", f"vs{index}"))
     lines.append("vgate gate 0 {gate_level}")
     return "\n".join(lines) + "\n", names

@@ -18,7 +18,8 @@ analog block extracted from its drawn layout, fingers merged, and the
 logic's netlist of kit cells. The response in both passbands and the
 switches testbench ran first at ss_hot_low, the largest RC, where the
 design review found the wide mode failing with bottom-plate switches.
-Figures are printed by the testbenches, and failures are kept.
+Figures are printed by the testbenches, from that run unless a table says
+otherwise, and failures are kept.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +55,10 @@ Figures are printed by the testbenches, and failures are kept.
      - 85 C
      - high
 
-The wide passband's response, switches and loop figures are given below,
+The wide passband's response, switches and loop figures are given below
+(the response and switches columns from a rerun after C2's bit-0 quarter
+switch was widened, doc/failures.rst, 2.19, when the switches testbench
+ran over every bank switch; the response moved by at most 0.002 dB),
 with the limits of their rows (wide_gain_300k -1.5 to +1.0 dB,
 wide_atten_1200k at least 32 dB, switch_ron_c at most 10 ns,
 wide_loop_phase_margin at least 60 degrees, wide_amp_dc_gain at least
@@ -70,11 +74,11 @@ section 7).
 ============  =========  ================  ================  ===========  ============  =============  ===============
 corner        trim_code  wide_gain_40k_db  wide_300k_rel_db  atten_1.2M   ron_c_max_ns  margin_wide    lag_300k_wide
 ============  =========  ================  ================  ===========  ============  =============  ===============
-ss_hot_low    2          5.934             -0.770            38.25        5.49          68.1           1.78 (target)
-ff_cold_high  28         5.941             +0.030            38.70        0.63          62.2           1.10
-ff_hot_low    25         5.952             -0.145            39.19        2.58          65.1           1.62
-ss_cold_rlow  30         5.939             -0.109            39.16        5.99          61.7           1.10
-ff_hot_rhigh  1          5.938             -0.578            37.74        1.32          67.4           1.81 (target)
+ss_hot_low    2          5.934             -0.771            38.25        8.14          68.1           1.78 (target)
+ff_cold_high  28         5.941             +0.029            38.70        2.80          62.2           1.10
+ff_hot_low    25         5.952             -0.147            39.19        4.64          65.1           1.62
+ss_cold_rlow  30         5.939             -0.110            39.16        5.99          61.7           1.10
+ff_hot_rhigh  1          5.938             -0.579            37.75        5.05          67.4           1.81 (target)
 ============  =========  ================  ================  ===========  ============  =============  ===============
 
 The narrow passband's response, loop and settle figures are given below,

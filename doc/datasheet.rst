@@ -304,8 +304,12 @@ sections are given below.
      - 1, 2, 4, 8, 16 and 24 um
 
 The switches are NMOS of l = 0.15 um with their source at the node, sized
-for Ron x C of about 7 ns with the node at 0.65 V at ss_cold against a
-limit of 10 ns at every corner (row switch_ron_c). The fixed parts are
+for Ron x C of 4.2 to 7.7 ns with the node at 0.65 V at ss_cold against a
+limit of 10 ns at every corner. Row switch_ron_c holds every switch of
+the banks and sections to that limit, the quarter bits' too, whose
+bottom-plate switches reach 5.6 ns; C2's bit-0 quarter switch is 1 um
+wide because at 0.5 um its narrow channel took it to 11.8 ns
+(doc/failures.rst, 2.19). The fixed parts are
 sized from the extraction of the drawn core at tt and code 12: the
 quarter sections so that the model's wide response, with every stray of
 the extraction, the amplifier's measured gain and input admittance and
@@ -455,6 +459,13 @@ assembled. The runs are listed first.
        held the logic on transistors in its state through the analysed
        period. Every configuration ended SIGNOFF PASS, and every figure
        but the tones' and the CPU times is the same as in CI
+   * - local
+     - ``signoff sim`` of single testbenches in the working tree, named
+       where they are used. After CI, C2's bit-0 quarter switch was widened
+       from 0.5 to 1 um (doc/failures.rst, 2.19); local reruns of the
+       response testbench at the CI corners and crossings moved by at most
+       0.002 dB, and switch_ron_c kept its worst figure, 7.73 ns at ss_cold.
+       The clean-clone run of the final commit ended SIGNOFF PASS
    * - records
      - ``make model-records`` on the model testbench's parameter files of
        the CI run (section 6.3)
@@ -1446,7 +1457,10 @@ admittance's by 0.23 dB and the switches' by 0.02 dB, within the plan's
 0.1, 0.32 and 0.27 dB. The amplifier's share of 0.21 dB at tt is more
 than its phase lag alone gives (1.45 deg, about 0.08 dB), because its
 finite gain at 40 kHz and its common-mode response count too; it is
-absorbed at tt with the rest. The spread of the 300 kHz gain over the
+absorbed at tt with the rest. The lag alone meets its 1.7 degrees at the
+CI corners but reaches 1.78 and 1.81 degrees at two crossings
+(doc/crossings.rst), so the item stands in signoff/pending as
+wide-amp-lag. The spread of the 300 kHz gain over the
 CI corners, 0.46 dB, holds the input admittance's 0.23 dB and the code
 step's rounding, which lands the filter up to half a code either side of
 its ideal RC; the crossings, where the resistor moves against the MIM,
@@ -1633,9 +1647,9 @@ The testbenches are listed below.
        same code in the wide mode wide_gain_40k_db, wide_gain_300k_rel_db,
        wide_atten_1200k_db
    * - switches
-     - every node-side switch of the extracted core alone with its own
-       section's MIM units, driven from its node at 0.15 and 0.65 V, gate at
-       vdd, series R and C from the admittance at 1 MHz
+     - every bank and section switch of the extracted core alone in series
+       with its own MIM units, the node at 0.15 and 0.65 V, gate at vdd,
+       series R and C from the admittance at 1 MHz
      - ron_c_max_ns and the worst switch on each node
    * - tone
      - the response search, then the analog path alone with the decoder's

@@ -315,7 +315,8 @@ The table lists every finding. Severity S is serious, M is minor.
        extracted core, wide_gain_300k_spread (30 samples at tt),
        wide_model_agreement, whose model keeps the amplifier's input
        admittance and each switch's junction as separate elements, and
-       switch_ron_c (Ron x C of every section within 10 ns). In CI the
+       switch_ron_c (Ron x C of every bank and section switch within
+       10 ns). In CI the
        wide 300 kHz gain is -0.58 to -0.12 dB at the CI corners, and
        ``make crossings`` gives -0.77 dB at ss, 1.62 V, 85 C, the failing
        case, where it runs first (doc/crossings.rst).

@@ -127,7 +127,8 @@ named. A limit that is still missed says so and stands in signoff/pending.
    compensation branches, so Cc halves while the zero stays where it was.
    The lag is 1.22 to 1.44 degrees at the CI corners and at most 1.71
    degrees at the crossings (loop testbench, schematic), against about 1.7
-   degrees for 0.1 dB, with a phase margin of at least 62.9 degrees.
+   degrees for 0.1 dB, with a phase margin of at least 62.9 degrees on the
+   schematic. The drawn core needed more (2.18).
 
 2.17 Narrow-mode gain 0.3 dB low at ff_hot from the wide-mode pass switches
    The wide-mode output leg takes its gate from g7 through a pass gate. With
@@ -136,6 +137,30 @@ named. A limit that is still missed says so and stands in signoff/pending.
    in the narrow mode. The two pass switches are l = 1 um, and the narrow
    mode's loop figures are those of the signed-off amplifier within 0.05
    degrees (loop testbench, schematic).
+
+2.18 Wide-mode phase margin of 60.4 degrees on the drawn core
+   With the 80 uA output leg of 2.16, the extracted core gave a wide-mode
+   phase margin of 62.0, 60.4 and 60.9 degrees at tt, ss_cold and ff_hot
+   (loop testbench), 5 to 7 degrees below the schematic, against a
+   narrow-mode loss of 2 to 3 degrees: with Cc halved the wiring on d2 and
+   outf weighs twice as much against it. A what-if on the extracted netlist
+   gave 62.8 to 64.2 degrees with a leg of 480 um and 64.3 to 66.0 with
+   640 um, while a larger zero resistor cost up to 5.5 degrees and a
+   smaller one moved the margin by corner either way. The output leg is now
+   640 um (160 uA, 16 fingers of 40 um), for 64.4 to 65.9 degrees at the CI
+   corners and at least 61.7 at the crossings, at 0.886 mW in the wide
+   mode at tt.
+
+2.19 C2's bit-0 quarter switch over its Ron x C limit at ss_cold
+   The switches testbench first checked the three-quarter sections' switches
+   only. Run over every bank switch, it found C2's bit-0 quarter switch,
+   scaled from the old bank to 0.5 um, at 32.7 kOhm with n2 at 0.65 V at
+   ss_cold, 11.8 ns on its 0.36 pF against 10 ns: the narrow channel's
+   threshold rise at the cold slow corner took Ron far above the 1/W law
+   (10.6 kOhm at 1 um, 3.6 kOhm at 2 um). Its width is now 1 um, which
+   adds about 0.3 fF of junction on n2, and the worst switch is 7.7 ns
+   there (switches testbench, local runs at the CI corners and the
+   crossings).
 
 3 Replica, comparator and bias
 ------------------------------
@@ -611,6 +636,17 @@ named. A limit that is still missed says so and stands in signoff/pending.
    which gives -0.48, -0.56 and -0.41 dB. About -0.08 dB at code 4 and
    +0.1 dB at code 24 are left, because the off bits' bottom plates make
    the stray depend on the code.
+
+6.5 Response of the first drawn wide-passband core 0.35 to 0.45 dB low
+   The first drawing, with fixed sections estimated from the old core's
+   strays, gave -0.76 dB at 75 kHz and -0.85 dB at 300 kHz in the wide
+   mode at tt and code 12 (response testbench), against -0.41 dB for the
+   ideal shape, because the strays of the wide mode weigh four times as
+   much and the estimate left out the switches' own capacitance and the
+   amplifier's share. The fixed sections were then fitted with the model
+   to the target shape in each mode, quarter sections first, and redrawn;
+   a second pass moved them by under 0.1 pF, and the gains came to -0.42
+   and -0.39 dB.
 
 7 Model and calibration logic
 -----------------------------

@@ -20,10 +20,13 @@ xr3b  n23  n3   vss sky130_fd_pr__res_high_po_1p41 l=85.63
 * Each capacitor is a quarter section, the whole of the wide mode's filter,
 * and a three-quarter section that the narrow mode adds through a node-side
 * switch, both in the bank's unit with one smaller trim unit each, so that
-* the columns interleave. The quarter sections hold 72 % of a quarter of each
-* capacitor less the strays on its node in the wide mode at code 12, and the
-* three-quarter sections the rest of 72 % less the strays that the narrow
-* mode adds. The DAC's 0.18 pF lands on n1 and the amplifier's input on n3.
+* the columns interleave. They are sized at code 12 and tt by fitting the
+* model, with every stray of the extracted core, to the target response: the
+* quarter sections in the wide mode, then the three-quarter sections in the
+* narrow mode. Each mode's strays (the DAC's 0.18 pF on n1, the amplifier's
+* input on n3, wires and switch junctions) and the amplifier's systematic
+* share are absorbed that way, so the quarter sections sit 1.0 to 1.9 pF
+* below a quarter of 72 % of their capacitor.
 * MIM units are capped at 30 um, so m with a matching mf makes up the array.
 xc1q  n1   vss  sky130_fd_pr__cap_mim_m3_1 w=24.48 l=24.48 m=29 mf=29
 xc1qt n1   vss  sky130_fd_pr__cap_mim_m3_1 w=16.19 l=16.19
@@ -40,7 +43,7 @@ xc3t  s3   vss  sky130_fd_pr__cap_mim_m3_1 w=10.16 l=10.16 m=86 mf=86
 xc3tt s3   vss  sky130_fd_pr__cap_mim_m3_1 w=8.93  l=8.93
 
 * node-side switches of the fixed three-quarter sections, closed in the
-* narrow mode, Ron x C of about 7 ns at 0.65 V and ss_cold
+* narrow mode, Ron x C of 4.3 to 5.0 ns at 0.65 V and ss_cold
 xs1   n1   narrow s1 vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=21.025 as=21.025 pd=153.41 ps=153.41
 xs2   n2   narrow s2 vss sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8  ad=6.525  as=6.525  pd=47.61  ps=47.61
 xs3   n3   narrow s3 vss sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=4.06   as=4.06   pd=30.03  ps=30.03

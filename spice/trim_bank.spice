@@ -10,8 +10,8 @@
 * of the MIM is the top plate.
 *
 * The node-side switches close on trimn, the trim line gated by the narrow
-* mode. They are sized for Ron x C of about 7 ns with the node at 0.65 V at
-* ss_cold, 1.62 V, against a limit of 10 ns.
+* mode. They are sized for Ron x C of 4.2 to 7.7 ns with the node at 0.65 V
+* at ss_cold, 1.62 V, against a limit of 10 ns.
 
 * ------------------------------------------------------------------------------
 * C1 bank, n1 to vss, LSB 4.85 pF
@@ -25,7 +25,7 @@ xq2  node b2 sky130_fd_pr__cap_mim_m3_1 w=24.48 l=24.48 m=4  mf=4
 xq3  node b3 sky130_fd_pr__cap_mim_m3_1 w=24.48 l=24.48 m=8  mf=8
 xq4  node b4 sky130_fd_pr__cap_mim_m3_1 w=24.48 l=24.48 m=16 mf=16
 
-* width follows the bit, so Ron x C is 4.6 ns or less at every corner
+* width follows the bit, so Ron x C is 5.6 ns or less at every corner
 xm0  b0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xm1  b1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xm2  b2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -60,9 +60,9 @@ xq3  t3 out sky130_fd_pr__cap_mim_m3_1 w=12.46 l=12.46 m=8  mf=8
 xq4  t4 out sky130_fd_pr__cap_mim_m3_1 w=12.46 l=12.46 m=16 mf=16
 
 * Switches sit on the n2 side. Body effect and ss_cold leave little overdrive
-* with n2 at 0.65 V, so they are twice the width of the C1 law (Ron x C of
-* 5.5 ns there), which costs junction on n2.
-xm0  node trim0 t0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* with n2 at 0.65 V, so Ron x C reaches 7.7 ns there. Bit 0 takes 1 um,
+* because at 0.5 um the narrow channel raised its Ron to 33 kOhm (11.8 ns).
+xm0  node trim0 t0 vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm1  node trim1 t1 vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm2  node trim2 t2 vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xm3  node trim3 t3 vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -109,7 +109,7 @@ xt3  s3 vss sky130_fd_pr__cap_mim_m3_1 w=10.16 l=10.16 m=24 mf=24
 xt4  s4 vss sky130_fd_pr__cap_mim_m3_1 w=10.16 l=10.16 m=48 mf=48
 
 * n3 is the most sensitive node in the wide mode (2.4 dB per pF at 300 kHz),
-* so these are kept to Ron x C of about 7 ns and no wider
+* so these are kept to Ron x C of at most 7.7 ns and no wider
 xn0  node trimn0 s0 vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xn1  node trimn1 s1 vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xn2  node trimn2 s2 vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58

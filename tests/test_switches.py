@@ -28,6 +28,7 @@ X9 xb3_s0 vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X10 xb3_s0 vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X11 xb3_s0 vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X12 vss trim0 xb3_b0 vss sky130_fd_pr__nfet_01v8 ad=0.29 w=1 l=0.15 nf=1
+X14 n3 xb3_b0 sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 Cw0 n3 vss 1e-15
 .ends
 """
@@ -49,10 +50,23 @@ def test_a_section_keeps_its_own_units_only():
 
 def test_the_deck_drives_each_switch_from_its_node():
     body, names = switches.deck_lines(switches.flatten(EXTRACTED))
-    assert names == [("n3:xb3_s0:x4", "vs0")]
+    assert names == [("n3:xb3_s0:x4", "vs0"), ("n3:xb3_b0:x12", "vs1")]
     assert "vs0 a0 0 dc {node_level} ac 1" in body
     assert "xs0 b0 gate a0 0 sky130_fd_pr__nfet_01v8 ad=0.58 w=2 l=0.15 nf=1" in body
     assert body.count("xc0_") == 3 and "vgate gate 0 {gate_level}" in body
+
+
+def test_a_bottom_plate_switch_takes_its_units_to_ground():
+    body, _ = switches.deck_lines(switches.flatten(EXTRACTED))
+    assert "xs1 0 gate b1 0 sky130_fd_pr__nfet_01v8 ad=0.29 w=1 l=0.15 nf=1" in body
+    assert "xc1_0 a1 b1 sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in body
+    assert body.count("xc1_") == 1
+
+
+def test_bottom_plate_units_on_two_nodes_fail():
+    text = EXTRACTED.replace("Cw0 n3 vss 1e-15", "X13 n1 xb3_b0 sky130_fd_pr__cap_mim_m3_1 l=10 w=10")
+    with pytest.raises(switches.SwitchError):
+        switches.deck_lines(switches.flatten(text))
 
 
 @pytest.mark.parametrize("resistance, capacitance", [(60.0, 110e-12), (7000.0, 1e-12)])
