@@ -459,13 +459,16 @@ assembled. The runs are listed first.
        held the logic on transistors in its state through the analysed
        period. Every configuration ended SIGNOFF PASS, and every figure
        but the tones' and the CPU times is the same as in CI
+   * - CI, switches
+     - the same on a clean clone of commit 41edeb4, after C2's bit-0
+       quarter switch was widened from 0.5 to 1 um and the switches
+       testbench was made to run every bank switch (doc/failures.rst,
+       2.19). Every configuration ended SIGNOFF PASS in 17.6 minutes of wall
+       time and 83.3 CPU-minutes; the response figures moved by at most
+       0.002 dB against CI, and switch_ron_c is given from this run
    * - local
      - ``signoff sim`` of single testbenches in the working tree, named
-       where they are used. After CI, C2's bit-0 quarter switch was widened
-       from 0.5 to 1 um (doc/failures.rst, 2.19); local reruns of the
-       response testbench at the CI corners and crossings moved by at most
-       0.002 dB, and switch_ron_c kept its worst figure, 7.73 ns at ss_cold.
-       The clean-clone run of the final commit ended SIGNOFF PASS
+       where they are used
    * - records
      - ``make model-records`` on the model testbench's parameter files of
        the CI run (section 6.3)
@@ -695,11 +698,11 @@ They are given below in the same way.
      - levels, CI
    * - switch_ron_c
      - at most 10 ns
-     - 1.57 ns
+     - 4.72 ns
      - 7.73 ns
-     - 1.04 ns
+     - 3.97 ns
      - extracted blocks
-     - switches, CI
+     - switches, CI, switches
 
 The rows of the wide passband (section 1.6) are the project's own too.
 The response rows come from the same .ac runs of the extracted core as
