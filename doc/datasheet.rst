@@ -368,7 +368,9 @@ sign-off cell, and the whole-circuit testbenches include it.
      - 2 MHz sample and calibration clock, may run in power-down
    * - pd
      - input
-     - power-down, active high, also the asynchronous reset of the logic
+     - power-down, active high, also the asynchronous reset of the logic;
+       held high while vdd ramps, until vdd is within 1.62 to 1.98 V
+       (section 5)
    * - code7 to code0
      - input
      - DAC code, registered on the rising clock edge
@@ -559,7 +561,8 @@ is met except the stretch row output_noise.
      - at most 2 uA
      - 
      - 
-     - 0.318 uA, clock running
+     - 0.318 uA, clock running, logic cells simulated without junction
+       or wiring capacitance, which raise the clock's share
      - extracted blocks, logic netlist
      - power, CI
    * - loop_phase_margin
@@ -1002,6 +1005,13 @@ them.
 
 5 Calibration and wake-up
 -------------------------
+
+pd must be held high while vdd ramps, and released once vdd is within
+1.62 to 1.98 V, because the logic has no power-on reset. Released
+earlier, the logic can stop with ready low and the filter at code 31, from
+which only pd recovers it, or calibrate on a supply that is still rising.
+No testbench of the project ramps vdd: each holds it at its final value
+from the start, and those that release pd start with it high.
 
 pd resets the logic asynchronously. Its release passes a two-flop
 synchroniser on clk, and the search clock passes the kit's latch-based

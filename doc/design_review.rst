@@ -365,3 +365,9 @@ The table lists every finding. Severity S is serious, M is minor.
        unit runs at the same corner, within the 0.6 % of the error budget.
      - Row replica_time of signoff/replica.toml at every corner (datasheet,
        section 4).
+   * - R-pup
+     - pd low while vdd ramps: without a power-on reset the logic can stop
+       with ready low or calibrate on a rising supply.
+     - M
+     - Datasheet, sections 2 and 5: pd high until vdd is in range.
+     - None; no testbench ramps vdd.

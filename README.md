@@ -61,7 +61,7 @@ own configuration.
 | dnl | at most 0.6 LSB | 0.212 LSB | tt, 30 samples | met |
 | monotonic | step at least 0 LSB | 0.850 LSB | tt, 30 samples | met |
 | active_power | at most 1.1 mW | 0.581 mW | tt | met |
-| powerdown_current | at most 2 uA | 0.318 uA | ff_hot | met |
+| powerdown_current | at most 2 uA | 0.318 uA, clock running, logic cells simulated without junction or wiring capacitance, which raise the clock's share | ff_hot | met |
 | loop_phase_margin | at least 60 deg | 71.0 deg | ff_hot | met |
 | model_agreement | at most 0.3 dB | 0.202 dB | ff_hot | met |
 | sar_failures, sar_cases, sar_reset | 0, at least 32, 0 | 0, 32, 0 | Icarus | met |
