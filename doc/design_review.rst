@@ -366,8 +366,8 @@ The table lists every finding. Severity S is serious, M is minor.
      - Row replica_time of signoff/replica.toml at every corner (datasheet,
        section 4).
    * - R-pup
-     - pd low while vdd ramps: without a power-on reset the logic can stop
+     - pd low while vdd ramps: without power-on reset the logic can stop
        with ready low or calibrate on a rising supply.
      - M
      - Datasheet, sections 2 and 5: pd high until vdd is in range.
-     - None; no testbench ramps vdd.
+     - None: no testbench ramps vdd (signoff/pending).
