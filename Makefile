@@ -15,7 +15,7 @@ CELLS   := $(BLOCKS) dac_register
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic stimulus layout extract test pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu offset plots \
+.PHONY: all setup logic stimulus layout extract test pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu pending offset plots \
 	crossings mismatch release-sweep wake-wide model-records clean
 
 all: setup logic stimulus layout extract
@@ -55,7 +55,7 @@ build/bench/tone_codes.spice: cirta/stimulus.py | setup
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: setup pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu
+test: setup pytest signoff $(addprefix signoff-,$(BLOCKS)) cpu pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -70,6 +70,12 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%: setup layout extract
 cpu: setup
 	$(PYTHON) -m cirta.cpu_table build/signoff/cirta --whole build/cpu/cirta.log \
 	    --timed $(foreach block,$(BLOCKS),build/cpu/$(block).log) --pending signoff/pending
+
+# the open items, printed last; a missing or empty list fails
+pending:
+	@test -s signoff/pending || { echo "signoff/pending is missing or empty" >&2; exit 1; }
+	@echo "Open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' signoff/pending
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn blocks

@@ -110,7 +110,7 @@ requirements.txt.
 | `make` | Sets up the pinned Python packages in build/venv, synthesises the logic to kit cells, writes the testbench stimulus, draws every block, extracts and merges each one, then runs the response testbench at tt |
 | `make layout` | Draws the filter core, replica, comparator, bias and DAC (with its register) from their scripts layout/NAME.tcl, which share the drawing helpers of layout/draw.tcl, in Magic, into build/layout/, one line a block, Magic's output in build/layout/NAME.log |
 | `make extract` | Extracts each drawn block with `signoff extract` and merges each transistor's fingers into one device of their total width (build/extracted/NAME.merged.spice), which the configurations simulate |
-| `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on the configuration of each drawn block, then the CPU table |
+| `make test` | What CI runs: pytest, `signoff run` on signoff/cirta.toml and on the configuration of each drawn block, then the CPU table and the open items of signoff/pending |
 | `make crossings` | Outside CI: each block's shortest testbenches at the five crossings (signoff/crossings.toml), the response in both passbands at ss, 1.62 V, 85 C first |
 | `make mismatch` | Outside CI: the response testbench over 30 mismatch samples at ss_cold and ff_hot |
 | `make release-sweep` | Outside CI: the wake testbench's search with pd released at ten instants of one clock period |
